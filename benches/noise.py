@@ -1,0 +1,157 @@
+#!/usr/bin/env python3
+import math
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from kahcds import bench, measure, noise, spice  # noqa: E402
+
+SAMPLES = 32
+RESIDUE_GAIN = 4.0
+RAMP_NS = 1320.0
+COLUMN_F = 2e-12
+WHITE_HZ = 1e6
+# at most two ngspice runs at a time on the shared machine
+WORKERS = 2
+
+
+def spectrum(path):
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] < 2:
+        raise spice.SimulationError(f"{path} holds no spectrum")
+    return data[:, 0], data[:, -1]
+
+
+def run_all(corner, folder):
+    integrator = spice.ROOT / "circuits" / "integrator.sp"
+    sizes = {
+        "cs": noise.instance_size(integrator, "xcsa"),
+        "cr": noise.instance_size(integrator, "xcr"),
+        "cc": noise.instance_size(spice.ROOT / "circuits" / "comparator.sp", "xcca"),
+    }
+    results = {"capacitors": spice.run(noise.capacitor_deck(corner, sizes), folder / "capacitors",
+                                       "capacitors", ("cs_f", "cr_f", "cc_f"))}
+    ratio = results["capacitors"]["cr_f"] / results["capacitors"]["cs_f"]
+    decks = {
+        "transfer": (noise.ota_sampled_deck(corner, ratio), ("charge_total",)),
+        "hold": (noise.ota_hold_deck(corner), ("hold_total",)),
+        "comparator": (noise.comparator_deck(corner), ("rppd_ohm", "rppd_density", "preamp_common_v")),
+        "ramp": (noise.ramp_deck(corner), ("ramp_current_a", "ramp_capacitance_f")),
+        "column": (noise.column_deck(corner), ("column_v", "column_s", "follower_gm_s", "vfd_reset")),
+    }
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {name: pool.submit(spice.run, deck, folder / name, name, expect)
+                   for name, (deck, expect) in decks.items()}
+        results.update({name: future.result() for name, future in futures.items()})
+    return results
+
+
+def main():
+    corner = bench.Corner()
+    folder = corner.folder / "work"
+    results = run_all(corner, folder)
+    notes = []
+
+    # KT/C OF THE CAPACITORS
+    caps = results["capacitors"]
+    cs, cr, cc = caps["cs_f"], caps["cr_f"], caps["cc_f"]
+    terms = {
+        "cs": measure.ktc_input_uv(cs, corner.temp, SAMPLES),
+        "cr": measure.ktc_input_uv(cs ** 2 / cr, corner.temp, SAMPLES),
+        "comparator_az": measure.ktc_rms_uv(cc, corner.temp, 2) / RESIDUE_GAIN,
+    }
+    notes.append(f"Cs {cs * 1e15:.1f} fF, Cr {cr * 1e15:.1f} fF and Cc {cc * 1e15:.1f} fF "
+                 f"from an AC run of cap_cmim at {corner.temp:g} C")
+
+    # OTA SAMPLED AT THE END OF EACH TRANSFER
+    # The charge output is already the voltage on Cs that carries the charge of Cs and Cr.
+    frequency, density = spectrum(folder / "transfer" / "charge_noise.txt")
+    charge_rms = measure.integrated_rms(frequency, density)
+    terms["ota_sampled"] = measure.transfer_input_rms(charge_rms, cs, 0.0, SAMPLES) * 1e6
+    frequency, density = spectrum(folder / "transfer" / "vg_noise.txt")
+    vg_rms = measure.integrated_rms(frequency, density)
+    vg_below = measure.integrated_rms(frequency[frequency <= 1e9], density[frequency <= 1e9])
+    notes.append(f"charge of Cs and Cr in the transfer {charge_rms * 1e6:.1f} uV rms on Cs from 10 kHz to 10 GHz")
+    notes.append(f"the OTA input node carries {vg_rms * 1e6:.1f} uV rms ({vg_below * 1e6:.1f} uV below 1 GHz) "
+                 f"and would give {measure.transfer_input_rms(vg_rms, cs, cr, SAMPLES) * 1e6:.1f} uV "
+                 "at the input, but its part above the loop bandwidth stays with Cf")
+    notes.append("the transfer switches' noise is counted in the OTA term and again in kT/C, "
+                 "so the OTA term is conservative")
+
+    # COMPARATOR DECISION
+    gain_frequency, gain = spectrum(folder / "comparator" / "preamp_gain.txt")
+    frequency, density = spectrum(folder / "comparator" / "preamp_noise.txt")
+    if not np.allclose(gain_frequency, frequency, rtol=1e-6):
+        raise spice.SimulationError("preamplifier gain and noise are on different frequencies")
+    preamp_out = measure.integrated_rms(frequency, density)
+    terms["comparator_decision"] = preamp_out / gain[0] * 1e6 / RESIDUE_GAIN
+    notes.append(f"preamplifier gain {gain[0]:.2f} from u and {preamp_out * 1e3:.3f} mV rms at its "
+                 "output in the decision state from 10 kHz to 10 GHz")
+    notes.append("the preamplifier's gates are biased for .noise by a copy of the comparator with "
+                 "noiseless 1 TOhm resistors in place of its auto-zero switches")
+    cmp = results["comparator"]
+    kt = measure.BOLTZMANN * (corner.temp + 273.15)
+    rppd_ratio = cmp["rppd_density"] ** 2 / (4 * kt * cmp["rppd_ohm"])
+    if not 0.8 < rppd_ratio < 1.25:
+        raise spice.SimulationError(f"rppd gives {rppd_ratio:.2f} times 4kTR in .noise")
+    notes.append(f"the kit's rppd gives {rppd_ratio:.3f} times 4kTR in .noise")
+
+    # OTA HOLD SEEN BY THE COMPARATOR
+    hold_frequency, hold_density = spectrum(folder / "hold" / "hold_noise.txt")
+    if not np.allclose(hold_frequency, frequency, rtol=1e-6):
+        raise spice.SimulationError("hold noise and preamplifier gain are on different frequencies")
+    hold_rms = measure.integrated_rms(hold_frequency, hold_density, gain)
+    terms["ota_hold"] = hold_rms * 1e6 / RESIDUE_GAIN
+    notes.append(f"integrator hold noise {hold_rms * 1e6:.1f} uV rms at u through the preamplifier's response")
+
+    # RAMP CURRENT
+    ramp = results["ramp"]
+    frequency, density = spectrum(folder / "ramp" / "ramp_noise.txt")
+    ramp_density = measure.density_at(frequency, density, WHITE_HZ)
+    terms["ramp"] = measure.ramp_trip_rms(ramp_density, RAMP_NS * 1e-9,
+                                          ramp["ramp_capacitance_f"]) * 1e6 / RESIDUE_GAIN
+    # cross-check on the whole spectrum through the ramp's own window, sin(pi f T)/(pi f)
+    windowed = (RAMP_NS * 1e-9 / ramp["ramp_capacitance_f"]
+                * measure.integrated_rms(frequency, density, np.sinc(frequency * RAMP_NS * 1e-9)))
+    notes.append(f"the ramp's spectrum from 10 kHz through its window would give {windowed * 1e6 / RESIDUE_GAIN:.1f} uV")
+    notes.append(f"ramp current {ramp['ramp_current_a'] * 1e9:.1f} nA with {ramp_density * 1e15:.2f} fA "
+                 f"per root hertz at 1 MHz taken as white, on {ramp['ramp_capacitance_f'] * 1e12:.3f} pF")
+
+    # COLUMN SOURCE
+    column = results["column"]
+    frequency, density = spectrum(folder / "column" / "column_noise.txt")
+    column_density = measure.density_at(frequency, density, WHITE_HZ)
+    column_rms = measure.column_rms(column_density, column["column_s"], COLUMN_F)
+    terms["column_source"] = column_rms * math.sqrt(SAMPLES) / (SAMPLES / 2) * 1e6
+    # cross-check on the whole spectrum through the column's pole, and with 1/gm alone
+    pole = column["column_s"] / (2 * math.pi * COLUMN_F)
+    shaped = measure.integrated_rms(frequency, density / column["column_s"], 1 / (1 + 1j * frequency / pole))
+    follower = measure.column_rms(column_density, column["follower_gm_s"], COLUMN_F)
+    averaged = math.sqrt(SAMPLES) / (SAMPLES / 2) * 1e6
+    notes.append(f"the column source's spectrum from 10 kHz to 100 MHz through the column's pole would give "
+                 f"{shaped * averaged:.1f} uV, and 1/gm of the follower in place of the column conductance "
+                 f"{follower * averaged:.1f} uV")
+    notes.append(f"column source {column_density * 1e12:.3f} pA per root hertz at 1 MHz taken as white, "
+                 f"column conductance {column['column_s'] * 1e6:.0f} uS at {column['column_v']:.3f} V "
+                 f"with the floating diffusion floating, follower gm {column['follower_gm_s'] * 1e6:.0f} uS")
+
+    total = measure.quadrature(terms)
+    notes.append("an estimate from .noise and kT/C of the schematic, since ngspice devices are "
+                 "silent in transient")
+    for name, value in terms.items():
+        print(f"term_{name}_uv = {value:.2f}")
+    print(f"input_uv = {total:.2f}")
+    for line in notes:
+        print(f"note: {line}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasurementError, noise.NetlistError, OSError) as error:
+        print(f"noise bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,21 @@
+* kahcds bench pixel: source follower, floating diffusion and column line
+
+.subckt pixel col px_rst px_tx vpix vfd vss qsig=0 tx_len=60n
+
+* FLOATING DIFFUSION
+* About 100 uV per electron. Reset, transfer and their charge injection are
+* bench models, not pixel transistors.
+cfd fd vss 1.6f
+srst fd vfd px_rst vss pixel_reset
+.model pixel_reset sw vt={vdd/2} vh=0.1 ron=5k roff=1e13
+erst rst_hi vss px_rst vss {vpix/vdd}
+crst rst_hi fd 0.05f
+etx tx_hi vss px_tx vss {vpix/vdd}
+ctx tx_hi fd 0.05f
+btx fd vss i={qsig/tx_len}*0.5*(1+tanh(20*(v(px_tx)-vdd/2)))
+
+* SOURCE FOLLOWER AND SELECT
+xsf vpix fd sfo vss sg13_hv_nmos w=5u l=0.45u as=1.5p ad=1.5p ps=10.6u pd=10.6u   $ gm 225 uS at 20 uA
+xsel sfo vpix col vss sg13_hv_nmos w=5u l=0.45u as=1.5p ad=1.5p ps=10.6u pd=10.6u  $ select held on
+xline col vss cparasitic c=2p
+.ends pixel

@@ -1,0 +1,46 @@
+#!/usr/bin/env python3
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from kahcds import measure  # noqa: E402
+
+
+def load(name):
+    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / name
+    if not path.is_file():
+        raise SystemExit(f"{path} was not written by the deck")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] < 2:
+        raise SystemExit(f"{path} holds no waveform")
+    return data
+
+
+def settling(name, start_ns, end_ns, before_ns, fraction):
+    """Settling of a step that starts at start_ns, to a fraction of its size."""
+    data = load(name)
+    time, keep = np.unique(data[:, 0], return_index=True)
+    value = data[keep, 1]
+    start, end = float(start_ns) * 1e-9, float(end_ns) * 1e-9
+    step = np.interp(end, time, value) - np.interp(float(before_ns) * 1e-9, time, value)
+    settle = measure.settling_time(time, value, start, end, abs(step) * float(fraction))
+    print(f"settle_ns = {settle * 1e9:.3f}")
+
+
+def loop(name):
+    """Phase margin from a loop gain written as frequency, real, imaginary."""
+    data = load(name)
+    margin, unity = measure.phase_margin(data[:, 0], data[:, 1] + 1j * data[:, 2])
+    print(f"pm_deg = {margin:.2f}")
+    print(f"ugf_mhz = {unity / 1e6:.2f}")
+
+
+if __name__ == "__main__":
+    commands = {"settling": settling, "loop": loop}
+    if len(sys.argv) < 3 or sys.argv[1] not in commands:
+        sys.exit(f"usage: {sys.argv[0]} settling FILE START END BEFORE FRACTION | loop FILE")
+    commands[sys.argv[1]](*sys.argv[2:])

@@ -1,0 +1,98 @@
+.subckt ramp out vramp rst run t6 t5 t4 t3 t2 t1 t0 ib vdd vss
+
+* LOCAL COMPLEMENTS
+xp_ir   rstb  rst  vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u ; minimum inverter
+xn_ir   rstb  rst  vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+xp_iu   runb  run  vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
+xn_iu   runb  run  vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+xp_i6   t6b   t6   vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
+xn_i6   t6b   t6   vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+xp_i5   t5b   t5   vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
+xn_i5   t5b   t5   vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+xp_i4   t4b   t4   vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
+xn_i4   t4b   t4   vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+xp_i3   t3b   t3   vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
+xn_i3   t3b   t3   vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+xp_i2   t2b   t2   vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
+xn_i2   t2b   t2   vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+xp_i1   t1b   t1   vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
+xn_i1   t1b   t1   vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+xp_i0   t0b   t0   vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
+xn_i0   t0b   t0   vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+
+* INPUT DIODE
+* Stacked diodes: the upper one sets the cascode gate, so every NMOS copy below sits at the
+* input's Vds without a separate cascode bias.
+xn_inc  ib    ib    ngin vss sg13_lv_nmos w=1u l=1u m=63 as=0.29p ad=0.29p ps=2.58u pd=2.58u   ; 63 cascode units, 79 nA each
+xn_in   ngin  ngin  vss  vss sg13_lv_nmos w=1u l=4u m=63 as=0.29p ad=0.29p ps=2.58u pd=2.58u   ; 63 units put I0 near 196 nA, for 2.0 pF plus the comparator's 37 fF
+
+* DAC REFERENCE
+* The DAC is PMOS because a 0.7 nA NMOS unit sits below its own Vgs = 0 leakage at ff, 85 C
+* (1.3 nA for 0.3/8 um); the PMOS unit leaks 12 pA there.
+xn_a    na    ngin  vss  vss sg13_lv_nmos w=1u l=4u as=0.29p ad=0.29p ps=2.58u pd=2.58u        ; one unit, 79 nA into the DAC reference
+xn_ac   vcp   ib    na   vss sg13_lv_nmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xp_rc   vcp   vcp   gp   vdd sg13_lv_pmos w=1u l=1u m=128 as=0.29p ad=0.29p ps=2.58u pd=2.58u  ; cascode unit, wide for headroom at ss
+xp_ru   gp    gp    vdd  vdd sg13_lv_pmos w=0.3u l=8u m=128 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; DAC unit, 128 of them carry 79 nA
+
+* TRIM CELLS
+* Each cell always conducts and is steered to the summing node or dumped to vss, so no cell
+* turns off and off-state leakage never adds to the ramp current.
+xp_uf   cf1   gp    vdd  vdd sg13_lv_pmos w=0.3u l=8u m=254 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; fixed 0.8 I0, 254 units
+xp_cf   sum   vcp   cf1  vdd sg13_lv_pmos w=1u l=1u m=254 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+
+xp_u6   c61   gp    vdd  vdd sg13_lv_pmos w=0.3u l=8u m=64 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; 64 units
+xp_c6   c6    vcp   c61  vdd sg13_lv_pmos w=1u l=1u m=64 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xp_s6   sum   t6b   c6    vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u   ; steering pair, low Vsd at nA currents
+xp_d6   vss   t6    c6    vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+
+xp_u5   c51   gp    vdd  vdd sg13_lv_pmos w=0.3u l=8u m=32 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; 32 units
+xp_c5   c5    vcp   c51  vdd sg13_lv_pmos w=1u l=1u m=32 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xp_s5   sum   t5b   c5    vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xp_d5   vss   t5    c5    vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+
+xp_u4   c41   gp    vdd  vdd sg13_lv_pmos w=0.3u l=8u m=16 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; 16 units
+xp_c4   c4    vcp   c41  vdd sg13_lv_pmos w=1u l=1u m=16 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xp_s4   sum   t4b   c4    vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xp_d4   vss   t4    c4    vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+
+xp_u3   c31   gp    vdd  vdd sg13_lv_pmos w=0.3u l=8u m=8 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; 8 units
+xp_c3   c3    vcp   c31  vdd sg13_lv_pmos w=1u l=1u m=8 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xp_s3   sum   t3b   c3    vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+xp_d3   vss   t3    c3    vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+
+xp_u2   c21   gp    vdd  vdd sg13_lv_pmos w=0.3u l=8u m=4 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; 4 units
+xp_c2   c2    vcp   c21  vdd sg13_lv_pmos w=1u l=1u m=4 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xp_s2   sum   t2b   c2    vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+xp_d2   vss   t2    c2    vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+
+xp_u1   c11   gp    vdd  vdd sg13_lv_pmos w=0.3u l=8u m=2 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; 2 units
+xp_c1   c1    vcp   c11  vdd sg13_lv_pmos w=1u l=1u m=2 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xp_s1   sum   t1b   c1    vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+xp_d1   vss   t1    c1    vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+
+xp_u0   c01   gp    vdd  vdd sg13_lv_pmos w=0.3u l=8u m=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; 1 unit, 0.315 % of I0
+xp_c0   c0    vcp   c01  vdd sg13_lv_pmos w=1u l=1u m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xp_s0   sum   t0b   c0    vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+xp_d0   vss   t0    c0    vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+
+* OUTPUT MIRROR
+* Folds the DAC current to a sink. Its cascoded output keeps the large capacitance of the
+* summing node away from out.
+xn_sc   sum   sum   gs   vss sg13_lv_nmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u          ; stacked diode, cascode gate
+xn_su   gs    gs    vss  vss sg13_lv_nmos w=1u l=4u as=0.29p ad=0.29p ps=2.58u pd=2.58u          ; W/L 1/4 lifts gs above the ff, 85 C leakage floor
+xn_ou   no    gs    vss  vss sg13_lv_nmos w=1u l=4u as=0.29p ad=0.29p ps=2.58u pd=2.58u          ; 1:1 copy
+xn_oc   dac   sum   no   vss sg13_lv_nmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+
+* RUN STEERING
+* The dummy diode holds the idle side near the ramp's level, so the steering node barely moves
+* when run switches.
+xn_run  out   run   dac  vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u     ; smallest device, least gate charge onto out
+xn_idle dummy runb  dac  vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+xp_dum  dummy dummy vdd  vdd sg13_lv_pmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u          ; about 0.36 V Vsg at 225 nA
+
+* RAMP CAPACITOR AND RESET
+xc_ramp out   vss   cap_cmim w=36.46u l=36.46u                                                     ; 2.00 pF with edge
+xn_rst  out   rst   vramp vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u       ; weak at 0.85 V, helps at fast corners
+xp_rst  out   rstb  vramp vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u       ; carries the reset at ss, settles 140 mV in 40 ns
+
+.ends ramp

@@ -1,0 +1,145 @@
+Design review of the channel plan
+=================================
+
+The plan of the channel was reviewed before any circuit existed. The reviewers worked concrete cases
+through it by hand and reported only faults they could show. The first review (A1 to C5) was folded into
+the plan before design started. A second reading of the corrected plan found five more cases (D1 to D5),
+which were checked against the circuits and logic of the first transistor channel.
+
+Severity is serious where the case breaks a limit of the specification, and minor otherwise. "Covered by"
+names the bench, row or test that shows the case, or the pending row under which it waits for its part.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - A1
+     - serious
+     - At ss, 1.08 V, -20 C a minimum-length switch at 0.55 V has 0.53 V of gate drive against a
+       threshold near 0.65 V, so the transfer phase cannot move charge.
+     - The virtual ground sits at VCM = 0.35 V behind a PMOS-input OTA, with NMOS switches on it.
+       u0 = 0.55 V comes from resetting Cf to VU0. Mid-rail switches are transmission gates.
+     - ota_step and slots at ss_cold (both run by signoff at every corner; ota_step misses at ss
+       and is pending)
+   * - A2, B2, C1
+     - serious
+     - One noisy comparator read per trim bit and a truncating search leave 14 to 22 % of
+       calibrations beyond the span limit.
+     - Each bit is decided on the mean of 16 count differences B - A, and the result is rounded
+       to the nearer code.
+     - model.span_error_pct and the sequencer bench, both pending (calibration logic not built)
+   * - C2
+     - serious
+     - Calibrating the ramp's total drop leaves its start pedestal as a span error.
+     - The count difference B - A is blind to the pedestal. On transistors the span bench compares
+       slopes, which carry no pedestal either.
+     - span.error_pct at every corner
+   * - A3
+     - serious
+     - Charge landing after the last ALIGN decision lifts residues just below zero above the
+       ramp's start, so a band of codes collapses at every coarse boundary.
+     - A Cx step of about 2 counts follows ALIGN, and the ramp runs 132 counts.
+     - channel_tt (boundary_above and boundary_below), slots (ramp counts needed)
+   * - A4, B4
+     - serious
+     - The auto-zero leaves w on the threshold, so the first decision is a coin toss that the
+       flip's gain error turns into a 1.3 LSB toggle.
+     - The same Cx step follows the auto-zero. Cf's top plate moves to the virtual ground at the
+       flip.
+     - ota_step.flip_error_pct (printed); the model's noise with the flip error is pending
+   * - A5
+     - serious
+     - One input capacitor kicks the 2 pF column by 56 mV and 14 mV remain at its sampling
+       instant, a gain loss that a reference taken at the same instants cannot see.
+     - Two input capacitors take turns, each a full cycle on the column, and the main rows
+       compare the code with the settled pixel swing.
+     - channel and channel_tt (code against the settled swing)
+   * - B1
+     - serious
+     - The first cycle after the flip used the decision taken before it, so the top codes were
+       lost for a reset level 10 mV low.
+     - The comparator decides again after the flip, before the first transfer of the signal half.
+     - channel_tt top_low_reset
+   * - B3
+     - serious
+     - Reset levels spread about 35 mV, wider than the window the first plan converted exactly.
+     - ALIGN takes two decisions (up or down, then down), and the window is set at 30 mV.
+     - channel_tt with the reset level 30 mV off in both directions
+   * - B5
+     - minor
+     - 40 MHz integration needs 230 MHz of OTA bandwidth and a faster clock.
+     - Later work with a 200 MHz master clock.
+     - convert_40mhz (stretch, pending)
+   * - C3
+     - serious
+     - Flops at 100 MHz and wide mid-rail switch drivers push the channel past 400 uW.
+     - The code counter and the comparator's RAMP clock are gated, and run at 100 MHz only when
+       they count.
+     - channel.power_uw at tt; the flow's power report is pending
+   * - C4
+     - serious
+     - The OTA's sampled noise and its hold noise in RAMP were left out of the budget.
+     - The budget carries both, and the preamplifier's bandwidth is limited.
+     - noise.input_uv, pending
+   * - C5
+     - serious
+     - Integrator leak at 66 dB of gain adds up to 0.2 LSB of DNL at the boundaries.
+     - DC gain of 72 dB over the residue range.
+     - ota_loop.dc_gain_db (printed, 51 dB at tt, short of the plan); model DNL pending
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - serious
+     - Cf holds VU0 - VCM as well as w, so swapping its plates inverts the output about VCM and
+       asks for 2 VCM - u, 0.4 V below u0 - w and below the OTA's swing.
+     - Cy = 2 Cf, precharged between VU0 and VCM, is put on the virtual ground at the flip and its
+       far plate moved from VU0 to VCM, which adds exactly 2 Cf (VU0 - VCM).
+     - ota_step.flip_error_pct; slots (flip settling); every channel conversion
+   * - D2
+     - serious
+     - Cr moved its right plate only when a decision asked for charge, so each delivery carried
+       OTA offset and switch charge of one sign and ALIGN's up and down steps differed by twice
+       that, leaving missing codes.
+     - Cr's right plate switches in every transfer phase, idle ALIGN steps included. Only its left
+       plate follows the decision.
+     - channel_tt boundary pair; the model's offset terms are pending
+   * - D3
+     - serious
+     - The flip turns the OTA offset into 2 Vos at the residue, and the comparator's latch offset
+       adds to it, so dark inputs clip at code 0.
+     - A start-up offset measurement without the transfer pulse, subtracted from D before
+       saturation, belongs to the calibration logic.
+     - pending (offset calibration not built); channel_tt low_high_reset and low_low_reset show
+       the offset at tt
+   * - D4
+     - serious
+     - Comparator offset clips the calibration counts A and B at the ends of a 132-count ramp and
+       biases the trim toward a wrong slope.
+     - Calibration takes about 10 counts of fixed charge before both A and B, and the ramp and
+       counter run to about 180 counts in calibration.
+     - pending (calibration logic not built)
+   * - D5
+     - serious
+     - A higher trim code makes the ramp faster and B - A smaller, so a search that keeps a bit
+       while the mean is at most 128 walks to the wrong end of the range.
+     - The search keeps a bit while the mean of B - A is at least 128.
+     - pending (calibration logic not built); the ramp bench shows the slope rising with the code

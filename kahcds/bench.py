@@ -1,0 +1,346 @@
+import os
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import measure, schedule
+from .spice import ROOT, SimulationError, corner_files, corner_value, run
+
+CLOCK_NS = 10.0
+# The channel powers up from zero; the ramp's DAC reference needs about 19 us to settle
+# from there, so the clock and the start pulse wait 25 us.
+POWER_UP_NS = 25000.0
+FIRST_EDGE_NS = POWER_UP_NS + 5.0
+START_NS = POWER_UP_NS + 208.0
+COLUMN_RESET_V = 0.85
+WORKERS = 6
+
+
+class Corner:
+    """What signoff states about the corner a command bench runs at."""
+
+    def __init__(self):
+        self.header, self.netlist = corner_files()
+        self.vdd = corner_value("vdd")
+        self.temp = corner_value("temp")
+        self.vpix = corner_value("vpix")
+        self.name = os.environ.get("SIGNOFF_CORNER", "")
+        self.folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+
+    def preamble(self, title):
+        return "\n".join([
+            title,
+            f".include {self.header}",
+            f".include {self.netlist}",
+            f".include {ROOT / 'circuits' / 'integrator.sp'}",
+            ".option method=gear reltol=1e-4",
+        ])
+
+
+def build_sequencer(folder):
+    """Compile the sequencer for d_cosim into the run folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / "sequencer.vvp"
+    sources = [ROOT / "rtl" / name for name in
+               ("kahcds_pkg.sv", "clock_gate.sv", "sequencer.sv", "sequencer_cosim.sv")]
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(target), *map(str, sources)],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SimulationError(f"iverilog failed: {result.stderr.strip()}")
+    return target
+
+
+def conversion_times(values=None):
+    """Absolute times of the schedule's events for a start pulse at START_NS."""
+    values = values or schedule.read_package()
+    # start is taken at the edge after START_NS; controls follow one period later
+    first_slot = FIRST_EDGE_NS + CLOCK_NS * (1 + (START_NS - FIRST_EDGE_NS) // CLOCK_NS) + CLOCK_NS
+    at = lambda slot: first_slot + schedule.slot_start_ns(values, slot)
+    return {
+        "reset_end": at("RST_INT"),
+        "transfer_end": at("SIG_INT"),
+        "done": at("DONE") + 2 * CLOCK_NS,
+        "end": first_slot + values["TOTAL_LEN"] * CLOCK_NS + 20.0,
+        "window": (first_slot, first_slot + 3000.0),
+    }
+
+
+def sources(corner, vz, trim):
+    """References, bias and clocks through real source impedances and edges."""
+    bits = [(trim >> bit) & 1 for bit in range(7)]
+    lines = [
+        "* SUPPLIES AND REFERENCES",
+        "vsup vdd_src 0 {vdd}",
+        "rsup vdd_src vdd 0.5",
+        "cdec vdd 0 100p",
+        "vpixsrc vpix 0 {vpix}",
+    ]
+    for name, level in (("vrefp", 0.85), ("vrefn", 0.35), ("vcm", 0.35), ("vu0", 0.55),
+                        ("vramp", 0.85), ("vz", vz)):
+        lines += [f"v{name} {name}_src 0 {level:.6f}",
+                  f"r{name} {name}_src {name} 50",
+                  f"c{name} {name} 0 20p"]
+    lines += [
+        "iiref vdd iref 5u",
+        "riref vdd iref 20meg",
+        "ciref iref 0 1p",
+        "* CLOCK AND CONTROLS",
+        f"vclk clk_src 0 pulse(0 {{vdd}} {FIRST_EDGE_NS}n 100p 100p {CLOCK_NS / 2 - 0.1}n {CLOCK_NS}n)",
+        "rclk clk_src clk 50",
+        f"vrst rst_n 0 pwl(0 0 {POWER_UP_NS + 2}n 0 {POWER_UP_NS + 2.1}n {{vdd}})",
+        f"vstart start 0 pwl(0 0 {START_NS}n 0 {START_NS + 0.1}n {{vdd}} {START_NS + 10}n {{vdd}} "
+        f"{START_NS + 10.1}n 0)",
+    ]
+    for bit, level in enumerate(bits):
+        lines.append(f"vtr{bit} tr{bit} 0 {'{vdd}' if level else '0'}")
+    return "\n".join(lines)
+
+
+def conversion_deck(corner, vvp, vfd, vz, qsig, trim, stop_ns, title):
+    times = conversion_times()
+    code_bits = " ".join(f"v(code{bit})" for bit in range(10, -1, -1))
+    return "\n".join([
+        corner.preamble(title),
+        f".include {ROOT / 'circuits' / 'channel.sp'}",
+        f".include {ROOT / 'benches' / 'pixel.sp'}",
+        f'.model kahcds_sequencer d_cosim simulation="ivlng" sim_args=["{vvp}"]',
+        sources(corner, vz, trim),
+        f"vvfd vfd 0 {vfd:.6f}",
+        f"xpix col px_rst px_tx vpix vfd 0 pixel qsig={qsig:.6e}",
+        "xch col vz vrefp vrefn vcm vu0 vramp iref clk rst_n start tr6 tr5 tr4 tr3 tr2 tr1 tr0",
+        "+ px_rst px_tx code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done",
+        "+ vdd 0 channel",
+        ".control",
+        "set num_threads=1",
+        f"save col {code_bits} i(vsup) i(vpixsrc) i(iiref)",
+        f"tran 0.5n {stop_ns}n 0 5n uic",
+        f"meas tran col_reset find v(col) at={times['reset_end'] - 1}n",
+        (f"meas tran col_signal find v(col) at={times['transfer_end'] - 1}n"
+         if stop_ns > times["transfer_end"] else "echo col_signal = 0"),
+        *([f"meas tran bit{bit} find v(code{bit}) at={times['done']}n" for bit in range(11)]
+          if stop_ns > times["done"] else []),
+        *([f"meas tran supply_charge integ i(vsup) from={times['window'][0]}n to={times['window'][1]}n",
+           f"meas tran pixel_charge integ i(vpixsrc) from={times['window'][0]}n to={times['window'][1]}n"]
+          if stop_ns >= times["window"][1] else []),
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def pixel_deck(corner, vfd, charge, title):
+    """The bench pixel on the column source, with the sequencer's reset and transfer timing."""
+    times = conversion_times()
+    values = schedule.read_package()
+    reset_start = times["window"][0]
+    reset_end = reset_start + values["PX_RST_END"] * CLOCK_NS
+    transfer_start = times["transfer_end"] - values["TRANSFER_LEN"] * CLOCK_NS + values["PX_TX_AT"] * CLOCK_NS
+    transfer_end = transfer_start + (values["PX_TX_END"] - values["PX_TX_AT"]) * CLOCK_NS
+    return "\n".join([
+        corner.preamble(title),
+        f".include {ROOT / 'benches' / 'pixel.sp'}",
+        "vsup vdd 0 {vdd}",
+        "vpixsrc vpix 0 {vpix}",
+        "iiref vdd iref 5u",
+        "riref vdd iref 20meg",
+        logic_pwl("px_rst", [reset_start, reset_end]),
+        logic_pwl("px_tx", [transfer_start, transfer_end]),
+        f"vvfd vfd 0 {vfd:.6f}",
+        f"xpix col px_rst px_tx vpix vfd 0 pixel qsig={charge:.6e}",
+        "xbias iref ib_ota ib_cmp ib_ramp vbn vbc vdd 0 bias",
+        "xcol col vbn vbc 0 colsrc",
+        "xlo ib_ota ib_ota 0 0 sg13_lv_nmos w=2u l=1u",
+        "xlc ib_cmp ib_cmp 0 0 sg13_lv_nmos w=2u l=1u",
+        "xlr ib_ramp ib_ramp 0 0 sg13_lv_nmos w=2u l=1u",
+        ".control",
+        "set num_threads=1",
+        "save col",
+        f"tran 0.5n {times['transfer_end'] + 5}n {times['window'][0] - 100}n 2n",
+        f"meas tran col_reset find v(col) at={times['reset_end'] - 1}n",
+        f"meas tran col_signal find v(col) at={times['transfer_end'] - 1}n",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def pixel_levels(corner, folder):
+    """Floating-diffusion reset level that puts the column's reset level at COLUMN_RESET_V, and the
+    column's swing per coulomb of transferred charge, from two short runs of the pixel alone."""
+    probe_charge = 0.5e-15
+    decks = {
+        f"pixel_{index}": pixel_deck(corner, vfd, charge, f"kahcds pixel level {index}")
+        for index, (vfd, charge) in enumerate(((1.70, 0.0), (1.80, probe_charge)))
+    }
+    results = run_parallel(decks, folder, ("col_reset", "col_signal"))
+    low, high = results["pixel_0"], results["pixel_1"]
+    slope = (high["col_reset"] - low["col_reset"]) / 0.10
+    if slope <= 0.3:
+        raise SimulationError(f"source follower gain {slope:.3f} is implausible")
+    vfd = 1.70 + (COLUMN_RESET_V - low["col_reset"]) / slope
+    swing_per_coulomb = (high["col_reset"] - high["col_signal"]) / probe_charge
+    return vfd, swing_per_coulomb
+
+
+def run_parallel(decks, folder, expect):
+    folder = Path(folder)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {name: pool.submit(run, deck, folder / name, name, expect)
+                   for name, deck in decks.items()}
+        return {name: future.result() for name, future in futures.items()}
+
+
+def code_of(figures, vdd):
+    return measure.code_from_levels([figures[f"bit{bit}"] for bit in range(10, -1, -1)], vdd)
+
+
+INTEGRATOR_CONTROLS = ("sa sa_b sae ta ta_b tae sb sb_b sbe tb tb_b tbe r0e r1e rp rp_b rn rn_b "
+                       "x0e x1e xp xp_b xn xn_b y0e y1e yu yu_b yc yc_b cre cu cu_b c0 c0o c0o_b c1 c1_b")
+LOGIC_INPUTS = ("lsa lta lsb ltb lrt lrp lxt lxp lyt lyc lcr lc0 lc0o lc1 laz lfire lrr lrun "
+                "lt6 lt5 lt4 lt3 lt2 lt1 lt0")
+
+
+def logic_pwl(name, edges, initial=0):
+    """A logic input with 50 ps edges at the given times (ns), toggling from initial."""
+    points = [f"0 {'{vdd}' if initial else '0'}"]
+    level = initial
+    for time in edges:
+        points.append(f"{time}n {'{vdd}' if level else '0'}")
+        level = 1 - level
+        points.append(f"{time + 0.05}n {'{vdd}' if level else '0'}")
+    return f"v{name} {name} 0 pwl({' '.join(points)})"
+
+
+def reference_step_deck(corner):
+    """The integrator, through its drivers, takes one reference step after reset."""
+    levels = {name: 0 for name in LOGIC_INPUTS.split()}
+    levels.update(lsa=1, lsb=1, lcr=1, lc0=1, laz=1, lrr=1, lt6=1)
+    edges = {"lcr": [60], "lc0o": [70], "laz": [80], "lrt": [100, 120], "lrp": [100, 120]}
+    lines = [corner.preamble("kahcds reference step"),
+             "vsup vdd 0 {vdd}"]
+    for name, level in (("vrefp", 0.85), ("vrefn", 0.35), ("vcm", 0.35), ("vu0", 0.55),
+                        ("vramp", 0.85), ("vz", 0.35), ("col", 0.60)):
+        lines += [f"v{name} {name}_src 0 {level}", f"r{name} {name}_src {name} 50",
+                  f"c{name} {name} 0 20p"]
+    lines += ["iiref vdd iref 5u", "riref vdd iref 20meg"]
+    for name in LOGIC_INPUTS.split():
+        lines.append(logic_pwl(name, edges.get(name, []), levels[name]))
+    lines += [
+        "xbias iref ib_ota ib_cmp ib_ramp vbn vbc vdd 0 bias",
+        f"xph {LOGIC_INPUTS}",
+        f"+ {INTEGRATOR_CONTROLS} az cclk rrst rrun t6 t5 t4 t3 t2 t1 t0 vdd 0 phases",
+        f"xint col vz vrefp vrefn vcm vu0 out {INTEGRATOR_CONTROLS} ib_ota vdd 0 integrator",
+        "xcmp out ramp cclk az q qb ib_cmp vdd 0 comparator",
+        "xramp ramp vramp rrst rrun t6 t5 t4 t3 t2 t1 t0 ib_ramp vdd 0 ramp",
+        ".control",
+        "set num_threads=1",
+        "save out",
+        "tran 0.05n 140n",
+        "meas tran out_before find v(out) at=99n",
+        "meas tran out_after find v(out) at=119.5n",
+        "let step = out_before - out_after",
+        "echo reference_step_v = $&step",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def ramp_slope_deck(corner, codes):
+    """One ramp with its own bias for each trim code, loaded by a comparator."""
+    lines = [corner.preamble("kahcds ramp slopes"), "vsup vdd 0 {vdd}",
+             "vvramp vramp_src 0 0.85", "rvramp vramp_src vramp 50", "cvramp vramp 0 20p",
+             "vu0 u0 0 0.55",
+             logic_pwl("rst", [50], 1), logic_pwl("run", [100]),
+             logic_pwl("az", [60], 1), "vclk clk 0 0"]
+    for index, code in enumerate(codes):
+        bits = " ".join("vdd" if (code >> bit) & 1 else "0" for bit in range(6, -1, -1))
+        lines += [f"iiref{index} vdd iref{index} 5u", f"riref{index} vdd iref{index} 20meg",
+                  f"xbias{index} iref{index} ibo{index} ibc{index} ibr{index} vbn{index} vbc{index} vdd 0 bias",
+                  f"xload{index} ibo{index} ibo{index} 0 0 sg13_lv_nmos w=2u l=1u",
+                  f"xramp{index} ramp{index} vramp rst run {bits} ibr{index} vdd 0 ramp",
+                  f"xcmp{index} u0 ramp{index} clk az q{index} qb{index} ibc{index} vdd 0 comparator"]
+    lines += [".control", "set num_threads=1",
+              "save " + " ".join(f"ramp{index}" for index in range(len(codes))),
+              "tran 0.1n 1400n"]
+    for index, code in enumerate(codes):
+        lines += [f"meas tran first{index} find v(ramp{index}) at=110n",
+                  f"meas tran last{index} find v(ramp{index}) at=1390n",
+                  f"let slope{index} = (first{index} - last{index}) / 128",
+                  f"echo slope_{code} = $&slope{index}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def trim_search(corner, folder):
+    """Trim code that matches the ramp's 128-count span to one reference step."""
+    decks = {"reference_step": reference_step_deck(corner),
+             "ramp_slopes": ramp_slope_deck(corner, (0, 127))}
+    expect = {"reference_step": ("reference_step_v",), "ramp_slopes": ("slope_0", "slope_127")}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = {name: pool.submit(run, deck, Path(folder) / name, name, expect[name])
+                   for name, deck in decks.items()}
+        results = {name: future.result() for name, future in futures.items()}
+    step = results["reference_step"]["reference_step_v"]
+    slopes = results["ramp_slopes"]
+    trim = measure.trim_for_span(slopes["slope_0"], slopes["slope_127"], step)
+    return trim, step, slopes
+
+
+TIMING_EDGES = {
+    "px_rst": [40], "lcr": [60], "lc0o": [70, 400], "laz": [90], "lsa": [100, 140],
+    "lta": [120, 140], "lrt": [120, 140, 500, 520], "lrp": [500, 520],
+    "px_tx": [200, 260], "lc0": [400], "lc1": [400], "lyt": [400, 460], "lyc": [410, 470],
+    "lxt": [540, 580], "lxp": [550, 590],
+}
+TIMING_WINDOWS = {
+    # name: (signal, settling starts, slot time available, ns)
+    "reset": ("out", 60, 30),
+    "transfer": ("out", 120, 20),
+    "column": ("col", 260, 90),
+    "flip": ("out", 400, 60),
+    "flip_release": ("out", 460, 20),
+    "align": ("out", 500, 20),
+}
+
+
+def timing_deck(corner, charge, vfd):
+    """Short run of the integrator on a real column through each settling event of the schedule."""
+    levels = {name: 0 for name in LOGIC_INPUTS.split()}
+    levels.update(lsa=1, lsb=1, lcr=1, lc0=1, laz=1, lrr=1, lt6=1)
+    lines = [corner.preamble("kahcds slot settling"),
+             f".include {ROOT / 'benches' / 'pixel.sp'}",
+             "vsup vdd 0 {vdd}", "vpixsrc vpix 0 {vpix}"]
+    for name, level in (("vrefp", 0.85), ("vrefn", 0.35), ("vcm", 0.35), ("vu0", 0.55),
+                        ("vramp", 0.85), ("vz", COLUMN_RESET_V - 0.5)):
+        lines += [f"v{name} {name}_src 0 {level}", f"r{name} {name}_src {name} 50", f"c{name} {name} 0 20p"]
+    lines += ["iiref vdd iref 5u", "riref vdd iref 20meg"]
+    for name in LOGIC_INPUTS.split():
+        lines.append(logic_pwl(name, TIMING_EDGES.get(name, []), levels[name]))
+    lines += [
+        logic_pwl("px_rst", TIMING_EDGES["px_rst"], 1),
+        logic_pwl("px_tx", TIMING_EDGES["px_tx"]),
+        f"vvfd vfd 0 {vfd:.6f}",
+        f"xpix col px_rst px_tx vpix vfd 0 pixel qsig={charge:.6e}",
+        "xbias iref ib_ota ib_cmp ib_ramp vbn vbc vdd 0 bias",
+        "xcol col vbn vbc 0 colsrc",
+        f"xph {LOGIC_INPUTS}",
+        f"+ {INTEGRATOR_CONTROLS} az cclk rrst rrun t6 t5 t4 t3 t2 t1 t0 vdd 0 phases",
+        f"xint col vz vrefp vrefn vcm vu0 out {INTEGRATOR_CONTROLS} ib_ota vdd 0 integrator",
+        "xcmp out ramp cclk az q qb ib_cmp vdd 0 comparator",
+        "xramp ramp vramp rrst rrun t6 t5 t4 t3 t2 t1 t0 ib_ramp vdd 0 ramp",
+        ".control",
+        "set num_threads=1",
+        "save out col",
+        "tran 0.02n 600n",
+        "wrdata timing.txt v(out) v(col)",
+        "meas tran gr_step find v(out) at=499n",
+        "meas tran gr_after find v(out) at=539n",
+        "meas tran cx_after find v(out) at=579n",
+        "let reference = gr_step - gr_after",
+        "let cx = gr_after - cx_after",
+        "echo reference_step_v = $&reference",
+        "echo cx_step_v = $&cx",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,81 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+FAILURES = ("error", "simulation interrupted", "timestep too small", "no simulations run",
+            "cannot recover", "singular matrix")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner_files():
+    """Header and cell netlist that signoff hands a command bench."""
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    except KeyError as missing:
+        raise SimulationError(f"{missing.args[0]} is not set; run this bench through signoff") from None
+    for path in (header, netlist):
+        if not path.is_file():
+            raise SimulationError(f"{path} does not exist")
+    return header, netlist
+
+
+def corner_value(name):
+    value = os.environ.get(f"SIGNOFF_{name.upper()}", "")
+    if not value:
+        raise SimulationError(f"SIGNOFF_{name.upper()} is not set")
+    return float(value)
+
+
+def write_init(folder):
+    """Run-folder .spiceinit: the one signoff set up, and the kit's trtol back for XSPICE.
+
+    ngspice drops trtol to 1 as soon as a deck holds an XSPICE device, which made a
+    conversion take seven times as many time points; the bridges already place a
+    breakpoint at every logic edge."""
+    shared = os.environ.get("SPICE_USERINIT_DIR")
+    if not shared or not (Path(shared) / ".spiceinit").is_file():
+        raise SimulationError("SPICE_USERINIT_DIR names no .spiceinit; run this bench through signoff")
+    (Path(folder) / ".spiceinit").write_text(f"source {Path(shared) / '.spiceinit'}\nset xtrtol=7\n")
+
+
+def parse_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def run(deck, folder, name, expect=(), timeout=3600):
+    """Run one ngspice deck in its own folder and return the figures it printed."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck_path = folder / f"{name}.sp"
+    deck_path.write_text(deck)
+    write_init(folder)
+    log_path = folder / f"{name}.log"
+    with open(log_path, "w") as log_file:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log_file,
+                                stderr=subprocess.STDOUT, text=True, timeout=timeout)
+    log = log_path.read_text(errors="replace")
+    problems = [line for line in log.splitlines()
+                if not FIGURE.match(line)
+                and any(word in line.lower() for word in FAILURES)
+                and "warning" not in line.lower() and "osdi" not in line.lower()]
+    if result.returncode != 0 or problems:
+        detail = problems[0] if problems else f"exit code {result.returncode}"
+        raise SimulationError(f"{name}: {detail} (log in {folder / (name + '.log')})")
+    figures = parse_figures(log)
+    missing = [key for key in expect if key not in figures]
+    if missing:
+        raise SimulationError(f"{name}: no value printed for {', '.join(missing)}")
+    return figures

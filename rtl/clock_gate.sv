@@ -1,0 +1,16 @@
+// Latch-based clock gate for the code counter and the comparator clock.
+`timescale 1ns/1ps
+module clock_gate (
+  input  logic clk,
+  input  logic enable,
+  output logic gated_clk
+);
+
+  logic enable_latched;
+
+  always_latch
+    if (!clk) enable_latched = enable;
+
+  assign gated_clk = clk & enable_latched;
+
+endmodule

@@ -1,0 +1,61 @@
+# Channel top level, drivers and sequencer
+
+The channel (`circuits/channel.sp`) joins the bias, column source, integrator, comparator, ramp and
+drivers, and runs the SystemVerilog sequencer in Icarus through ngspice's d_cosim. The sequencer's
+outputs reach the analog blocks only through the drivers in `circuits/phases.sp`. Its bridges are the
+only ideal elements in the channel, and they meet the drivers' input gates.
+
+## Drivers
+
+Every switch group has one logic control from the sequencer, registered on the 100 MHz clock, so
+all controls change at clock edges. The driver of each group is a four-stage delay line with taps
+at about 0.8 ns and 1.5 ns (tt) and one or two gates:
+
+| Output class | Closes | Opens | Used for |
+|---|---|---|---|
+| e (early) | full tap, about 1.5 ns | at the edge, about 0.2 ns | right plates, the reset short |
+| l (late) | full tap, about 1.6 ns | half tap, about 0.9 ns | left plates, transmission gates, Cf |
+| ne, nl | the same for the complement | | the second switch of a pair |
+
+Right plates therefore open before left plates move (bottom-plate sampling), and no switch closes
+before every switch sharing its edge has opened. The figures come from a transient of one gate at
+tt with 10 fF loads.
+
+## Sequencer
+
+`rtl/sequencer.sv` runs one conversion on `start`. The slot lengths and the events inside RESET,
+TRANSFER and ALIGN are in `rtl/kahcds_pkg.sv`. The comparator fires at the end of each transfer
+phase and is read on the falling clock edge, so a decision can steer the very next clock period.
+ALIGN needs this: an upward step samples vrefp one period after its decision.
+
+| Slot | Clocks | Events (clocks into the slot) |
+|---|---|---|
+| RESET | 12 | pixel reset 0 to 4, Cf reset 0 to 6, ramp reset released at 8, auto-zero released at 9, Cx step from 10 |
+| RST_INT | 64 | Cs_A samples odd cycles, Cs_B even cycles, each transfers in phi2 of the next cycle |
+| TRANSFER | 12 | transfer 16 at 2, pixel transfer pulse 1 to 7, flip at 4, Cy on vg 4 to 10 with its far plate at vcm 5 to 11 |
+| SIG_INT | 64 | as RST_INT, counting down |
+| ALIGN | 12 | transfer 16 at 2, step up or down at 6, step down at 10, Cx step from 8 |
+| RAMP | 132 | comparator clocked every period until it trips |
+| DONE | 2 | code latched |
+
+The code counter and the comparator's RAMP clock each pass through a latch-based clock gate, so
+they see the 100 MHz clock only in periods where they count or fire.
+
+## Failures and fixes
+
+- d_cosim with Icarus stalled for good as soon as an output bit above bit 6 toggled in a 39-bit
+  output vector, even with nothing else in the deck. A 32-bit vector and two vectors of 19 and
+  20 bits ran normally. The sequencer's outputs now come in two vectors. Found with a sequencer-only
+  deck of sources, bridges and resistors, 30 ns long.
+- The first form of the sequencer kept its decode in an `always_comb` block with local variables.
+  It simulated correctly in Icarus alone, and we moved the decode into an automatic function while
+  chasing the stall above. The function form stays because it reads better.
+- ngspice sets trtol to 1 for every deck with an XSPICE device. With that, one conversion took more
+  than 13 minutes of a core. The command benches restore trtol 7 through `set xtrtol=7` in their run
+  folder's `.spiceinit`, since the bridges put a breakpoint on every logic edge anyway.
+- With an operating point, the channel spent minutes in gmin and source stepping at every digital
+  event of time zero. The conversion decks start from `uic`, with the start pulse 208 ns later, by
+  which time the bias and references have settled.
+- The first drivers gave every group all six outputs and an input buffer, 660 transistors in all,
+  80 % of the channel. Gates now carry only the outputs they use (about 300 transistors), which
+  roughly halved the time of a conversion run.
