@@ -26,13 +26,19 @@ def main(name):
     folder = corner.folder / "work"
     vvp = bench.build_sequencer(folder)
 
-    trim, step, slopes = bench.trim_search(corner, folder)
+    times = bench.conversion_times()
+    vfd, swing_per_coulomb = bench.pixel_levels(corner, folder)
+
+    # the column's reset level in the channel itself, read beside the trim search, sets vz
+    reset_run = bench.conversion_deck(corner, vvp, vfd, 0.35, 0.0, 64, times["reset_end"] + 5,
+                                      "kahcds column reset level")
+    trim, step, _, extra = bench.trim_search(corner, folder,
+                                             {"reset_level": (reset_run, ("col_reset",))})
+    column_reset = extra["reset_level"]["col_reset"]
     print(f"trim = {trim}")
     print(f"reference_step_mv = {step * 1e3:.4f}")
-    vfd, swing_per_coulomb = bench.pixel_levels(corner, folder)
-    column_reset = bench.COLUMN_RESET_V
+    print(f"note: column reset level {column_reset:.4f} V with the diffusion reset to {vfd:.4f} V")
 
-    times = bench.conversion_times()
     decks = {}
     for case, (code, delta) in CASES[name].items():
         charge = code / measure.CODES_PER_VOLT / swing_per_coulomb
@@ -46,8 +52,10 @@ def main(name):
         code = bench.code_of(figures, corner.vdd)
         swing = figures["col_reset"] - figures["col_signal"]
         errors[case] = measure.code_error_lsb(code, swing)
+        misplaced = figures["col_reset"] - (column_reset - 0.5 - CASES[name][case][1]) - 0.5
         print(f"code_{case} = {code}")
-        print(f"note: {case} swing {swing * 1e3:.3f} mV, code {code}, error {errors[case]:+.2f} LSB")
+        print(f"note: {case} reset level {misplaced * 1e3:+.1f} mV from vz + 0.5 V, swing {swing * 1e3:.3f} mV, "
+              f"code {code}, error {errors[case]:+.2f} LSB")
     print(f"code_error_lsb = {abs(measure.worst(errors.values())):.3f}")
 
     if name == "channel":

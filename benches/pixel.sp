@@ -15,7 +15,11 @@ ctx tx_hi fd 0.05f
 btx fd vss i={qsig/tx_len}*0.5*(1+tanh(20*(v(px_tx)-vdd/2)))
 
 * SOURCE FOLLOWER AND SELECT
-xsf vpix fd sfo vss sg13_hv_nmos w=5u l=0.45u as=1.5p ad=1.5p ps=10.6u pd=10.6u   $ gm 225 uS at 20 uA
+* The diffusion floats while the column is sampled, so it follows the column through the
+* follower's Cgs and the column settles slower than 2 pF over gm. A 20 um follower gives the
+* column the 12 ns time constant that the sampling schedule needs; its gate then dominates the
+* diffusion, so this bench pixel's conversion gain is well below 100 uV per electron.
+xsf vpix fd sfo vss sg13_hv_nmos w=20u l=0.45u as=6p ad=6p ps=40.6u pd=40.6u    $ column time constant 12 ns, see below
 xsel sfo vpix col vss sg13_hv_nmos w=5u l=0.45u as=1.5p ad=1.5p ps=10.6u pd=10.6u  $ select held on
 xline col vss cparasitic c=2p
 .ends pixel

@@ -271,18 +271,24 @@ def ramp_slope_deck(corner, codes):
     return "\n".join(lines) + "\n"
 
 
-def trim_search(corner, folder):
-    """Trim code that matches the ramp's 128-count span to one reference step."""
+def trim_search(corner, folder, extra=None):
+    """Trim code that matches the ramp's 128-count span to one reference step. Decks in extra,
+    name to (deck, expected figures), run beside the search and their figures come back too."""
     decks = {"reference_step": reference_step_deck(corner),
              "ramp_slopes": ramp_slope_deck(corner, (0, 127))}
     expect = {"reference_step": ("reference_step_v",), "ramp_slopes": ("slope_0", "slope_127")}
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    for name, (deck, figures) in (extra or {}).items():
+        decks[name] = deck
+        expect[name] = figures
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
         futures = {name: pool.submit(run, deck, Path(folder) / name, name, expect[name])
                    for name, deck in decks.items()}
         results = {name: future.result() for name, future in futures.items()}
     step = results["reference_step"]["reference_step_v"]
     slopes = results["ramp_slopes"]
     trim = measure.trim_for_span(slopes["slope_0"], slopes["slope_127"], step)
+    if extra:
+        return trim, step, slopes, {name: results[name] for name in extra}
     return trim, step, slopes
 
 

@@ -34,7 +34,7 @@ def corner_value(name):
     return float(value)
 
 
-def write_init(folder):
+def write_init(folder, loose=True):
     """Run-folder .spiceinit: the one signoff set up, and the kit's trtol back for XSPICE.
 
     ngspice drops trtol to 1 as soon as a deck holds an XSPICE device, which made a
@@ -43,7 +43,8 @@ def write_init(folder):
     shared = os.environ.get("SPICE_USERINIT_DIR")
     if not shared or not (Path(shared) / ".spiceinit").is_file():
         raise SimulationError("SPICE_USERINIT_DIR names no .spiceinit; run this bench through signoff")
-    (Path(folder) / ".spiceinit").write_text(f"source {Path(shared) / '.spiceinit'}\nset xtrtol=7\n")
+    lines = [f"source {Path(shared) / '.spiceinit'}"] + (["set xtrtol=7"] if loose else [])
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
 def parse_figures(text):
@@ -55,13 +56,25 @@ def parse_figures(text):
     return figures
 
 
-def run(deck, folder, name, expect=(), timeout=3600):
-    """Run one ngspice deck in its own folder and return the figures it printed."""
+def run(deck, folder, name, expect=(), timeout=3600, loose=True):
+    """Run one ngspice deck in its own folder and return the figures it printed.
+
+    A deck that stops on 'timestep too small' is run once more with ngspice's strict XSPICE
+    trtol, which is slower but got past every such stop seen so far."""
+    try:
+        return _run(deck, folder, name, expect, timeout, loose)
+    except SimulationError as error:
+        if not loose or "timestep too small" not in str(error).lower():
+            raise
+    return _run(deck, folder, name, expect, timeout, False)
+
+
+def _run(deck, folder, name, expect, timeout, loose):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck_path = folder / f"{name}.sp"
     deck_path.write_text(deck)
-    write_init(folder)
+    write_init(folder, loose)
     log_path = folder / f"{name}.log"
     with open(log_path, "w") as log_file:
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log_file,

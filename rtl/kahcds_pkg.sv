@@ -31,7 +31,7 @@ package kahcds_pkg;
   localparam int AZ_END       = 9;
   localparam int CX1_AT       = 10;   // right plate to vg; left plate follows one period later
   localparam int PX_TX_AT     = 1;
-  localparam int PX_TX_END    = 7;
+  localparam int PX_TX_END    = 5;
   localparam int FLIP_AT      = 4;
   localparam int CY_END       = 10;
   localparam int CX2_AT       = 8;    // inside ALIGN, with the second reference step

@@ -1,0 +1,47 @@
+import pytest
+
+from kahcds import spice
+from kahcds.spice import SimulationError
+
+DIVIDER = """divider
+v1 a 0 1.2
+r1 a b 1k
+r2 b 0 3k
+.control
+op
+let half = v(b)
+echo "tap_v = $&half"
+.endc
+.end
+"""
+
+
+@pytest.fixture
+def init_dir(tmp_path, monkeypatch):
+    folder = tmp_path / "init"
+    folder.mkdir()
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(folder))
+    return folder
+
+
+def test_run_returns_printed_figures(tmp_path, init_dir):
+    figures = spice.run(DIVIDER, tmp_path / "run", "divider", ("tap_v",))
+    assert figures["tap_v"] == pytest.approx(0.9)
+
+
+def test_run_fails_on_a_missing_figure(tmp_path, init_dir):
+    with pytest.raises(SimulationError, match="gain_db"):
+        spice.run(DIVIDER, tmp_path / "run", "divider", ("gain_db",))
+
+
+def test_run_fails_on_a_broken_deck(tmp_path, init_dir):
+    broken = DIVIDER.replace("r2 b 0 3k", "x2 b 0 missing_block")
+    with pytest.raises(SimulationError):
+        spice.run(broken, tmp_path / "run", "broken", ("tap_v",))
+
+
+def test_run_needs_the_shared_init(tmp_path, monkeypatch):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    with pytest.raises(SimulationError, match="SPICE_USERINIT_DIR"):
+        spice.run(DIVIDER, tmp_path / "run", "divider", ("tap_v",))
