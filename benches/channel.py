@@ -6,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from kahcds import bench, measure  # noqa: E402
 
-FULL_SCALE = 2048
+PROBE_SWING = 0.25
 # name: (target code, reset level misplacement in V)
 CASES = {
     "channel": {"boundary_above": (1024 + 3, 0.0)},
@@ -27,14 +27,18 @@ def main(name):
     vvp = bench.build_sequencer(folder)
 
     times = bench.conversion_times()
-    vfd, swing_per_coulomb = bench.pixel_levels(corner, folder)
+    vfd, pixel_swing_per_coulomb = bench.pixel_levels(corner, folder)
 
-    # the column's reset level in the channel itself, read beside the trim search, sets vz
-    reset_run = bench.conversion_deck(corner, vvp, vfd, 0.35, 0.0, 64, times["reset_end"] + 5,
-                                      "kahcds column reset level")
+    # A channel run up to the end of TRANSFER, beside the trim search, gives the column's reset
+    # level (which sets vz) and its swing per coulomb with the input capacitors on the column.
+    probe_charge = PROBE_SWING / pixel_swing_per_coulomb
+    probe_run = bench.conversion_deck(corner, vvp, vfd, bench.COLUMN_RESET_V - 0.5, probe_charge, 64,
+                                      times["transfer_end"] + 5, "kahcds column probe")
     trim, step, _, extra = bench.trim_search(corner, folder,
-                                             {"reset_level": (reset_run, ("col_reset",))})
-    column_reset = extra["reset_level"]["col_reset"]
+                                             {"column_probe": (probe_run, ("col_reset", "col_signal"))})
+    probe = extra["column_probe"]
+    column_reset = probe["col_reset"]
+    swing_per_coulomb = (probe["col_reset"] - probe["col_signal"]) / probe_charge
     print(f"trim = {trim}")
     print(f"reference_step_mv = {step * 1e3:.4f}")
     print(f"note: column reset level {column_reset:.4f} V with the diffusion reset to {vfd:.4f} V")

@@ -4,7 +4,8 @@ Design review of the channel plan
 The plan of the channel was reviewed before any circuit existed. The reviewers worked concrete cases
 through it by hand and reported only faults they could show. The first review (A1 to C5) was folded into
 the plan before design started. A second reading of the corrected plan found five more cases (D1 to D5),
-which were checked against the circuits and logic of the first transistor channel.
+which were checked against the circuits and logic of the first transistor channel. Building that
+channel showed one more (E1).
 
 Severity is serious where the case breaks a limit of the specification, and minor otherwise. "Covered by"
 names the bench, row or test that shows the case, or the pending row under which it waits for its part.
@@ -143,3 +144,27 @@ Second review
        while the mean is at most 128 walks to the wrong end of the range.
      - The search keeps a bit while the mean of B - A is at least 128.
      - pending (calibration logic not built); the ramp bench shows the slope rising with the code
+
+Found in the first transistor channel
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - E1
+     - serious
+     - The floating diffusion follows the column through the source follower's Cgs, so the column's
+       time constant is 2 pF over a fraction of gm. With a 5 um follower on 1.6 fF it was 17 ns and
+       20 ns under the input capacitors' kicks, not the 13 ns the schedule assumes. At tt the column
+       had not settled at the end of RESET and TRANSFER, and the kicks left the sampled levels 9 mV
+       low, so codes came out 20 to 60 LSB off the swing.
+     - The bench pixel's follower is 20 um wide, which brings the column to 12 ns, and the transfer
+       pulse ends 70 ns before the end of TRANSFER instead of 50 ns. A real pixel with 1.6 fF is
+       slower, so the column's settling stays open for the architecture.
+     - channel_tt and channel at tt; slots (column settling); pending row column_settling

@@ -120,8 +120,10 @@ def conversion_deck(corner, vvp, vfd, vz, qsig, trim, stop_ns, title):
          if stop_ns > times["transfer_end"] else "echo col_signal = 0"),
         *([f"meas tran bit{bit} find v(code{bit}) at={times['done']}n" for bit in range(11)]
           if stop_ns > times["done"] else []),
-        *([f"meas tran supply_charge integ i(vsup) from={times['window'][0]}n to={times['window'][1]}n",
-           f"meas tran pixel_charge integ i(vpixsrc) from={times['window'][0]}n to={times['window'][1]}n"]
+        *([f"meas tran supply_q integ i(vsup) from={times['window'][0]}n to={times['window'][1]}n",
+           f"meas tran pixel_q integ i(vpixsrc) from={times['window'][0]}n to={times['window'][1]}n",
+           "echo supply_charge = $&supply_q",
+           "echo pixel_charge = $&pixel_q"]
           if stop_ns >= times["window"][1] else []),
         ".endc",
         ".end",

@@ -26,7 +26,32 @@ gaps.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic with estimated wire loads, none from a layout. They come from one
+`signoff run signoff/kahcds.toml` of the first channel at the five corners of the specification
+(tt, ss_cold, ss_hot, ff_cold, ff_hot). In that run the channel benches stopped on a parsing fault of
+their power figure after every conversion had finished, so their codes and power were read from the
+run's ngspice logs. The fault is fixed, and CI runs the benches whole.
+
+| Row | Limit | tt | Worst corner | Status |
+|---|---|---|---|---|
+| OTA settling to 0.05 % (ota_step) | 16 ns | 12.5 ns | 21.0 ns, ss_cold | pending |
+| Transfer-loop phase margin (ota_loop) | 60 deg | 71.7 deg | 65.3 deg, ss_cold | met |
+| Reset-loop phase margin (ota_reset) | 60 deg | 67.0 deg | 56.6 deg, ss_cold | pending |
+| Preamplifier auto-zero phase margin (comparator) | 60 deg | 94.6 deg | 91.2 deg, ss_cold | met |
+| Conversion time (slots) | 3000 ns | 2980 ns | 2980 ns | met |
+| Least slot margin after settling (slots) | 0 ns | 1.77 ns | 0.25 ns, ss_hot | met |
+| Ramp span against one reference step, trimmed (span) | 0.39 % | 0.013 % | 0.158 %, ff_cold | met |
+| Ramp span untrimmed, trim 64 (span) | reported | 0.62 % | 16.1 %, ff_hot | reported |
+| Input-referred noise, estimate (noise) | 200 uV | 166 uV | 190 uV, ff_hot | met |
+| Channel power (channel) | 400 uW | 317 uW | | met |
+| Conversions across the range, reset level 30 mV off (channel_tt) | 16 LSB | 9.1 LSB | | met |
+| One conversion near a coarse boundary (channel) | 8 LSB | 9.2 LSB | 14.0 LSB, ss_hot | pending |
+| Column source current (colsrc) | 19 to 21 uA | 20.08 uA | 20.23 uA, ff_hot | met |
+| Column source at col = 0.30 V (colsrc) | 19 uA | 19.99 uA | 19.94 uA, ss_hot | met |
+
+The model rows (DNL, missing codes, span across mismatch, model agreement), the sequencer's bench,
+reset test and flow, the layout of the integrator and the 40 MHz stretch are not built yet. They
+stand in `signoff/pending` with the rows above that are not met.
 
 ## Use
 

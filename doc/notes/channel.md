@@ -41,6 +41,27 @@ ALIGN needs this: an upward step samples vrefp one period after its decision.
 The code counter and the comparator's RAMP clock each pass through a latch-based clock gate, so
 they see the 100 MHz clock only in periods where they count or fire.
 
+## Bench pixel and column
+
+The bench pixel is an sg13_hv_nmos source follower on a 1.6 fF floating diffusion, with a select
+switch, 2 pF of column line and bench models for the reset and transfer charge. The diffusion floats
+while the channel samples, so it follows the column through the follower's Cgs, and the column's time
+constant is 2 pF over a fraction of gm. An AC run of the column (diffusion floating, tt) gave:
+
+| Follower W/L (um) | Column time constant (ns) |
+|---|---|
+| 0.5 / 0.45 | 32 |
+| 1 / 0.45 | 25 |
+| 2 / 0.45 | 21 |
+| 5 / 0.45 | 17 |
+| 10 / 0.45 | 15 |
+| 20 / 0.45 | 12 |
+
+The bench uses 20/0.45 um so that the column meets the 13 ns that the sampling schedule assumes.
+Its gate then dominates the diffusion, so the bench pixel's conversion gain is well below the
+100 uV per electron of a real 1.6 fF diffusion. A real pixel is therefore slower than this bench, and
+the column's settling is open work for the architecture.
+
 ## Failures and fixes
 
 - d_cosim with Icarus stalled for good as soon as an output bit above bit 6 toggled in a 39-bit
@@ -59,3 +80,19 @@ they see the 100 MHz clock only in periods where they count or fire.
 - The first drivers gave every group all six outputs and an input buffer, 660 transistors in all,
   80 % of the channel. Gates now carry only the outputs they use (about 300 transistors), which
   roughly halved the time of a conversion run.
+- The first conversions at tt (5 um follower, transfer pulse ending 50 ns before the end of
+  TRANSFER) came out 20 to 60 LSB off the settled swing. The column had not settled at the end of
+  RESET (3.7 mV short of its level) or TRANSFER, and the input capacitors' kicks left every sampled
+  level from the third sample on about 9 mV below the unkicked column. The follower went to 20 um
+  and the transfer pulse now ends 70 ns before the end of TRANSFER.
+- The ramp's DAC reference needs about 19 us from power-up (see the ramp note). A conversion
+  started 1.6 us after power-up read no trip and gave code 387 for a swing of 75.7 mV.
+- One conversion stopped on 'timestep too small' during RAMP, near its trip. The command benches run
+  such a deck once more with the strict XSPICE trtol.
+- In the first whole run the boundary pair landed at codes 995 and 1000, not across 1024. The charge
+  per code came from a run of the pixel alone, whose swing per coulomb was 2 % above the channel's.
+  The benches now take the reset level and the swing per coulomb from a channel run up to the end
+  of TRANSFER, run beside the trim search.
+- In the same run the benches' power figure was lost, because ngspice prints an integral with its
+  limits after the value and the figure parser takes only bare `name = value` lines. The deck now
+  echoes the two charges on lines of their own.
