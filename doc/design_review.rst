@@ -114,7 +114,8 @@ Second review
        asks for 2 VCM - u, 0.4 V below u0 - w and below the OTA's swing.
      - Cy = 2 Cf, precharged between VU0 and VCM, is put on the virtual ground at the flip and its
        far plate moved from VU0 to VCM, which adds exactly 2 Cf (VU0 - VCM).
-     - ota_step.flip_error_pct; slots (flip settling); every channel conversion
+     - row flip_error (ota_step, pending at three corners); slots (flip settling); every channel
+       conversion
    * - D2
      - serious
      - Cr moved its right plate only when a decision asked for charge, so each delivery carried

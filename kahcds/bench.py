@@ -199,6 +199,16 @@ INTEGRATOR_CONTROLS = ("sa sa_b sae ta ta_b tae sb sb_b sbe tb tb_b tbe r0e r1e 
                        "x0e x1e xp xp_b xn xn_b y0e y1e yu yu_b yc yc_b cre cu cu_b c0 c0o c0o_b c1 c1_b")
 LOGIC_INPUTS = ("lsa lta lsb ltb lrt lrp lxt lxp lyt lyc lcr lc0 lc0o lc1 laz lfire lrr lrun "
                 "lt6 lt5 lt4 lt3 lt2 lt1 lt0")
+# bias, drivers, integrator, comparator and ramp as the channel joins them, for block benches
+# that drive the drivers' logic inputs from sources
+DRIVEN_BLOCKS = [
+    "xbias iref ib_ota ib_cmp ib_ramp vbn vbc vdd 0 bias",
+    f"xph {LOGIC_INPUTS}",
+    f"+ {INTEGRATOR_CONTROLS} az cclk rrst rrun t6 t5 t4 t3 t2 t1 t0 vdd 0 phases",
+    f"xint col vz vrefp vrefn vcm vu0 out {INTEGRATOR_CONTROLS} ib_ota vdd 0 integrator",
+    "xcmp out ramp cclk az q qb ib_cmp vdd 0 comparator",
+    "xramp ramp vramp rrst rrun t6 t5 t4 t3 t2 t1 t0 ib_ramp vdd 0 ramp",
+]
 
 
 def logic_pwl(name, edges, initial=0):
@@ -227,12 +237,7 @@ def reference_step_deck(corner):
     for name in LOGIC_INPUTS.split():
         lines.append(logic_pwl(name, edges.get(name, []), levels[name]))
     lines += [
-        "xbias iref ib_ota ib_cmp ib_ramp vbn vbc vdd 0 bias",
-        f"xph {LOGIC_INPUTS}",
-        f"+ {INTEGRATOR_CONTROLS} az cclk rrst rrun t6 t5 t4 t3 t2 t1 t0 vdd 0 phases",
-        f"xint col vz vrefp vrefn vcm vu0 out {INTEGRATOR_CONTROLS} ib_ota vdd 0 integrator",
-        "xcmp out ramp cclk az q qb ib_cmp vdd 0 comparator",
-        "xramp ramp vramp rrst rrun t6 t5 t4 t3 t2 t1 t0 ib_ramp vdd 0 ramp",
+        *DRIVEN_BLOCKS,
         ".control",
         "set num_threads=1",
         "save out",
@@ -329,13 +334,8 @@ def timing_deck(corner, charge, vfd):
         logic_pwl("px_tx", TIMING_EDGES["px_tx"]),
         f"vvfd vfd 0 {vfd:.6f}",
         f"xpix col px_rst px_tx vpix vfd 0 pixel qsig={charge:.6e}",
-        "xbias iref ib_ota ib_cmp ib_ramp vbn vbc vdd 0 bias",
         "xcol col vbn vbc 0 colsrc",
-        f"xph {LOGIC_INPUTS}",
-        f"+ {INTEGRATOR_CONTROLS} az cclk rrst rrun t6 t5 t4 t3 t2 t1 t0 vdd 0 phases",
-        f"xint col vz vrefp vrefn vcm vu0 out {INTEGRATOR_CONTROLS} ib_ota vdd 0 integrator",
-        "xcmp out ramp cclk az q qb ib_cmp vdd 0 comparator",
-        "xramp ramp vramp rrst rrun t6 t5 t4 t3 t2 t1 t0 ib_ramp vdd 0 ramp",
+        *DRIVEN_BLOCKS,
         ".control",
         "set num_threads=1",
         "save out col",
