@@ -1,8 +1,9 @@
 # Run times
 
 These come from the first whole `signoff run signoff/kahcds.toml` on 8 cores, with about 10 to 15
-simulations running at once for most of it. The spec check took 2140 s (36 min) in all, above the
-30 minutes that CI aims at. Times are the spans between the first and last file each run wrote, so
+simulations running at once for most of it. The spec check took 2140 s (36 min) in all. The run of
+.ci/run on a clean clone that followed took 2626 s (44 min) for the spec check, because the channel
+benches had grown a probe run. Both are above the 30 minutes that CI aims at. Times are the spans between the first and last file each run wrote, so
 they include waiting for a core.
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
