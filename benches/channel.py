@@ -44,10 +44,11 @@ def main(name):
     print(f"note: column reset level {column_reset:.4f} V with the diffusion reset to {vfd:.4f} V")
 
     decks = {}
+    vz = {}
     for case, (code, delta) in CASES[name].items():
         charge = code / measure.CODES_PER_VOLT / swing_per_coulomb
-        vz = column_reset - 0.5 - delta
-        decks[case] = bench.conversion_deck(corner, vvp, vfd, vz, charge, trim, times["end"],
+        vz[case] = column_reset - 0.5 - delta
+        decks[case] = bench.conversion_deck(corner, vvp, vfd, vz[case], charge, trim, times["end"],
                                             f"kahcds conversion {case}")
     results = bench.run_parallel(decks, folder, ("col_reset", "col_signal", "supply_charge"))
 
@@ -56,7 +57,7 @@ def main(name):
         code = bench.code_of(figures, corner.vdd)
         swing = figures["col_reset"] - figures["col_signal"]
         errors[case] = measure.code_error_lsb(code, swing)
-        misplaced = figures["col_reset"] - (column_reset - 0.5 - CASES[name][case][1]) - 0.5
+        misplaced = figures["col_reset"] - vz[case] - 0.5
         print(f"code_{case} = {code}")
         print(f"note: {case} reset level {misplaced * 1e3:+.1f} mV from vz + 0.5 V, swing {swing * 1e3:.3f} mV, "
               f"code {code}, error {errors[case]:+.2f} LSB")

@@ -12,7 +12,7 @@ UNTRIMMED = 64
 def main():
     corner = bench.Corner()
     folder = corner.folder / "work"
-    trim, step, _ = bench.trim_search(corner, folder)
+    trim, step, _, _ = bench.trim_search(corner, folder)
     codes = (trim, UNTRIMMED) if trim != UNTRIMMED else (trim,)
     expect = tuple(f"slope_{code}" for code in codes)
     slopes = spice.run(bench.ramp_slope_deck(corner, codes), folder / "ramp_trimmed", "ramp_trimmed", expect)

@@ -280,7 +280,8 @@ def ramp_slope_deck(corner, codes):
 
 def trim_search(corner, folder, extra=None):
     """Trim code that matches the ramp's 128-count span to one reference step. Decks in extra,
-    name to (deck, expected figures), run beside the search and their figures come back too."""
+    name to (deck, expected figures), run beside the search, and their figures come back as the
+    last item, by name."""
     decks = {"reference_step": reference_step_deck(corner),
              "ramp_slopes": ramp_slope_deck(corner, (0, 127))}
     expect = {"reference_step": ("reference_step_v",), "ramp_slopes": ("slope_0", "slope_127")}
@@ -294,9 +295,7 @@ def trim_search(corner, folder, extra=None):
     step = results["reference_step"]["reference_step_v"]
     slopes = results["ramp_slopes"]
     trim = measure.trim_for_span(slopes["slope_0"], slopes["slope_127"], step)
-    if extra:
-        return trim, step, slopes, {name: results[name] for name in extra}
-    return trim, step, slopes
+    return trim, step, slopes, {name: results[name] for name in extra or {}}
 
 
 TIMING_EDGES = {

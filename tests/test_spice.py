@@ -45,3 +45,30 @@ def test_run_needs_the_shared_init(tmp_path, monkeypatch):
     monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
     with pytest.raises(SimulationError, match="SPICE_USERINIT_DIR"):
         spice.run(DIVIDER, tmp_path / "run", "divider", ("tap_v",))
+
+
+def test_timestep_stop_is_run_again_with_strict_trtol(tmp_path, monkeypatch):
+    calls = []
+
+    def stopping(deck, folder, name, expect, timeout, loose):
+        calls.append(loose)
+        if loose:
+            raise SimulationError(f"{name}: doAnalyses: TRAN:  Timestep too small; time = 1e-6")
+        return {"tap_v": 0.9}
+
+    monkeypatch.setattr(spice, "_run", stopping)
+    assert spice.run(DIVIDER, tmp_path, "divider", ("tap_v",)) == {"tap_v": 0.9}
+    assert calls == [True, False]
+
+
+def test_other_failures_are_not_run_again(tmp_path, monkeypatch):
+    calls = []
+
+    def failing(deck, folder, name, expect, timeout, loose):
+        calls.append(loose)
+        raise SimulationError(f"{name}: singular matrix")
+
+    monkeypatch.setattr(spice, "_run", failing)
+    with pytest.raises(SimulationError, match="singular"):
+        spice.run(DIVIDER, tmp_path, "divider", ("tap_v",))
+    assert calls == [True]
