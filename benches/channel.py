@@ -6,19 +6,69 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from kahcds import bench, measure  # noqa: E402
 
-PROBE_SWING = 0.25
+COARSE = 128
 # name: (target code, reset level misplacement in V)
 CASES = {
-    "channel": {"boundary_above": (1024 + 3, 0.0)},
+    "channel": {"boundary_above": (1024 + 6, 0.0)},
     "channel_tt": {
-        "boundary_above": (1024 + 3, 0.0),
-        "boundary_below": (1024 - 3, 0.0),
+        "boundary_above": (1024 + 5, 0.0),
+        "boundary_below": (1024 - 5, 0.0),
         "low_high_reset": (12, 0.030),
         "low_low_reset": (12, -0.030),
         "top_high_reset": (2030, 0.030),
         "top_low_reset": (2030, -0.030),
     },
 }
+AIM_CODE = 1024 + 6
+# fine count that the boundary conversion must read, raw code modulo 128
+BOUNDARY_FINE = (2, 10)
+
+
+def fine_count(code):
+    return code % COARSE
+
+
+def in_window(case, code):
+    """Whether a boundary case reads what it was aimed at."""
+    if case == "boundary_above":
+        return code // COARSE == 8 and BOUNDARY_FINE[0] <= fine_count(code) <= BOUNDARY_FINE[1]
+    if case == "boundary_below":
+        return code // COARSE == 7
+    return True
+
+
+class Aim:
+    """Charge and vz for a wanted code, from the channel's own offset and column swing."""
+
+    def __init__(self, column_reset, swing_per_coulomb, offset=0.0):
+        self.column_reset = column_reset
+        self.swing_per_coulomb = swing_per_coulomb
+        self.offset = offset
+
+    def charge(self, code):
+        return (code - self.offset) / measure.CODES_PER_VOLT / self.swing_per_coulomb
+
+    def vz(self, delta):
+        return self.column_reset - 0.5 - delta
+
+    def learn(self, charge, figures, code):
+        swing = figures["col_reset"] - figures["col_signal"]
+        self.column_reset = figures["col_reset"]
+        self.swing_per_coulomb = swing / charge
+        self.offset = code - measure.CODES_PER_VOLT * swing
+
+
+def convert(corner, vvp, vfd, folder, trim, aim, cases, tag):
+    """One conversion for each case, name to (code, delta); returns figures, code, charge and vz
+    by case."""
+    times = bench.conversion_times()
+    plan = {case: (aim.charge(code), aim.vz(delta)) for case, (code, delta) in cases.items()}
+    decks = {f"{case}{tag}": bench.conversion_deck(corner, vvp, vfd, vz, charge, trim, times["end"],
+                                                   f"kahcds conversion {case}")
+             for case, (charge, vz) in plan.items()}
+    results = bench.run_parallel(decks, folder, ("col_reset", "col_signal", "supply_charge"))
+    return {case: (results[f"{case}{tag}"], bench.code_of(results[f"{case}{tag}"], corner.vdd), *plan[case])
+            for case in cases}
 
 
 def main(name):
@@ -26,45 +76,54 @@ def main(name):
     folder = corner.folder / "work"
     vvp = bench.build_sequencer(folder)
 
-    times = bench.conversion_times()
     vfd, pixel_swing_per_coulomb = bench.pixel_levels(corner, folder)
-
-    # A channel run up to the end of TRANSFER, beside the trim search, gives the column's reset
-    # level (which sets vz) and its swing per coulomb with the input capacitors on the column.
-    probe_charge = PROBE_SWING / pixel_swing_per_coulomb
-    probe_run = bench.conversion_deck(corner, vvp, vfd, bench.COLUMN_RESET_V - 0.5, probe_charge, 64,
-                                      times["transfer_end"] + 5, "kahcds column probe")
-    trim, step, _, extra = bench.trim_search(corner, folder,
-                                             {"column_probe": (probe_run, ("col_reset", "col_signal"))})
-    probe = extra["column_probe"]
-    column_reset = probe["col_reset"]
-    swing_per_coulomb = (probe["col_reset"] - probe["col_signal"]) / probe_charge
+    trim, step, _, _ = bench.trim_search(corner, folder)
     print(f"trim = {trim}")
     print(f"reference_step_mv = {step * 1e3:.4f}")
-    print(f"note: column reset level {column_reset:.4f} V with the diffusion reset to {vfd:.4f} V")
+    print(f"note: diffusion reset to {vfd:.4f} V for a column reset level of {bench.COLUMN_RESET_V} V")
 
-    decks = {}
-    vz = {}
-    for case, (code, delta) in CASES[name].items():
-        charge = code / measure.CODES_PER_VOLT / swing_per_coulomb
-        vz[case] = column_reset - 0.5 - delta
-        decks[case] = bench.conversion_deck(corner, vvp, vfd, vz[case], charge, trim, times["end"],
-                                            f"kahcds conversion {case}")
-    results = bench.run_parallel(decks, folder, ("col_reset", "col_signal", "supply_charge"))
+    # AIM
+    # A first conversion gives the channel's offset and the column's swing with the input
+    # capacitors on it; the cases are aimed with both, and a boundary case that misses its
+    # window is aimed once more.
+    aim = Aim(bench.COLUMN_RESET_V, pixel_swing_per_coulomb)
+    first = convert(corner, vvp, vfd, folder, trim, aim, {"aim": (AIM_CODE, 0.0)}, "")["aim"]
+    figures, code, charge, _ = first
+    aim.learn(charge, figures, code)
+    print(f"note: aim conversion read {code} ({code // COARSE} coarse, {fine_count(code)} fine), channel offset "
+          f"{aim.offset:+.2f} LSB against the settled swing")
 
+    results = {}
+    if name == "channel" and in_window("boundary_above", code):
+        results["boundary_above"] = first
+    pending = {case: CASES[name][case] for case in CASES[name] if case not in results}
+    for attempt in range(2):
+        if not pending:
+            break
+        results.update(convert(corner, vvp, vfd, folder, trim, aim, pending, f"_{attempt}"))
+        missed = [case for case in pending if not in_window(case, results[case][1])]
+        if missed:
+            figures, code, charge, _ = results[missed[0]]
+            aim.learn(charge, figures, code)
+        pending = {case: CASES[name][case] for case in missed}
+    if pending:
+        sys.exit(f"channel bench: {', '.join(pending)} missed its window after two aims")
+
+    # CODES
     errors = {}
-    for case, figures in results.items():
-        code = bench.code_of(figures, corner.vdd)
+    for case, (figures, code, charge, vz) in results.items():
         swing = figures["col_reset"] - figures["col_signal"]
         errors[case] = measure.code_error_lsb(code, swing)
-        misplaced = figures["col_reset"] - vz[case] - 0.5
+        misplaced = figures["col_reset"] - vz - 0.5
         print(f"code_{case} = {code}")
+        print(f"fine_{case} = {fine_count(code)}")
         print(f"note: {case} reset level {misplaced * 1e3:+.1f} mV from vz + 0.5 V, swing {swing * 1e3:.3f} mV, "
-              f"code {code}, error {errors[case]:+.2f} LSB")
+              f"code {code} ({code // COARSE} coarse, {fine_count(code)} fine), error {errors[case]:+.2f} LSB")
     print(f"code_error_lsb = {abs(measure.worst(errors.values())):.3f}")
 
     if name == "channel":
-        figures = results["boundary_above"]
+        figures = results["boundary_above"][0]
+        times = bench.conversion_times()
         window = times["window"][1] - times["window"][0]
         power = (-figures["supply_charge"] * corner.vdd - figures["pixel_charge"] * corner.vpix) / (window * 1e-9)
         print(f"power_uw = {power * 1e6:.2f}")

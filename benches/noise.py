@@ -15,6 +15,8 @@ RESIDUE_GAIN = 4.0
 RAMP_NS = 1320.0
 COLUMN_F = 2e-12
 WHITE_HZ = 1e6
+# plate nets of each capacitor of the integrator network
+CAPACITORS = {"cs": ("sa_r", "sa_l"), "cr": ("r_r", "r_l"), "cf": ("f_t", "f_b"), "cy": ("y_r", "y_l")}
 # at most two ngspice runs at a time on the shared machine
 WORKERS = 2
 
@@ -27,17 +29,16 @@ def spectrum(path):
 
 
 def run_all(corner, folder):
-    integrator = spice.ROOT / "circuits" / "integrator.sp"
-    sizes = {
-        "cs": noise.instance_size(integrator, "xcsa"),
-        "cr": noise.instance_size(integrator, "xcr"),
-        "cc": noise.instance_size(spice.ROOT / "circuits" / "comparator.sp", "xcca"),
-    }
+    network = spice.ROOT / "circuits" / "integrator_network.sp"
+    sizes = {name: noise.capacitor_units(network, "integrator_network", plates)
+             for name, plates in CAPACITORS.items()}
+    sizes["cc"] = [noise.instance_size(spice.ROOT / "circuits" / "comparator.sp", "xcca")]
     results = {"capacitors": spice.run(noise.capacitor_deck(corner, sizes), folder / "capacitors",
-                                       "capacitors", ("cs_f", "cr_f", "cc_f"))}
-    ratio = results["capacitors"]["cr_f"] / results["capacitors"]["cs_f"]
+                                       "capacitors", tuple(f"{name}_f" for name in sizes))}
+    caps = results["capacitors"]
     decks = {
-        "transfer": (noise.ota_sampled_deck(corner, ratio), ("charge_total",)),
+        "transfer": (noise.ota_sampled_deck(corner, caps["cr_f"] / caps["cs_f"]), ("charge_total",)),
+        "flip": (noise.flip_deck(corner, caps["cy_f"] / caps["cs_f"]), ("flip_total",)),
         "hold": (noise.ota_hold_deck(corner), ("hold_total",)),
         "comparator": (noise.comparator_deck(corner), ("rppd_ohm", "rppd_density", "preamp_common_v")),
         "ramp": (noise.ramp_deck(corner), ("ramp_current_a", "ramp_capacitance_f")),
@@ -58,20 +59,34 @@ def main():
 
     # KT/C OF THE CAPACITORS
     caps = results["capacitors"]
-    cs, cr, cc = caps["cs_f"], caps["cr_f"], caps["cc_f"]
+    cs, cr, cf, cy, cc = (caps[f"{name}_f"] for name in ("cs", "cr", "cf", "cy", "cc"))
     terms = {
         "cs": measure.ktc_input_uv(cs, corner.temp, SAMPLES),
         "cr": measure.ktc_input_uv(cs ** 2 / cr, corner.temp, SAMPLES),
         "comparator_az": measure.ktc_rms_uv(cc, corner.temp, 2) / RESIDUE_GAIN,
+        # Cy leaves the output with its own kT/C, which the flip adds to the residue
+        "cy_precharge": measure.ktc_rms_uv(cy, corner.temp) * cy / cf / RESIDUE_GAIN,
+        # the two reference steps of ALIGN, each sampled once and not averaged
+        "align_cr": measure.ktc_rms_uv(cs ** 2 / cr, corner.temp, 4) / (SAMPLES / 2),
     }
-    notes.append(f"Cs {cs * 1e15:.1f} fF, Cr {cr * 1e15:.1f} fF and Cc {cc * 1e15:.1f} fF "
-                 f"from an AC run of cap_cmim at {corner.temp:g} C")
+    notes.append(f"Cs {cs * 1e15:.1f} fF, Cr {cr * 1e15:.1f} fF, Cf {cf * 1e15:.1f} fF, Cy {cy * 1e15:.1f} fF "
+                 f"and Cc {cc * 1e15:.1f} fF from an AC run of cap_cmim at {corner.temp:g} C")
+    notes.append("the Cf reset noise is not counted, since Cy is charged from the output after the reset "
+                 "and the flip takes it out again")
 
     # OTA SAMPLED AT THE END OF EACH TRANSFER
     # The charge output is already the voltage on Cs that carries the charge of Cs and Cr.
     frequency, density = spectrum(folder / "transfer" / "charge_noise.txt")
     charge_rms = measure.integrated_rms(frequency, density)
     terms["ota_sampled"] = measure.transfer_input_rms(charge_rms, cs, 0.0, SAMPLES) * 1e6
+    terms["align_ota"] = charge_rms * math.sqrt(2) / (SAMPLES / 2) * 1e6
+
+    # FLIP
+    frequency, density = spectrum(folder / "flip" / "flip_noise.txt")
+    flip_rms = measure.integrated_rms(frequency, density)
+    terms["flip"] = flip_rms / (SAMPLES / 2) * 1e6
+    notes.append(f"Cy leaves the virtual ground after the flip with {flip_rms * 1e6:.1f} uV rms as volts on Cs, "
+                 "switch and OTA noise from 10 kHz to 10 GHz, sampled once")
     frequency, density = spectrum(folder / "transfer" / "vg_noise.txt")
     vg_rms = measure.integrated_rms(frequency, density)
     vg_below = measure.integrated_rms(frequency[frequency <= 1e9], density[frequency <= 1e9])

@@ -20,7 +20,7 @@ xwq q vss cparasitic c=5f
 xwr ramp vss cparasitic c=10f
 
 * DRIVERS
-xph lsa lta lsb ltb lrt lrp lxt lxp lyt lyc lcr lc0 lc0o lc1 laz lfire lrr lrun
+xph lsa lta lsb ltb lrt lrp lxt lxp lyt lyc lyu lcr lc0 lc0o lc1 laz lfire lrr lrun
 + lt6 lt5 lt4 lt3 lt2 lt1 lt0
 + sa sa_b sae ta ta_b tae sb sb_b sbe tb tb_b tbe r0e r1e rp rp_b rn rn_b
 + x0e x1e xp xp_b xn xn_b y0e y1e yu yu_b yc yc_b cre cu cu_b c0 c0o c0o_b c1 c1_b
@@ -34,11 +34,11 @@ ain [tr6 tr5 tr4 tr3 tr2 tr1 tr0 q start rst_n clk]
 + [dt6 dt5 dt4 dt3 dt2 dt1 dt0 dq dstart drst dclk] channel_in
 aseq [dt6 dt5 dt4 dt3 dt2 dt1 dt0 dq dstart drst dclk]
 + [edone ec10 ec9 ec8 ec7 ec6 ec5 ec4 ec3 ec2 ec1 ec0 et6 et5 et4 et3 et2 et1 et0
-+  erun efi ept epr err eaz ec1f ec0o ec0f ecr eyc eyt exp ext erp ert etb esb eta esa]
++  erun efi ept epr err eaz ec1f ec0o ec0f ecr eyu eyc eyt exp ext erp ert etb esb eta esa]
 + kahcds_sequencer
-aout [esa eta esb etb ert erp ext exp eyt eyc ecr ec0f ec0o ec1f eaz err efi erun
+aout [esa eta esb etb ert erp ext exp eyt eyc eyu ecr ec0f ec0o ec1f eaz err efi erun
 +  et6 et5 et4 et3 et2 et1 et0]
-+ [lsa lta lsb ltb lrt lrp lxt lxp lyt lyc lcr lc0 lc0o lc1 laz lrr lfire lrun
++ [lsa lta lsb ltb lrt lrp lxt lxp lyt lyc lyu lcr lc0 lc0o lc1 laz lrr lfire lrun
 +  lt6 lt5 lt4 lt3 lt2 lt1 lt0] channel_out
 apix [epr ept] [px_rst px_tx] channel_out
 acode [ec10 ec9 ec8 ec7 ec6 ec5 ec4 ec3 ec2 ec1 ec0 edone]

@@ -61,7 +61,7 @@ xb2 n1 y vdd vss phases_inv wn=1u wp=2u
 .ends phases_buf
 
 * TOP
-.subckt phases lsa lta lsb ltb lrt lrp lxt lxp lyt lyc lcr lc0 lc0o lc1 laz lfire lrr lrun
+.subckt phases lsa lta lsb ltb lrt lrp lxt lxp lyt lyc lyu lcr lc0 lc0o lc1 laz lfire lrr lrun
 + lt6 lt5 lt4 lt3 lt2 lt1 lt0
 + sa sa_b sae ta ta_b tae sb sb_b sbe tb tb_b tbe r0e r1e rp rp_b rn rn_b
 + x0e x1e xp xp_b xn xn_b y0e y1e yu yu_b yc yc_b cre cu cu_b c0 c0o c0o_b c1 c1_b
@@ -79,7 +79,8 @@ xgrp lrp nc_r5 rp rp_b nc_r6 rn rn_b vdd vss phases_gate early=0 nlate=1
 xgxt lxt x1e nc_x1 nc_x2 x0e nc_x3 nc_x4 vdd vss phases_gate late=0 nearly=1
 xgxp lxp nc_x5 xp xp_b nc_x6 xn xn_b vdd vss phases_gate early=0 nlate=1
 xgyt lyt y1e nc_y1 nc_y2 y0e nc_y3 nc_y4 vdd vss phases_gate late=0 nearly=1
-xgyc lyc nc_y5 yc yc_b nc_y6 yu yu_b vdd vss phases_gate early=0 nlate=1
+xgyc lyc nc_y5 yc yc_b nc_y6 nc_y7 nc_y8 vdd vss phases_gate early=0
+xgyu lyu nc_y9 yu yu_b nc_y10 nc_y11 nc_y12 vdd vss phases_gate early=0
 
 * feedback capacitor
 xgcr lcr cre cu cu_b nc_c1 nc_c2 nc_c3 vdd vss phases_gate

@@ -197,7 +197,7 @@ def code_of(figures, vdd):
 
 INTEGRATOR_CONTROLS = ("sa sa_b sae ta ta_b tae sb sb_b sbe tb tb_b tbe r0e r1e rp rp_b rn rn_b "
                        "x0e x1e xp xp_b xn xn_b y0e y1e yu yu_b yc yc_b cre cu cu_b c0 c0o c0o_b c1 c1_b")
-LOGIC_INPUTS = ("lsa lta lsb ltb lrt lrp lxt lxp lyt lyc lcr lc0 lc0o lc1 laz lfire lrr lrun "
+LOGIC_INPUTS = ("lsa lta lsb ltb lrt lrp lxt lxp lyt lyc lyu lcr lc0 lc0o lc1 laz lfire lrr lrun "
                 "lt6 lt5 lt4 lt3 lt2 lt1 lt0")
 # bias, drivers, integrator, comparator and ramp as the channel joins them, for block benches
 # that drive the drivers' logic inputs from sources
@@ -225,7 +225,7 @@ def logic_pwl(name, edges, initial=0):
 def reference_step_deck(corner):
     """The integrator, through its drivers, takes one reference step after reset."""
     levels = {name: 0 for name in LOGIC_INPUTS.split()}
-    levels.update(lsa=1, lsb=1, lcr=1, lc0=1, laz=1, lrr=1, lt6=1)
+    levels.update(lsa=1, lsb=1, lyc=1, lcr=1, lc0=1, laz=1, lrr=1, lt6=1)
     edges = {"lcr": [60], "lc0o": [70], "laz": [80], "lrt": [100, 120], "lrp": [100, 120]}
     lines = [corner.preamble("kahcds reference step"),
              "vsup vdd 0 {vdd}"]
@@ -299,14 +299,14 @@ def trim_search(corner, folder, extra=None):
 
 
 TIMING_EDGES = {
-    "px_rst": [40], "lcr": [60], "lc0o": [70, 400], "laz": [90], "lsa": [100, 140],
+    "px_rst": [40], "lcr": [40], "lc0o": [40, 400], "lyu": [80], "laz": [90], "lsa": [100, 140],
     "lta": [120, 140], "lrt": [120, 140, 500, 520], "lrp": [500, 520],
-    "px_tx": [200, 260], "lc0": [400], "lc1": [400], "lyt": [400, 460], "lyc": [410, 470],
+    "px_tx": [200, 260], "lc0": [400], "lc1": [400], "lyt": [400, 460], "lyc": [410],
     "lxt": [540, 580], "lxp": [550, 590],
 }
 TIMING_WINDOWS = {
     # name: (signal, settling starts, slot time available, ns)
-    "reset": ("out", 60, 30),
+    "reset": ("out", 40, 40),
     "transfer": ("out", 120, 20),
     "column": ("col", 260, 90),
     "flip": ("out", 400, 60),
@@ -318,7 +318,7 @@ TIMING_WINDOWS = {
 def timing_deck(corner, charge, vfd):
     """Short run of the integrator on a real column through each settling event of the schedule."""
     levels = {name: 0 for name in LOGIC_INPUTS.split()}
-    levels.update(lsa=1, lsb=1, lcr=1, lc0=1, laz=1, lrr=1, lt6=1)
+    levels.update(lsa=1, lsb=1, lyu=1, lcr=1, lc0=1, laz=1, lrr=1, lt6=1)
     lines = [corner.preamble("kahcds slot settling"),
              f".include {ROOT / 'benches' / 'pixel.sp'}",
              "vsup vdd 0 {vdd}", "vpixsrc vpix 0 {vpix}"]

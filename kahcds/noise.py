@@ -16,8 +16,11 @@ NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?
 
 # integrator in orientation 1 holding its residue: Cf across the OTA by c1, every other
 # capacitor off the virtual ground
+# integrator just after the flip: Cf flipped, Cy between the virtual ground and vcm
+FLIP_CONTROLS = {"c1": 1, "c0": 0, "c0o": 0, "tae": 0, "tbe": 0, "r1e": 0, "x1e": 0, "y1e": 1,
+                 "y0e": 0, "yc": 1, "yu": 0, "cre": 0, "cu": 0, "r0e": 1, "x0e": 1}
 HOLD_CONTROLS = {"c1": 1, "c0": 0, "c0o": 0, "tae": 0, "tbe": 0, "r1e": 0, "x1e": 0, "y1e": 0,
-                 "cre": 0, "cu": 0, "r0e": 1, "x0e": 1, "y0e": 1}
+                 "cre": 0, "cu": 0, "r0e": 1, "x0e": 1, "y0e": 1, "yu": 0, "yc": 1}
 
 
 class NetlistError(ValueError):
@@ -41,6 +44,22 @@ def instance_size(path, name):
     if set(parameters) != {"w", "l"}:
         raise NetlistError(f"{name} in {path} lacks w or l")
     return spice_number(parameters["w"]), spice_number(parameters["l"])
+
+
+def capacitor_units(path, subcircuit, plates):
+    """w and l of every cap_cmim unit between the two plate nets, in metres."""
+    units = []
+    for line in subcircuit_text(path, subcircuit).splitlines():
+        fields = line.split("$")[0].split(";")[0].split()
+        if len(fields) < 4 or fields[3].lower() != "cap_cmim" or {fields[1], fields[2]} != set(plates):
+            continue
+        parameters = dict(re.findall(r"\b([wl])\s*=\s*(\S+)", " ".join(fields[4:]).lower()))
+        if set(parameters) != {"w", "l"}:
+            raise NetlistError(f"{fields[0]} in {path} lacks w or l")
+        units.append((spice_number(parameters["w"]), spice_number(parameters["l"])))
+    if not units:
+        raise NetlistError(f"{subcircuit} in {path} has no cap_cmim between {plates[0]} and {plates[1]}")
+    return units
 
 
 def subcircuit_text(path, name):
@@ -73,11 +92,12 @@ def diode_load(port):
 # CAPACITORS
 
 def capacitor_deck(corner, sizes):
-    """One cap_cmim for each named size, read by a 1 MHz AC run."""
+    """The cap_cmim units of each named capacitor in parallel, read by a 1 MHz AC run."""
     lines = [corner.preamble("kahcds noise capacitors")]
-    for name, (width, length) in sizes.items():
-        lines += [f"v{name} n{name} 0 dc 0 ac 1",
-                  f"x{name} n{name} 0 cap_cmim w={width:.6g} l={length:.6g}"]
+    for name, units in sizes.items():
+        lines.append(f"v{name} n{name} 0 dc 0 ac 1")
+        lines += [f"x{name}{index} n{name} 0 cap_cmim w={width:.6g} l={length:.6g}"
+                  for index, (width, length) in enumerate(units)]
     body = ["ac lin 1 1meg 1meg"]
     for name in sizes:
         body += [f"let {name} = abs(imag(i(v{name}))) / 6.283185307e6",
@@ -134,6 +154,22 @@ def ota_sampled_deck(corner, ratio):
         "wrdata charge_noise.txt onoise_spectrum",
         "setplot noise4",
         'echo "charge_total = $&onoise_total"',
+    )
+
+
+def flip_deck(corner, ratio):
+    """Noise of the charge that Cy takes from the virtual ground when it leaves after the flip,
+    as volts on Cs (ratio is Cy/Cs)."""
+    body = set_controls(loop_body(), FLIP_CONTROLS)
+    charge = f"echarge charge 0 xnet.y_r xnet.y_l {ratio:.6f}"
+    return "\n".join([corner.preamble("kahcds noise of the flip"), body, charge]) + "\n" + control_block(
+        "op",
+        "print v(out) v(vgo)",
+        f"noise v(charge) vinj {NOISE_SWEEP}",
+        "setplot noise1",
+        "wrdata flip_noise.txt onoise_spectrum",
+        "setplot noise2",
+        'echo "flip_total = $&onoise_total"',
     )
 
 

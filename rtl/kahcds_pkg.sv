@@ -26,7 +26,8 @@ package kahcds_pkg;
 
   // events inside RESET, TRANSFER and ALIGN, counted from the slot start
   localparam int PX_RST_END   = 4;
-  localparam int CF_RST_END   = 6;
+  localparam int CF_RST_END   = 4;
+  localparam int CY_PRE_END   = 8;    // Cy follows the output until here, before the auto-zero ends
   localparam int RAMP_RST_END = 8;
   localparam int AZ_END       = 9;
   localparam int CX1_AT       = 10;   // right plate to vg; left plate follows one period later
@@ -47,6 +48,7 @@ package kahcds_pkg;
     logic xt;        // Cx right plate on vg
     logic xp;        // Cx left plate on vrefp
     logic yt;        // Cy right plate on vg
+    logic yu;        // Cy left plate on out
     logic yc;        // Cy left plate on vcm
     logic cr;        // integrator reset
     logic c0;        // Cf bottom plate on vg
@@ -65,6 +67,7 @@ package kahcds_pkg;
     c          = '0;
     c.sa       = 1'b1;
     c.sb       = 1'b1;
+    c.yc       = 1'b1;
     c.cr       = 1'b1;
     c.c0       = 1'b1;
     c.az       = 1'b1;

@@ -76,6 +76,8 @@ module sequencer
     s.ctrl.c1       = n >= TRANSFER_AT + FLIP_AT;
     s.ctrl.ramp_rst = n < RAMP_RST_END || n >= DONE_AT;
     s.ctrl.az       = n < AZ_END || n >= DONE_AT;
+    s.ctrl.yu       = n < CY_PRE_END;
+    s.ctrl.yc       = n >= TRANSFER_AT + FLIP_AT + 1;
     s.ctrl.xt       = in_range(n, CX1_AT, CX1_AT + 4) ||
                       in_range(n, ALIGN_AT + CX2_AT, ALIGN_AT + CX2_AT + 4);
     s.ctrl.xp       = in_range(n, CX1_AT + 1, CX1_AT + 5) ||
@@ -111,7 +113,6 @@ module sequencer
       s.ctrl.fire  = t == 0;
       s.ctrl.px_tx = in_range(t, PX_TX_AT, PX_TX_END);
       s.ctrl.yt    = in_range(t, FLIP_AT, CY_END);
-      s.ctrl.yc    = in_range(t, FLIP_AT + 1, CY_END + 1);
       if (t == 2 && decision) s.step = STEP_UP;
     end
 

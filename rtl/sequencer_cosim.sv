@@ -5,7 +5,7 @@ module sequencer_cosim
 (
   input  logic [10:0] din,      // trim[6:0], cmp_q, start, rst_n, clk
   output logic [18:0] result,   // done, code[10:0], trim[6:0]
-  output logic [19:0] control   // ramp and comparator controls, then the switch groups
+  output logic [20:0] control   // ramp and comparator controls, then the switch groups
 );
 
   // d_cosim with Icarus stalls on an output vector wider than 32 bits,
@@ -24,7 +24,7 @@ module sequencer_cosim
 
   assign result  = {done, code, trim};
   assign control = {ramp_run, cmp_clk, ctrl.px_tx, ctrl.px_rst, ctrl.ramp_rst, ctrl.az, ctrl.c1,
-                    ctrl.c0o, ctrl.c0, ctrl.cr, ctrl.yc, ctrl.yt, ctrl.xp, ctrl.xt, ctrl.rp,
+                    ctrl.c0o, ctrl.c0, ctrl.cr, ctrl.yu, ctrl.yc, ctrl.yt, ctrl.xp, ctrl.xt, ctrl.rp,
                     ctrl.rt, ctrl.tb, ctrl.sb, ctrl.ta, ctrl.sa};
 
 endmodule

@@ -126,3 +126,28 @@ def test_instance_size_fails_on_missing_instance_or_size(tmp_path):
         noise.instance_size(path, "xcr")
     with pytest.raises(noise.NetlistError):
         noise.instance_size(path, "xcsa")
+
+
+def test_capacitor_units_gathers_every_unit_between_two_plates(tmp_path):
+    path = tmp_path / "network.sp"
+    path.write_text(".subckt other a b\nxc1 y_r y_l cap_cmim w=9u l=9u\n.ends other\n"
+                    ".subckt net y_r y_l f_t f_b\n"
+                    "xcy1 y_r y_l cap_cmim w=9u l=9u   $ unit\n"
+                    "xcy2 y_l y_r cap_cmim l=8u w=9u\n"
+                    "xcf1 f_t f_b cap_cmim w=4u l=4u\n"
+                    "xdum y_r y_r cap_cmim w=9u l=9u\n"
+                    ".ends net\n")
+    units = noise.capacitor_units(path, "net", ("y_r", "y_l"))
+    assert np.allclose(sorted(units), [(9e-6, 8e-6), (9e-6, 9e-6)], rtol=1e-9, atol=0)
+    assert np.allclose(noise.capacitor_units(path, "net", ("f_t", "f_b")), [(4e-6, 4e-6)], rtol=1e-9, atol=0)
+
+
+def test_capacitor_units_fails_on_missing_plates_or_size(tmp_path):
+    path = tmp_path / "network.sp"
+    path.write_text(".subckt net a b c\nxc1 a b cap_cmim w=9u\n.ends net\n")
+    with pytest.raises(noise.NetlistError):
+        noise.capacitor_units(path, "net", ("a", "c"))
+    with pytest.raises(noise.NetlistError):
+        noise.capacitor_units(path, "net", ("a", "b"))
+    with pytest.raises(noise.NetlistError):
+        noise.capacitor_units(path, "missing", ("a", "b"))
