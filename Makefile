@@ -1,9 +1,10 @@
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl convert test pytest signoff clean
+.PHONY: all rtl convert layout layout-png test pytest signoff clean
 
-all: rtl
+all: rtl layout
 
 rtl: build/rtl/sequencer.vvp
 
@@ -11,8 +12,15 @@ build/rtl/sequencer.vvp: rtl/kahcds_pkg.sv rtl/clock_gate.sv rtl/sequencer.sv rt
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
 
+# the drawn integrator core, from the kit's PCells
+layout:
+	$(PYTHON_EXE) layout/integrator.py
+
+layout-png: layout
+	$(PYTHON_EXE) layout/integrator.py --png doc/integrator_layout.png
+
 # one transistor conversion at tt, trim found on transistors first
-convert: rtl
+convert: rtl layout
 	signoff sim signoff/kahcds.toml channel --corner tt
 
 test: pytest signoff
@@ -20,7 +28,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:

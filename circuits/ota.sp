@@ -1,34 +1,63 @@
-* folded-cascode OTA, PMOS input, single-ended output
+* folded-cascode OTA, PMOS input, gain-boosted cascodes, single-ended output
 
 .subckt ota inp inn out ib vdd vss
 
 * BIAS FROM IB
-* ib takes the 10 uA reference from the bias block, every current below is a ratio of it
-xmb0 ib ib vss vss sg13_lv_nmos w=16u l=1.5u ng=2 as=4.64p ad=3.04p ps=33.2u pd=16.8u                $ reference diode, same length and density as the sinks
-xmb1 pd ib vss vss sg13_lv_nmos w=4.3u l=1.5u as=1.25p ad=1.25p ps=9.18u pd=9.18u                    $ about 3 uA into the pmos reference
-xmpd pd pd vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u                      $ pmos reference, about 3 uA
-xmb2 bp ib vss vss sg13_lv_nmos w=4u l=1.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u                      $ about 2 uA for the pmos cascode bias
-xmbp bp bp vdd vdd sg13_lv_pmos w=0.4u l=1u as=0.116p ad=0.116p ps=1.38u pd=1.38u                    $ narrow diode, one vsd above the pmos cascodes
-xmp2 bn pd vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u                      $ about 3 uA for the nmos cascode bias
-xmbn bn bn vss vss sg13_lv_nmos w=0.6u l=3u as=0.174p ad=0.174p ps=1.78u pd=1.78u                    $ long diode, one vds above the nmos cascodes
+* ib takes 10 uA from the bias block, every current below is a ratio of it
+xmb0 ib ib vss vss sg13_lv_nmos w=10u l=1u ng=2 as=2.9p ad=1.9p ps=21.16u pd=10.76u                                    $ reference diode, 5 um fingers like the sinks
+xmb1 pdc ib vss vss sg13_lv_nmos w=5u l=1u as=1.45p ad=1.45p ps=10.58u pd=10.58u                                       $ one finger, 4.5 uA into the pmos reference
+xmb1c pd bn pdc vss sg13_lv_nmos w=5u l=0.3u as=1.45p ad=1.45p ps=10.58u pd=10.58u                                     $ holds xmb1 at the sinks' vds, so tail and sinks track
+xmpd pd pd vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u                                        $ pmos reference, one 4 um finger of the tail
+xmb2 bp ib vss vss sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u                                          $ about 1.8 uA for the pmos cascode bias
+xmbp bp bp vdd vdd sg13_lv_pmos w=0.4u l=1u as=0.116p ad=0.116p ps=1.38u pd=1.38u                                      $ narrow diode, leaves the mirror 0.11 to 0.16 V of vsd
+xmp2 bn pd vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.58p ad=0.58p ps=4.58u pd=4.58u                                        $ about 2.2 uA for the nmos cascode bias
+xmbn bn bn vss vss sg13_lv_nmos w=0.6u l=3u as=0.174p ad=0.174p ps=1.78u pd=1.78u                                      $ long diode, a vgs above the fold reference
+xmfx vdd bn fr vss sg13_lv_nmos w=0.8u l=1.2u as=0.232p ad=0.232p ps=2.18u pd=2.18u                                    $ follower, fold reference fr at 0.12 to 0.17 V
+xmfy fr ib vss vss sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u                                          $ about 1.8 uA for the follower
 
 * INPUT PAIR AND TAIL
-xmt tail pd vdd vdd sg13_lv_pmos w=80u l=0.5u ng=8 as=17.2p ad=15.2p ps=103u pd=83u                  $ 100 uA tail, about 37 times the pmos reference
-xm1 fa inp tail tail sg13_lv_pmos w=96u l=0.3u ng=8 as=20.6p ad=18.2p ps=123u pd=99u                 $ weak inversion for gm, body on the tail
-xm2 fb inn tail tail sg13_lv_pmos w=96u l=0.3u ng=8 as=20.6p ad=18.2p ps=123u pd=99u                 $ matched to xm1
+xmt tail pd vdd vdd sg13_lv_pmos w=64u l=0.5u ng=16 as=12.96p ad=12.16p ps=78.48u pd=70.08u                            $ 74 uA at tt, 16 fingers of the reference
+xm1 fa inp tail tail sg13_lv_pmos w=192u l=0.2u ng=24 as=38.08p ad=36.48p ps=217.52u pd=201.12u                        $ weak inversion for gm, 8 um fingers, body on the tail
+xm2 fb inn tail tail sg13_lv_pmos w=192u l=0.2u ng=24 as=38.08p ad=36.48p ps=217.52u pd=201.12u                        $ matched to xm1
 
 * FOLDING SINKS
-xmna fa ib vss vss sg13_lv_nmos w=80u l=1.5u ng=4 as=19.2p ad=15.2p ps=122u pd=81.5u                 $ 72 uA, long for output resistance
-xmnb fb ib vss vss sg13_lv_nmos w=80u l=1.5u ng=4 as=19.2p ad=15.2p ps=122u pd=81.5u                 $ matched to xmna
+* 18 fingers against the tail's 16, so each sink carries more than the whole tail at every corner
+xmna fa ib vss vss sg13_lv_nmos w=90u l=1u ng=18 as=18.1p ad=17.1p ps=107.24u pd=96.84u                                $ 80 uA at tt, vdsat near 0.1 V
+xmnb fb ib vss vss sg13_lv_nmos w=90u l=1u ng=18 as=18.1p ad=17.1p ps=107.24u pd=96.84u                                $ matched to xmna
 
-* CASCODES
-xmca mg bn fa vss sg13_lv_nmos w=12u l=0.5u ng=2 as=3.48p ad=2.28p ps=25.2u pd=12.8u                 $ 21 uA, short so the fold-node pole stays high
-xmcb out bn fb vss sg13_lv_nmos w=12u l=0.5u ng=2 as=3.48p ad=2.28p ps=25.2u pd=12.8u                $ matched to xmca
-xm9 mg bp pa vdd sg13_lv_pmos w=24u l=0.5u ng=4 as=5.76p ad=4.56p ps=37.9u pd=25.5u                  $ wide for a low vsd at the top of the swing
-xm10 out bp pb vdd sg13_lv_pmos w=24u l=0.5u ng=4 as=5.76p ad=4.56p ps=37.9u pd=25.5u                $ matched to xm9
+* NMOS CASCODES
+xmca mg ga fa vss sg13_lv_nmos w=24u l=0.3u ng=4 as=5.76p ad=4.56p ps=37.92u pd=25.52u                                 $ 43 uA, gate load of its booster kept small
+xmcb out gb fb vss sg13_lv_nmos w=24u l=0.3u ng=4 as=5.76p ad=4.56p ps=37.92u pd=25.52u                                $ matched to xmca
 
-* OUTPUT MIRROR
-xm7 pa mg vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=4.64p ad=3.04p ps=33.2u pd=16.8u                 $ short, its gate load sets the mirror pole
-xm8 pb mg vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=4.64p ad=3.04p ps=33.2u pd=16.8u                 $ matched to xm7
+* NMOS CASCODE BOOSTERS
+* Each holds its fold node at fr. The pair's body is on vdd: the raised threshold leaves the
+* output device about 0.2 V of vsd above the cascode gate.
+xata ta pd vdd vdd sg13_lv_pmos w=8u l=0.5u as=2.32p ad=2.32p ps=16.58u pd=16.58u                                      $ 9 uA, the booster stays faster than the loop
+xaa1 da fr ta vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u                                         $ booster pair
+xaa2 ga fa ta vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u                                         $ matched to xaa1
+xaa3 da da vss vss sg13_lv_nmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u                                          $ short load, its mirror pole far above the booster's
+xaa4 ga da vss vss sg13_lv_nmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u                                          $ matched to xaa3
+xatb tb pd vdd vdd sg13_lv_pmos w=8u l=0.5u as=2.32p ad=2.32p ps=16.58u pd=16.58u                                      $ same as xata
+xab1 db fr tb vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u                                         $ booster pair
+xab2 gb fb tb vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u                                         $ matched to xab1
+xab3 db db vss vss sg13_lv_nmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u                                          $ same as xaa3
+xab4 gb db vss vss sg13_lv_nmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u                                          $ matched to xab3
+
+* PMOS CASCODES AND MIRROR
+xm9 mg bp pa vdd sg13_lv_pmos w=24u l=0.3u ng=4 as=5.76p ad=4.56p ps=37.92u pd=25.52u                                  $ short, the mirror node mg stays fast
+xm10 out gp pb pb sg13_lv_pmos w=24u l=0.3u ng=4 as=5.76p ad=4.56p ps=37.92u pd=25.52u                                 $ booster-driven, body on its source for a low vsg
+xm7 pa mg vdd vdd sg13_lv_pmos w=32u l=0.3u ng=4 as=7.68p ad=6.08p ps=49.92u pd=33.52u                                 $ short, its gate load sets the mirror pole
+xm8 pb mg vdd vdd sg13_lv_pmos w=32u l=0.3u ng=4 as=7.68p ad=6.08p ps=49.92u pd=33.52u                                 $ matched to xm7
+
+* PMOS CASCODE BOOSTER
+* It holds pb at pa. Its output po drives xm10 through a follower, which lifts po a vgs above gp
+* and gives the nmos pair room to work at the top of the output swing.
+xpt tp ib vss vss sg13_lv_nmos w=5u l=1u as=1.45p ad=1.45p ps=10.58u pd=10.58u                                         $ 4.5 uA tail
+xpp1 dp pa tp vss sg13_lv_nmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u                                           $ booster pair
+xpp2 po pb tp vss sg13_lv_nmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u                                           $ matched to xpp1
+xpp3 dp dp vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u                                        $ wide load, low vsg keeps xpp1 out of triode
+xpp4 po dp vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u                                        $ matched to xpp3
+xpf vdd po gp vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u                                        $ follower
+xpfs gp ib vss vss sg13_lv_nmos w=5u l=1u as=1.45p ad=1.45p ps=10.58u pd=10.58u                                        $ 4.5 uA for the follower
 
 .ends ota

@@ -169,3 +169,113 @@ Found in the first transistor channel
        pulse ends 70 ns before the end of TRANSFER instead of 50 ns. A real pixel with 1.6 fF is
        slower, so the column's settling stays open for the architecture.
      - channel_tt and channel at tt; slots (column settling); pending row column_settling
+
+Review of the first transistor channel
+--------------------------------------
+
+The first channel was read as netlists and waveforms (the OTA step at ss_cold and the six channel_tt
+conversions at tt). The code and DNL figures of the cases come from an ideal-loop calculation of the
+conversion with the named error added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - serious
+     - The OTA's DC gain of 48 to 53 dB leaks 0.5/A of w each cycle, worth 0.49 LSB of DNL at
+       50 dB and codes up to 8 LSB low near full scale. At tt the conversions read 4 to 9 LSB low.
+     - Gain-boosted NMOS cascodes, 66 dB at the least over an output of 0.30 to 0.80 V.
+     - row ota_dc_gain (ota_loop at every corner, at the output's worst level); model DNL pending
+   * - F2
+     - serious
+     - The OTA step at ss_cold has a 0.2 mV tail with a 5 ns time constant and settles in 21 ns,
+       because the folding sinks carry less than the tail and the output branches run at 21 uA.
+     - Sinks above the tail at every corner, output branches near the input devices' current and
+       the mirror pole well above the loop's unity-gain frequency.
+     - rows ota_settling, ota_phase_margin and ota_reset_phase_margin at every corner, and
+       ota_settling_drawn on the extracted core
+   * - F3
+     - serious
+     - The flip error is -2.3 % at ss_cold and +3.4 % at ff_hot, and it moves codes by up to
+       7.5 LSB with the reset misplacement. The one figure also holds the flip's injected charge.
+     - Flip gain within 0.5 %, measured from two flips at different w, so that gain and offset are
+       separate figures.
+     - rows flip_error, flip_gain_error and flip_gain_error_mismatch (ota_step); the offset is
+       printed for the model
+   * - F4
+     - serious
+     - The ramp's DAC reference needs 18.7 us from power-up, so every conversion simulated 25 us
+       of power-up, 89 % of the channel benches' time.
+     - A cascode bias from a stronger branch. The channel benches power up for 3 us.
+     - row ramp_start_up (startup deck at every corner); run times in the run notes
+   * - F5
+     - serious
+     - convert misses at four corners, from the leak of F1 and an offset of 3 to 5 LSB.
+     - F1 and F3 first, then D_off from the start-up offset measurement.
+     - row convert at every corner; D_off pending with the calibration logic
+   * - F6
+     - serious
+     - The boundary pair of channel_tt read 1011 and 1017 and crossed no coarse boundary, because
+       it was aimed by the settled swing alone.
+     - A first conversion gives the channel's offset and the column's swing, and the cases are
+       aimed with both. The convert case must read a fine count of 2 to 10 and the pair's coarse
+       counts must differ, or the bench aims once more and then fails.
+     - channel and channel_tt print each case's code and fine count
+   * - F7
+     - minor
+     - The bench pixel's 20 um follower is far from a real pixel. A 1 um follower on 1.6 fF gives the
+       column 25 to 30 ns, and the input capacitors' kicks then cost a gain error.
+     - The sampling bench measures the input gain error at every corner and against the follower
+       width at tt, and the datasheet states the source requirement.
+     - row input_gain (sampling, reported); pending row column_settling
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - G1
+     - serious
+     - A trim search that ends at t* and rounds between t* and t* - 1 picks a code a whole step fast
+       whenever t* ends in binary 00 or 11.
+     - The last dropped trial is always t* + 1. Both means are kept and the code nearer 128 wins,
+       on 64 pairs.
+     - pending (calibration_logic, sequencer_bench)
+   * - G2
+     - serious
+     - A trim law built from slopes at codes 0, 64 and 127 puts the model's code 32 1.2 steps off
+       the transistors' for a DAC within the half-step rule.
+     - The slope at code 0 and at each single bit, and the law built from the bit weights.
+     - rows ramp_trim_bits and ramp_trim_monotonic (ramp, across mismatch); the model is pending
+   * - G3
+     - serious
+     - Cy precharged from VU0 makes the flip invert about VU0, so the Cf reset noise appears twice
+       at the residue, and Cy's own kT/C was not in the estimate.
+     - Cy is charged from the integrator output after the Cf reset opens and before the auto-zero
+       ends. The estimate adds Cy's kT/C, the flip and the two ALIGN steps.
+     - row noise (terms cy_precharge, flip, align_cr and align_ota); rows flip_error and
+       flip_gain_error
+   * - G4
+     - minor
+     - A start-up path that lets go at a threshold leaves the weak reference to finish alone.
+     - A cascode bias from a stronger branch, always on.
+     - row ramp_start_up
+   * - G5
+     - minor
+     - The sampling slots cannot meet the 0.25 LSB rule, since what the column leaves at each
+       sampling instant is a gain.
+     - The slots bench keeps its slot list, and the input gain is a figure of its own.
+     - row input_gain (sampling)

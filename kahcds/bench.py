@@ -338,7 +338,7 @@ def timing_deck(corner, charge, vfd):
         ".control",
         "set num_threads=1",
         "save out col",
-        "tran 0.02n 600n",
+        "tran 0.1n 600n",
         "wrdata timing.txt v(out) v(col)",
         "meas tran gr_step find v(out) at=499n",
         "meas tran gr_after find v(out) at=539n",
