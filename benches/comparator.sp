@@ -88,7 +88,7 @@ echo "loop_gain_dc = $&gain_dc"
 
 * TRANSIENT
 save v(inp) v(inn) v(clk) v(q) v(qb) i(vdut) v(xdut.oa) v(xdut.ob)
-tran 0.1n 1400n 0 0.2n
+tran 0.1n 1700n 0 0.2n
 
 * REFERENCE LEVELS AT THE END OF AUTO-ZERO
 meas tran u0 find v(inp) at=290n
@@ -128,7 +128,8 @@ let delay_ns = 1e9*max(tq1 - tc1, tqb2 - tc2)
 * RAMP TRIP
 * Edges every 10 ns from 1005 ns; the ideal crossing falls 5 ns before the 31st. The preamplifier
 * output is read just before each edge, once the kick of the last one has settled, and its zero
-* is interpolated between edges to resolve below the 1 mV step of the clocked trip.
+* is interpolated between edges to resolve below the 1 mV step of the clocked trip. 68 edges
+* find a trip up to 38 mV late, which the latch offset reaches across mismatch.
 let trip_mv = 99
 let pz_mv = 99
 let ramp_errors = 0
@@ -137,7 +138,7 @@ let pfound = 0
 let dprev = 0
 let pprev = 0
 let k = 0
-while k < 38
+while k < 68
   let te = 1005n + 10n*k
   let ts = te + 4n
   let tp = te - 0.1n

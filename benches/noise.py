@@ -29,8 +29,8 @@ def spectrum(path):
 
 
 def run_all(corner, folder):
-    network = spice.ROOT / "circuits" / "integrator_network.sp"
-    sizes = {name: noise.capacitor_units(network, "integrator_network", plates)
+    # the cells as signoff simulates them, so the units of a drawn network are the extracted ones
+    sizes = {name: noise.capacitor_units(corner.netlist, "integrator_network", plates)
              for name, plates in CAPACITORS.items()}
     sizes["cc"] = [noise.instance_size(spice.ROOT / "circuits" / "comparator.sp", "xcca")]
     results = {"capacitors": spice.run(noise.capacitor_deck(corner, sizes), folder / "capacitors",
@@ -155,8 +155,8 @@ def main():
                  f"with the floating diffusion floating, follower gm {column['follower_gm_s'] * 1e6:.0f} uS")
 
     total = measure.quadrature(terms)
-    notes.append("an estimate from .noise and kT/C of the schematic, since ngspice devices are "
-                 "silent in transient")
+    notes.append("an estimate from .noise and kT/C of the cells as simulated here (the drawn network "
+                 "extracted, the rest schematic), since ngspice devices are silent in transient")
     for name, value in terms.items():
         print(f"term_{name}_uv = {value:.2f}")
     print(f"input_uv = {total:.2f}")

@@ -34,7 +34,9 @@ vt0 t0 0 {vdd*(code-2*floor(code/2))}
 .control
 set num_threads=1
 save out vdd#branch vddr#branch
-foreach c 0 127 64
+let slopes = vector(10)*0
+let n = 0
+foreach c 0 127 64 1 2 4 8 16 32
   alterparam code=$c
   reset
   tran 0.5n 1.55u
@@ -44,6 +46,8 @@ foreach c 0 127 64
   meas tran i_r avg vddr#branch from=220n to=1500n
   meas tran i_b avg vdd#branch from=220n to=1500n
   let slope = (v_a - v_b)/128*1000
+  let slopes[n] = slope
+  let n = n + 1
   let ped = (v_a + (v_a - v_b)*20/1280 - v_pre)*1000
   if $c = 0
     set slope_t0 = $&slope
@@ -75,6 +79,36 @@ foreach c 0 127 64
   echo "code $c slope $&slope pedestal $&ped"
 end
 let span_ratio = $slope_t127/$slope_t0
+
+* BIT WEIGHTS
+* Each bit's weight in trim steps, from the slope with that bit alone set. The code-to-code
+* step at each major transition is the bit's weight less all lower weights.
+let step = (slopes[1] - slopes[0])/127
+let weights = vector(7)*0
+let weights[6] = (slopes[2] - slopes[0])/step
+let bit = 0
+while bit < 6
+  let weights[bit] = (slopes[bit + 3] - slopes[0])/step
+  let bit = bit + 1
+end
+let bit_error_steps = 0
+let least_step = 99
+let lower = 0
+let bit = 0
+while bit < 7
+  let deviation = abs(weights[bit] - 2^bit)
+  if deviation > bit_error_steps
+    let bit_error_steps = deviation
+  end
+  let transition = weights[bit] - lower
+  if transition < least_step
+    let least_step = transition
+  end
+  let lower = lower + weights[bit]
+  let weight = weights[bit]
+  echo "note: bit $&bit weighs $&weight steps"
+  let bit = bit + 1
+end
 echo "slope_t0_mv_per_count = $slope_t0"
 echo "slope_t64_mv_per_count = $slope_t64"
 echo "slope_t127_mv_per_count = $slope_t127"
@@ -83,5 +117,7 @@ echo "nonlin_pct = $nonlin_pct"
 echo "pedestal_mv = $pedestal_mv"
 echo "ramp_vdd_ua = $ramp_vdd_ua"
 echo "bias_vdd_ua = $bias_vdd_ua"
+echo "bit_error_steps = $&bit_error_steps"
+echo "least_step = $&least_step"
 .endc
 .end

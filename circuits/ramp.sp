@@ -1,3 +1,40 @@
+* DAC UNITS
+* Binary groups of separate devices, so that every bit unit draws its own mismatch. With m, the
+* kit draws one width error for the whole group.
+.subckt ramp_units1 d g s
+xp d g s s sg13_lv_pmos w=0.6u l=16u as=0.174p ad=0.174p ps=1.78u pd=1.78u  ; four times the area of the fixed unit
+.ends ramp_units1
+
+.subckt ramp_units2 d g s
+xa d g s ramp_units1
+xb d g s ramp_units1
+.ends ramp_units2
+
+.subckt ramp_units4 d g s
+xa d g s ramp_units2
+xb d g s ramp_units2
+.ends ramp_units4
+
+.subckt ramp_units8 d g s
+xa d g s ramp_units4
+xb d g s ramp_units4
+.ends ramp_units8
+
+.subckt ramp_units16 d g s
+xa d g s ramp_units8
+xb d g s ramp_units8
+.ends ramp_units16
+
+.subckt ramp_units32 d g s
+xa d g s ramp_units16
+xb d g s ramp_units16
+.ends ramp_units32
+
+.subckt ramp_units64 d g s
+xa d g s ramp_units32
+xb d g s ramp_units32
+.ends ramp_units64
+
 .subckt ramp out vramp rst run t6 t5 t4 t3 t2 t1 t0 ib vdd vss
 
 * LOCAL COMPLEMENTS
@@ -23,55 +60,79 @@ xn_i0   t0b   t0   vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.
 * INPUT DIODE
 * Stacked diodes: the upper one sets the cascode gate, so every NMOS copy below sits at the
 * input's Vds without a separate cascode bias.
-xn_inc  ib    ib    ngin vss sg13_lv_nmos w=1u l=1u m=63 as=0.29p ad=0.29p ps=2.58u pd=2.58u   ; 63 cascode units, 79 nA each
-xn_in   ngin  ngin  vss  vss sg13_lv_nmos w=1u l=4u m=63 as=0.29p ad=0.29p ps=2.58u pd=2.58u   ; 63 units put I0 near 196 nA, for 2.0 pF plus the comparator's 37 fF
+xn_inc  ib    ib    ngin vss sg13_lv_nmos w=1u l=1u m=65 as=0.29p ad=0.29p ps=2.58u pd=2.58u   ; 65 cascode units, 77 nA each
+xn_in   ngin  ngin  vss  vss sg13_lv_nmos w=1u l=4u m=65 as=0.29p ad=0.29p ps=2.58u pd=2.58u   ; 65 units put I0 near 199 nA, for 2.0 pF plus the comparator's 37 fF
 
 * DAC REFERENCE
 * The DAC is PMOS because a 0.7 nA NMOS unit sits below its own Vgs = 0 leakage at ff, 85 C
 * (1.3 nA for 0.3/8 um); the PMOS unit leaks 12 pA there.
-xn_a    na    ngin  vss  vss sg13_lv_nmos w=1u l=4u as=0.29p ad=0.29p ps=2.58u pd=2.58u        ; one unit, 79 nA into the DAC reference
-xn_ac   vcp   ib    na   vss sg13_lv_nmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xp_rc   vcp   vcp   gp   vdd sg13_lv_pmos w=1u l=1u m=128 as=0.29p ad=0.29p ps=2.58u pd=2.58u  ; cascode unit, wide for headroom at ss
-xp_ru   gp    gp    vdd  vdd sg13_lv_pmos w=0.3u l=8u m=128 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; DAC unit, 128 of them carry 79 nA
+* The reference units feed an NMOS input unit, so nk sits at ngin when they carry 77 nA, and the
+* gate amplifier drives gp until it does. A diode on gp charged its 3 to 5 pF from the 79 nA
+* alone and took 19 us from power-up.
+xp_ru   nr    gp    vdd  vdd sg13_lv_pmos w=0.3u l=8u m=128 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; DAC unit, 128 of them carry 77 nA
+xp_rc   nk    vcp   nr   vdd sg13_lv_pmos w=0.3u l=0.3u m=128 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; cascode unit, keeps gp's swing off nk
+xn_k    nk    nk    vss  vss sg13_lv_nmos w=1u l=4u as=0.29p ad=0.29p ps=2.58u pd=2.58u        ; input unit, at ngin for 77 nA
+
+* GATE AMPLIFIER
+* Symmetric OTA with gp as its only high-impedance node, so gp's capacitance is the dominant
+* pole. The reference units' gate-drain feedthrough adds a right-half-plane zero a few MHz up,
+* so the crossover sits at 0.8 to 1.2 MHz with 52 to 57 deg of phase margin.
+xp_t    nt    vcp   vdd  vdd sg13_lv_pmos w=3u l=1u as=0.87p ad=0.87p ps=6.58u pd=6.58u       ; 1.5 uA tail, 1.5 times xp_b
+xp_a1   d1    nk    nt   vdd sg13_lv_pmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u       ; PMOS pair for the 0.13 to 0.3 V input level, its offset moves I0 by 5 % rms
+xp_a2   d2    ngin  nt   vdd sg13_lv_pmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xn_d1   d1    d1    vss  vss sg13_lv_nmos w=1u l=4u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xn_d2   d2    d2    vss  vss sg13_lv_nmos w=1u l=4u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xn_o1   gp    d1    vss  vss sg13_lv_nmos w=1u l=4u m=2 as=0.29p ad=0.29p ps=2.58u pd=2.58u   ; gain 2, 3 uA of slew
+xn_m2   m2    d2    vss  vss sg13_lv_nmos w=1u l=4u m=2 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xp_m2   m2    m2    vdd  vdd sg13_lv_pmos w=16u l=2u as=4.64p ad=4.64p ps=32.58u pd=32.58u
+xp_o2   gp    m2    vdd  vdd sg13_lv_pmos w=16u l=2u as=4.64p ad=4.64p ps=32.58u pd=32.58u    ; wide for 0.15 V of Vsd at ff, 85 C, where offset moves I0
+
+* CASCODE BIAS
+* vcp sits one diode below vdd, which leaves the units 0.16 to 0.27 V of Vsd at the corners.
+xn_bc   vcp   ib    nb   vss sg13_lv_nmos w=1u l=1u m=13 as=0.29p ad=0.29p ps=2.58u pd=2.58u  ; 13 units, 1.0 uA
+xn_b    nb    ngin  vss  vss sg13_lv_nmos w=1u l=4u m=13 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xp_b    vcp   vcp   vdd  vdd sg13_lv_pmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u          ; W/L 2 at 1 uA
 
 * TRIM CELLS
 * Each cell always conducts and is steered to the summing node or dumped to vss, so no cell
-* turns off and off-state leakage never adds to the ramp current.
+* turns off and off-state leakage never adds to the ramp current. The bit units have four times
+* the area of the fixed and reference units, so that each bit stays within half a step across
+* mismatch. The fixed cell only sets I0 and keeps the small unit, which halves gp's capacitance.
 xp_uf   cf1   gp    vdd  vdd sg13_lv_pmos w=0.3u l=8u m=254 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; fixed 0.8 I0, 254 units
-xp_cf   sum   vcp   cf1  vdd sg13_lv_pmos w=1u l=1u m=254 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xp_cf   sum   vcp   cf1  vdd sg13_lv_pmos w=0.3u l=0.3u m=254 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 
-xp_u6   c61   gp    vdd  vdd sg13_lv_pmos w=0.3u l=8u m=64 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; 64 units
-xp_c6   c6    vcp   c61  vdd sg13_lv_pmos w=1u l=1u m=64 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xu6     c61   gp    vdd  ramp_units64 ; 64 units
+xp_c6   c6    vcp   c61  vdd sg13_lv_pmos w=0.3u l=0.3u m=64 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 xp_s6   sum   t6b   c6    vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u   ; steering pair, low Vsd at nA currents
 xp_d6   vss   t6    c6    vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
-xp_u5   c51   gp    vdd  vdd sg13_lv_pmos w=0.3u l=8u m=32 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; 32 units
-xp_c5   c5    vcp   c51  vdd sg13_lv_pmos w=1u l=1u m=32 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xu5     c51   gp    vdd  ramp_units32 ; 32 units
+xp_c5   c5    vcp   c51  vdd sg13_lv_pmos w=0.3u l=0.3u m=32 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 xp_s5   sum   t5b   c5    vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xp_d5   vss   t5    c5    vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
-xp_u4   c41   gp    vdd  vdd sg13_lv_pmos w=0.3u l=8u m=16 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; 16 units
-xp_c4   c4    vcp   c41  vdd sg13_lv_pmos w=1u l=1u m=16 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xu4     c41   gp    vdd  ramp_units16 ; 16 units
+xp_c4   c4    vcp   c41  vdd sg13_lv_pmos w=0.3u l=0.3u m=16 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 xp_s4   sum   t4b   c4    vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xp_d4   vss   t4    c4    vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
-xp_u3   c31   gp    vdd  vdd sg13_lv_pmos w=0.3u l=8u m=8 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; 8 units
-xp_c3   c3    vcp   c31  vdd sg13_lv_pmos w=1u l=1u m=8 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xu3     c31   gp    vdd  ramp_units8 ; 8 units
+xp_c3   c3    vcp   c31  vdd sg13_lv_pmos w=0.3u l=0.3u m=8 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 xp_s3   sum   t3b   c3    vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 xp_d3   vss   t3    c3    vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 
-xp_u2   c21   gp    vdd  vdd sg13_lv_pmos w=0.3u l=8u m=4 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; 4 units
-xp_c2   c2    vcp   c21  vdd sg13_lv_pmos w=1u l=1u m=4 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xu2     c21   gp    vdd  ramp_units4 ; 4 units
+xp_c2   c2    vcp   c21  vdd sg13_lv_pmos w=0.3u l=0.3u m=4 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 xp_s2   sum   t2b   c2    vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 xp_d2   vss   t2    c2    vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 
-xp_u1   c11   gp    vdd  vdd sg13_lv_pmos w=0.3u l=8u m=2 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; 2 units
-xp_c1   c1    vcp   c11  vdd sg13_lv_pmos w=1u l=1u m=2 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xu1     c11   gp    vdd  ramp_units2 ; 2 units
+xp_c1   c1    vcp   c11  vdd sg13_lv_pmos w=0.3u l=0.3u m=2 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 xp_s1   sum   t1b   c1    vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 xp_d1   vss   t1    c1    vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 
-xp_u0   c01   gp    vdd  vdd sg13_lv_pmos w=0.3u l=8u m=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; 1 unit, 0.315 % of I0
-xp_c0   c0    vcp   c01  vdd sg13_lv_pmos w=1u l=1u m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xu0     c01   gp    vdd  ramp_units1 ; 1 unit, 0.315 % of I0
+xp_c0   c0    vcp   c01  vdd sg13_lv_pmos w=0.3u l=0.3u m=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 xp_s0   sum   t0b   c0    vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 xp_d0   vss   t0    c0    vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 

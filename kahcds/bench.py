@@ -7,9 +7,9 @@ from . import measure, schedule
 from .spice import ROOT, SimulationError, corner_files, corner_value, run
 
 CLOCK_NS = 10.0
-# The channel powers up from zero; the ramp's DAC reference needs about 19 us to settle
-# from there, so the clock and the start pulse wait 25 us.
-POWER_UP_NS = 25000.0
+# The channel powers up from zero, and the ramp's slope is within 0.1 % of its final value
+# 2 us later, so the clock and the start pulse wait 3 us.
+POWER_UP_NS = 3000.0
 FIRST_EDGE_NS = POWER_UP_NS + 5.0
 START_NS = POWER_UP_NS + 208.0
 COLUMN_RESET_V = 0.85

@@ -117,6 +117,29 @@ kickback worse, so at tt it shifted the trip by 10 mV and gave 8 errors. We have
 dominant term. Possible fixes are more preamplifier gain, storing the latch offset during auto-zero
 as well, or a trim.
 
+### Through signoff
+
+The comparator_trip row reports trip_mv across eight mismatch samples at tt with signoff's fixed
+seeds (`signoff sim signoff/kahcds.toml comparator --corner tt --samples 8`, schematic). The ramp
+test now runs 68 edges instead of 38, because one sample tripped more than 8 mV late and the bench
+printed its 99 mV marker for a trip not found.
+
+| Sample | errors | trip_mv | preamp_zero_mv |
+|---|---|---|---|
+| nominal | 0 | 0.34 | 0.24 |
+| 1 | 12 | 9.17 | 0.53 |
+| 2 | 14 | -1.63 | -0.40 |
+| 3 | 14 | -6.54 | 0.27 |
+| 4 | 0 | 0.34 | 0.30 |
+| 5 | 12 | 4.27 | 0.15 |
+| 6 | 14 | -4.57 | 0.28 |
+| 7 | 12 | 4.26 | -0.33 |
+| 8 | 14 | -1.62 | -0.22 |
+
+The spread is wider than in the six runs above, 5.2 mV rms at u, and seven of eight samples fail
+decisions at 0.5 to 2 mV of overdrive. The preamplifier's own residue stays within 0.6 mV, so the
+latch offset is the term to remove.
+
 ## Problems found and fixed
 
 - The SR latch first hung directly on the StrongARM outputs. Its gates load each side according
@@ -138,6 +161,6 @@ as well, or a trim.
 
 ## Not run
 
-- The mismatch spread was not run through signoff, and it was not run at other corners.
+- The mismatch spread was not run at other corners.
 - No transient noise was run (ngspice devices are silent in transient).
 - The timing between `az` and `clk` was tested only at the spacing given above.
