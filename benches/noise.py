@@ -61,13 +61,14 @@ def main():
     caps = results["capacitors"]
     cs, cr, cf, cy, cc = (caps[f"{name}_f"] for name in ("cs", "cr", "cf", "cy", "cc"))
     terms = {
-        "cs": measure.ktc_input_uv(cs, corner.temp, SAMPLES),
-        "cr": measure.ktc_input_uv(cs ** 2 / cr, corner.temp, SAMPLES),
+        # the sampling phase only: the transfer phase's switch noise is part of the OTA term
+        "cs": measure.ktc_input_uv(cs, corner.temp, SAMPLES, per_transfer=1),
+        "cr": measure.ktc_input_uv(cs ** 2 / cr, corner.temp, SAMPLES, per_transfer=1),
         "comparator_az": measure.ktc_rms_uv(cc, corner.temp, 2) / RESIDUE_GAIN,
         # Cy leaves the output with its own kT/C, which the flip adds to the residue
         "cy_precharge": measure.ktc_rms_uv(cy, corner.temp) * cy / cf / RESIDUE_GAIN,
-        # the two reference steps of ALIGN, each sampled once and not averaged
-        "align_cr": measure.ktc_rms_uv(cs ** 2 / cr, corner.temp, 4) / (SAMPLES / 2),
+        # the two reference steps of ALIGN, not averaged, their sampling phases alone as above
+        "align_cr": measure.ktc_rms_uv(cs ** 2 / cr, corner.temp, 2) / (SAMPLES / 2),
     }
     notes.append(f"Cs {cs * 1e15:.1f} fF, Cr {cr * 1e15:.1f} fF, Cf {cf * 1e15:.1f} fF, Cy {cy * 1e15:.1f} fF "
                  f"and Cc {cc * 1e15:.1f} fF from an AC run of cap_cmim at {corner.temp:g} C")
@@ -94,8 +95,8 @@ def main():
     notes.append(f"the OTA input node carries {vg_rms * 1e6:.1f} uV rms ({vg_below * 1e6:.1f} uV below 1 GHz) "
                  f"and would give {measure.transfer_input_rms(vg_rms, cs, cr, SAMPLES) * 1e6:.1f} uV "
                  "at the input, but its part above the loop bandwidth stays with Cf")
-    notes.append("the transfer switches' noise is counted in the OTA term and again in kT/C, "
-                 "so the OTA term is conservative")
+    notes.append("the transfer switches' noise is counted in the OTA term, so the kT/C of Cs and Cr "
+                 "counts only the sampling phase")
 
     # COMPARATOR DECISION
     gain_frequency, gain = spectrum(folder / "comparator" / "preamp_gain.txt")
@@ -124,17 +125,18 @@ def main():
     notes.append(f"integrator hold noise {hold_rms * 1e6:.1f} uV rms at u through the preamplifier's response")
 
     # RAMP CURRENT
+    # The reference loop's bandwidth sits near 1 MHz, so the spectrum is not white there; the term
+    # takes the whole spectrum through the ramp's own window, sin(pi f T)/(pi f).
     ramp = results["ramp"]
     frequency, density = spectrum(folder / "ramp" / "ramp_noise.txt")
     ramp_density = measure.density_at(frequency, density, WHITE_HZ)
-    terms["ramp"] = measure.ramp_trip_rms(ramp_density, RAMP_NS * 1e-9,
-                                          ramp["ramp_capacitance_f"]) * 1e6 / RESIDUE_GAIN
-    # cross-check on the whole spectrum through the ramp's own window, sin(pi f T)/(pi f)
+    white = measure.ramp_trip_rms(ramp_density, RAMP_NS * 1e-9, ramp["ramp_capacitance_f"])
     windowed = (RAMP_NS * 1e-9 / ramp["ramp_capacitance_f"]
                 * measure.integrated_rms(frequency, density, np.sinc(frequency * RAMP_NS * 1e-9)))
-    notes.append(f"the ramp's spectrum from 10 kHz through its window would give {windowed * 1e6 / RESIDUE_GAIN:.1f} uV")
+    terms["ramp"] = windowed * 1e6 / RESIDUE_GAIN
+    notes.append(f"the ramp's density at 1 MHz taken as white would give {white * 1e6 / RESIDUE_GAIN:.1f} uV")
     notes.append(f"ramp current {ramp['ramp_current_a'] * 1e9:.1f} nA with {ramp_density * 1e15:.2f} fA "
-                 f"per root hertz at 1 MHz taken as white, on {ramp['ramp_capacitance_f'] * 1e12:.3f} pF")
+                 f"per root hertz at 1 MHz, on {ramp['ramp_capacitance_f'] * 1e12:.3f} pF")
 
     # COLUMN SOURCE
     column = results["column"]

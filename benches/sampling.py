@@ -74,7 +74,7 @@ def deck(corner, column, title):
         ".control",
         "set num_threads=1",
         "save out col",
-        f"tran 0.1n {end + SETTLE_NS}n",
+        f"tran 0.5n {end + SETTLE_NS}n",
         "wrdata sampling.txt v(out) v(col)",
         f"meas tran u_from find v(out) at={cycle_start(MEASURED_FROM + 1) - 1}n",
         f"meas tran u_to find v(out) at={end - 1}n",

@@ -86,8 +86,8 @@ xmcun f_t cu vu0 vss sg13_lv_nmos w=0.6u l=0.3u as=0.174p ad=0.174p ps=1.78u pd=
 xmcup f_t cu_b vu0 vdd sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u         $ pmos half
 xmc0 f_b c0 vg vss sg13_lv_nmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.6u pd=16.6u                 $ bottom plate, inside the loop, wide, f_b's parasitic costs no flip gain
 xmc0on f_t c0o out vss sg13_lv_nmos w=3u l=0.3u as=0.87p ad=0.87p ps=6.58u pd=6.58u              $ top plate inside the loop, sized between phase margin and flip error
-xmc0op f_t c0o_b out vdd sg13_lv_pmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u           $ pmos half, barely conducts at 0.55 V at ss_cold
-xmc1t f_t c1 vg vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u                $ top plate to vg after the flip, in the loop for the whole signal half
+xmc0op f_t c0o_b out vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.58p ad=0.38p ps=5.16u pd=2.76u     $ pmos half, two fingers with f_t on the inner drain
+xmc1t f_t c1 vg vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.58p ad=0.38p ps=5.16u pd=2.76u       $ top plate to vg after the flip, two fingers with f_t on the inner drain
 xmc1n f_b c1 out vss sg13_lv_nmos w=4u l=0.3u as=1.16p ad=1.16p ps=8.58u pd=8.58u                $ bottom plate to out after the flip, wide
 xmc1p f_b c1_b out vdd sg13_lv_pmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.6u pd=16.6u             $ pmos half
 * The flip leaves the charge of c0 and y0e on vg when they open. This dummy, on from the flip

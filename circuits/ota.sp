@@ -26,8 +26,8 @@ xmna fa ib vss vss sg13_lv_nmos w=90u l=1u ng=18 as=18.1p ad=17.1p ps=107.24u pd
 xmnb fb ib vss vss sg13_lv_nmos w=90u l=1u ng=18 as=18.1p ad=17.1p ps=107.24u pd=96.84u                                $ matched to xmna
 
 * NMOS CASCODES
-xmca mg ga fa vss sg13_lv_nmos w=24u l=0.3u ng=4 as=5.76p ad=4.56p ps=37.92u pd=25.52u                                 $ 43 uA, gate load of its booster kept small
-xmcb out gb fb vss sg13_lv_nmos w=24u l=0.3u ng=4 as=5.76p ad=4.56p ps=37.92u pd=25.52u                                $ matched to xmca
+xmca mg ga fa vss sg13_lv_nmos w=48u l=0.3u ng=8 as=10.32p ad=9.12p ps=63.44u pd=51.04u                                $ 43 uA, wide for a low vgs and vdsat at out = 0.30 V
+xmcb out gb fb vss sg13_lv_nmos w=48u l=0.3u ng=8 as=10.32p ad=9.12p ps=63.44u pd=51.04u                               $ matched to xmca
 
 * NMOS CASCODE BOOSTERS
 * Each holds its fold node at fr. The pair's body is on vdd: the raised threshold leaves the
@@ -35,29 +35,29 @@ xmcb out gb fb vss sg13_lv_nmos w=24u l=0.3u ng=4 as=5.76p ad=4.56p ps=37.92u pd
 xata ta pd vdd vdd sg13_lv_pmos w=8u l=0.5u as=2.32p ad=2.32p ps=16.58u pd=16.58u                                      $ 9 uA, the booster stays faster than the loop
 xaa1 da fr ta vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u                                         $ booster pair
 xaa2 ga fa ta vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u                                         $ matched to xaa1
-xaa3 da da vss vss sg13_lv_nmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u                                          $ short load, its mirror pole far above the booster's
-xaa4 ga da vss vss sg13_lv_nmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u                                          $ matched to xaa3
+xaa3 da da vss vss sg13_lv_nmos w=0.7u l=1.4u as=0.203p ad=0.203p ps=1.98u pd=1.98u                                    $ long narrow load, same area as 1/1 um, half the gds
+xaa4 ga da vss vss sg13_lv_nmos w=0.7u l=1.4u as=0.203p ad=0.203p ps=1.98u pd=1.98u                                    $ matched to xaa3
 xatb tb pd vdd vdd sg13_lv_pmos w=8u l=0.5u as=2.32p ad=2.32p ps=16.58u pd=16.58u                                      $ same as xata
 xab1 db fr tb vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u                                         $ booster pair
 xab2 gb fb tb vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u                                         $ matched to xab1
-xab3 db db vss vss sg13_lv_nmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u                                          $ same as xaa3
-xab4 gb db vss vss sg13_lv_nmos w=1u l=1u as=0.29p ad=0.29p ps=2.58u pd=2.58u                                          $ matched to xab3
+xab3 db db vss vss sg13_lv_nmos w=0.7u l=1.4u as=0.203p ad=0.203p ps=1.98u pd=1.98u                                    $ same as xaa3
+xab4 gb db vss vss sg13_lv_nmos w=0.7u l=1.4u as=0.203p ad=0.203p ps=1.98u pd=1.98u                                    $ matched to xab3
 
 * PMOS CASCODES AND MIRROR
 xm9 mg bp pa vdd sg13_lv_pmos w=24u l=0.3u ng=4 as=5.76p ad=4.56p ps=37.92u pd=25.52u                                  $ short, the mirror node mg stays fast
-xm10 out gp pb pb sg13_lv_pmos w=24u l=0.3u ng=4 as=5.76p ad=4.56p ps=37.92u pd=25.52u                                 $ booster-driven, body on its source for a low vsg
+xm10 out gp pb pb sg13_lv_pmos w=48u l=0.2u ng=8 as=10.32p ad=9.12p ps=63.44u pd=51.04u                                $ short and wide, stays saturated at out = 0.80 V on 1.08 V
 xm7 pa mg vdd vdd sg13_lv_pmos w=32u l=0.3u ng=4 as=7.68p ad=6.08p ps=49.92u pd=33.52u                                 $ short, its gate load sets the mirror pole
 xm8 pb mg vdd vdd sg13_lv_pmos w=32u l=0.3u ng=4 as=7.68p ad=6.08p ps=49.92u pd=33.52u                                 $ matched to xm7
 
 * PMOS CASCODE BOOSTER
 * It holds pb at pa. Its output po drives xm10 through a follower, which lifts po a vgs above gp
 * and gives the nmos pair room to work at the top of the output swing.
-xpt tp ib vss vss sg13_lv_nmos w=5u l=1u as=1.45p ad=1.45p ps=10.58u pd=10.58u                                         $ 4.5 uA tail
-xpp1 dp pa tp vss sg13_lv_nmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u                                           $ booster pair
-xpp2 po pb tp vss sg13_lv_nmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u                                           $ matched to xpp1
-xpp3 dp dp vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u                                        $ wide load, low vsg keeps xpp1 out of triode
-xpp4 po dp vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u                                        $ matched to xpp3
-xpf vdd po gp vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u                                        $ follower
+xpt tp ib vss vss sg13_lv_nmos w=4.4u l=1u as=1.276p ad=1.276p ps=9.38u pd=9.38u                                       $ 4 uA tail
+xpp1 dp pa tp vss sg13_lv_nmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u                                           $ long, low gds keeps the booster offset small
+xpp2 po pb tp vss sg13_lv_nmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u                                           $ matched to xpp1
+xpp3 dp dp vdd vdd sg13_lv_pmos w=16u l=0.5u as=4.64p ad=4.64p ps=32.58u pd=32.58u                                     $ wide load, low vsg keeps xpp1 out of triode
+xpp4 po dp vdd vdd sg13_lv_pmos w=16u l=0.5u as=4.64p ad=4.64p ps=32.58u pd=32.58u                                     $ matched to xpp3
+xpf vdd po gp vss sg13_lv_nmos w=16u l=0.13u ng=4 as=3.84p ad=3.04p ps=25.92u pd=17.52u                                $ wide follower, its low vgs brings po down toward dp
 xpfs gp ib vss vss sg13_lv_nmos w=5u l=1u as=1.45p ad=1.45p ps=10.58u pd=10.58u                                        $ 4.5 uA for the follower
 
 .ends ota

@@ -66,20 +66,27 @@ xn_in   ngin  ngin  vss  vss sg13_lv_nmos w=1u l=4u m=65 as=0.29p ad=0.29p ps=2.
 * DAC REFERENCE
 * The DAC is PMOS because a 0.7 nA NMOS unit sits below its own Vgs = 0 leakage at ff, 85 C
 * (1.3 nA for 0.3/8 um); the PMOS unit leaks 12 pA there.
-* The reference units feed an NMOS input unit, so nk sits at ngin when they carry 77 nA, and the
-* gate amplifier drives gp until it does. A diode on gp charged its 3 to 5 pF from the 79 nA
-* alone and took 19 us from power-up.
-xp_ru   nr    gp    vdd  vdd sg13_lv_pmos w=0.3u l=8u m=128 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; DAC unit, 128 of them carry 77 nA
-xp_rc   nk    vcp   nr   vdd sg13_lv_pmos w=0.3u l=0.3u m=128 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; cascode unit, keeps gp's swing off nk
-xn_k    nk    nk    vss  vss sg13_lv_nmos w=1u l=4u as=0.29p ad=0.29p ps=2.58u pd=2.58u        ; input unit, at ngin for 77 nA
+* The reference units feed four NMOS input units, so nk sits at ngin when they carry 308 nA, and
+* the gate amplifier drives gp until they do. The loop puts the reference's noise on every DAC unit
+* times I0/Iref, so the reference carries 1.6 times I0 rather than 0.4 times. A diode on gp
+* charged its 3 to 5 pF from the 79 nA alone and took 19 us from power-up.
+* The reference and fixed units use m, which keeps the channel's transients fast. Their shared
+* width draw only moves I0, which the trim takes up, and it overstates I0's spread across mismatch.
+xp_ru   nr    gp    vdd  vdd sg13_lv_pmos w=0.3u l=8u m=512 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; 512 units carry 308 nA
+xp_rc   nk    vcp   nr   vdd sg13_lv_pmos w=0.3u l=0.3u m=512 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; cascode unit, keeps gp's swing off nk
+xn_k1   nk    nk    vss  vss sg13_lv_nmos w=1u l=4u as=0.29p ad=0.29p ps=2.58u pd=2.58u        ; four input units, at ngin for 308 nA
+xn_k2   nk    nk    vss  vss sg13_lv_nmos w=1u l=4u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xn_k3   nk    nk    vss  vss sg13_lv_nmos w=1u l=4u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xn_k4   nk    nk    vss  vss sg13_lv_nmos w=1u l=4u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * GATE AMPLIFIER
 * Symmetric OTA with gp as its only high-impedance node, so gp's capacitance is the dominant
 * pole. The reference units' gate-drain feedthrough adds a right-half-plane zero a few MHz up,
-* so the crossover sits at 0.8 to 1.2 MHz with 52 to 57 deg of phase margin.
+* which keeps the crossover near 1 MHz. Input units of lower gm/I would cut the OTA's noise on
+* the DAC but raise the loop gain, and gp then rings past the 2 us start.
 xp_t    nt    vcp   vdd  vdd sg13_lv_pmos w=3u l=1u as=0.87p ad=0.87p ps=6.58u pd=6.58u       ; 1.5 uA tail, 1.5 times xp_b
-xp_a1   d1    nk    nt   vdd sg13_lv_pmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u       ; PMOS pair for the 0.13 to 0.3 V input level, its offset moves I0 by 5 % rms
-xp_a2   d2    ngin  nt   vdd sg13_lv_pmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xp_a1   d1    nk    nt   vdd sg13_lv_pmos w=6u l=1.5u as=1.74p ad=1.74p ps=12.6u pd=12.6u     ; PMOS pair for the 0.13 to 0.3 V input level, area for its offset against I0
+xp_a2   d2    ngin  nt   vdd sg13_lv_pmos w=6u l=1.5u as=1.74p ad=1.74p ps=12.6u pd=12.6u
 xn_d1   d1    d1    vss  vss sg13_lv_nmos w=1u l=4u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xn_d2   d2    d2    vss  vss sg13_lv_nmos w=1u l=4u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 xn_o1   gp    d1    vss  vss sg13_lv_nmos w=1u l=4u m=2 as=0.29p ad=0.29p ps=2.58u pd=2.58u   ; gain 2, 3 uA of slew
@@ -140,8 +147,8 @@ xp_d0   vss   t0    c0    vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps
 * Folds the DAC current to a sink. Its cascoded output keeps the large capacitance of the
 * summing node away from out.
 xn_sc   sum   sum   gs   vss sg13_lv_nmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u          ; stacked diode, cascode gate
-xn_su   gs    gs    vss  vss sg13_lv_nmos w=1u l=4u as=0.29p ad=0.29p ps=2.58u pd=2.58u          ; W/L 1/4 lifts gs above the ff, 85 C leakage floor
-xn_ou   no    gs    vss  vss sg13_lv_nmos w=1u l=4u as=0.29p ad=0.29p ps=2.58u pd=2.58u          ; 1:1 copy
+xn_su   gs    gs    vss  vss sg13_lv_nmos w=0.3u l=8u as=0.087p ad=0.087p ps=1.18u pd=1.18u      ; W/L 1/27 for a lower gm/I and so less noise
+xn_ou   no    gs    vss  vss sg13_lv_nmos w=0.3u l=8u as=0.087p ad=0.087p ps=1.18u pd=1.18u      ; 1:1 copy
 xn_oc   dac   sum   no   vss sg13_lv_nmos w=4u l=1u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 
 * RUN STEERING

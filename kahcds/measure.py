@@ -112,13 +112,14 @@ def quadrature(terms):
     return float(np.sqrt(np.sum(values ** 2)))
 
 
-def ktc_input_uv(capacitance, temperature_c, samples, gain=1.0):
-    """Input-referred rms of kT/C charge sampled twice per transfer on a capacitor,
-    averaged over the samples of both halves and divided by the gain to the input."""
-    if capacitance <= 0 or samples <= 0 or gain <= 0:
-        raise MeasurementError("capacitance, samples and gain must be positive")
+def ktc_input_uv(capacitance, temperature_c, samples, gain=1.0, per_transfer=2):
+    """Input-referred rms of kT/C charge sampled per_transfer times in each transfer on a
+    capacitor, averaged over the samples of both halves and divided by the gain to the input."""
+    if capacitance <= 0 or samples <= 0 or gain <= 0 or per_transfer <= 0:
+        raise MeasurementError("capacitance, samples, gain and samplings per transfer must be positive")
     boltzmann = 1.380649e-23
-    variance = 2 * boltzmann * (temperature_c + 273.15) / capacitance * samples / (samples / 2) ** 2
+    variance = (per_transfer * boltzmann * (temperature_c + 273.15) / capacitance
+                * samples / (samples / 2) ** 2)
     return float(np.sqrt(variance) / gain * 1e6)
 
 

@@ -11,12 +11,12 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev PCells
 # SWITCHES
 # name, drain (plate side), gate, source, device, w, l in um, as in the network's schematic
 SWITCHES = [  # left to right
-    ("myun", "y_l", "yu", "out", "nmos", 2, 0.3),
-    ("myup", "y_l", "yu_b", "out", "pmos", 4, 0.13),
-    ("mycn", "y_l", "yc", "vcm", "nmos", 4, 0.13),
+    ("myun", "y_l", "yu", "out", "nmos", 8, 0.3),
+    ("myup", "y_l", "yu_b", "out", "pmos", 12, 0.13),
+    ("mycn", "y_l", "yc", "vcm", "nmos", 8, 0.13),
     ("mycp", "y_l", "yc_b", "vcm", "pmos", 1, 0.13),
-    ("my0e", "y_r", "y0e", "vcm", "nmos", 2, 0.13),
-    ("my1e", "y_r", "y1e", "vg", "nmos", 2, 0.13),
+    ("my0e", "y_r", "y0e", "vcm", "nmos", 4, 0.13),
+    ("my1e", "y_r", "y1e", "vg", "nmos", 4, 0.13),
     ("msan", "sa_l", "sa", "col", "nmos", 1, 0.3),
     ("msap", "sa_l", "sa_b", "col", "pmos", 2, 0.13),
     ("mtan", "sa_l", "ta", "vz", "nmos", 2, 0.13),
@@ -39,11 +39,12 @@ SWITCHES = [  # left to right
     ("mcun", "f_t", "cu", "vu0", "nmos", 0.6, 0.3),
     ("mcup", "f_t", "cu_b", "vu0", "pmos", 0.6, 0.13),
     ("mc0on", "f_t", "c0o", "out", "nmos", 3, 0.3),
-    ("mc0op", "f_t", "c0o_b", "out", "pmos", 4, 0.13),
-    ("mc1t", "f_t", "c1", "vg", "nmos", 1, 0.13),
-    ("mc0", "f_b", "c0", "vg", "nmos", 4, 0.13),
+    ("mc0op", "f_t", "c0o_b", "out", "pmos", 2, 0.13),
+    ("mc1t", "f_t", "c1", "vg", "nmos", 2, 0.13),
+    ("mc0", "f_b", "c0", "vg", "nmos", 8, 0.13),
     ("mc1n", "f_b", "c1", "out", "nmos", 4, 0.3),
     ("mc1p", "f_b", "c1_b", "out", "pmos", 8, 0.13),
+    ("mc1d", "vg", "c1", "vg", "nmos", 4, 0.13),
     ("mxpn", "x_l", "xp", "vrefp", "nmos", 0.5, 0.13),
     ("mxpp", "x_l", "xp_b", "vrefp", "pmos", 0.5, 0.13),
     ("mxnn", "x_l", "xn", "vrefn", "nmos", 0.5, 0.13),
@@ -72,7 +73,7 @@ PORTS = ["col", "vz", "vrefp", "vrefn", "vcm", "out", "vg", "vss"]  # labelled o
 
 # FLIP GROUP
 # Cf's switches sit right under its columns, so that f_t never reaches the channel
-FLIP = ["mc1n", "mc0", "mc1t", "mcun", "mc0on", "mcup", "mc0op", "mc1p"]  # left to right
+FLIP = ["mc1n", "mc0", "mc1d", "mc1t", "mcun", "mc0on", "mcup", "mc0op", "mc1p"]  # left to right
 FLIP_BARS = {"out": 4.8, "vg": 5.6, "vu0": 6.4}  # source bars above the pmos row's active
 FLIP_Y = 7.0  # flip group's active above the pmos row's
 LANE = 0.2  # Metal4 under the array, narrow to keep lanes apart
@@ -190,8 +191,9 @@ def array_columns():
 
 def lanes(column, right):
     """Top plates ride TopMetal2 over the column and drop to Metal4 below the array; bottom plates take
-    Metal4 lanes under it. Cf's line keeps to the array's centre line, where its only neighbour is its twin."""
-    kinds = sorted({kind for kind in column if kind != "D"}, key=lambda kind: (kind == "F") != right)
+    Metal4 lanes under it. Cf's line keeps to the array's centre line, where its only neighbour is its twin.
+    Cy comes first elsewhere: with the inner bottom lane, its own plates couple 0.69 % of its value, as Cf's do."""
+    kinds = sorted({kind for kind in column if kind != "D"}, key=lambda kind: ((kind == "F") != right, kind != "Y"))
     if len(kinds) > 2:
         raise ValueError(f"column {''.join(column)} holds more than two capacitors")
     nets = [CAPS[kind][0] for kind in kinds] or ["vss"]
@@ -351,27 +353,37 @@ def integrator_network(layout):
 
     # flip group: nmos and pmos in their own rings under Cf. Tops are aligned, so the f_t drains meet on one
     # short Metal2 bar inside the rings; f_b drains rise to a bar above them and sources drop to bars below.
+    # the switches on f_t from 2 um up take two fingers, f_t on the inner drain
     flips = [next(s for s in SWITCHES if s[0] == name) for name in FLIP]
+    fingers = {name: w / 2 if drain == "f_t" and w >= 2 else FINGER for name, drain, *_, w, l in flips}
     x, places = 0.0, []
     for k, (name, drain, gate, source, device, w, l) in enumerate(flips):
         if k and device != flips[k - 1][4]:
             x += 4.05  # a substrate ring, a well ring and the space between them
         places.append(x)
-        x += device_width(w, l) + 1.1
-    on_top = [x + device_width(w, l) / 2 for x, (_, drain, *_, w, l) in zip(places, flips) if drain == "f_t"]
+        x += device_width(w, l, fingers[name]) + 1.1
+    on_top = [x + device_width(w, l, fingers[name]) / 2 for x, (name, drain, *_, w, l) in zip(places, flips)
+              if drain == "f_t"]
     shift = center - sum(on_top) / len(on_top)
     spans, sources = {}, {}
     for x, (name, drain, gate, source, device, w, l) in zip(places, flips):
         x = grid(x + shift)
-        y = y_f + f_height - height([name])
-        cell, points = switch(layout, name, device, w, l, device_width(w, l) + 0.45, drain == "f_t")
+        width = device_width(w, l, fingers[name])
+        cell, points = switch(layout, name, device, w, l, width + 0.45, drain == "f_t", fingers[name])
+        y = y_f + f_height - (points["drain"][1] - 0.46)
         place(top, cell, x, y)
         gx, gy = x + points["gate"][0], y + points["gate"][1]
         box(top, "m2", gx - 0.15, y_p + 3.95, gx + 0.15, gy)
         gates.setdefault(gate, []).append((gx, y_p + 4.1))
-        taps.setdefault(drain, []).append((x + points["drain"][0], y + points["drain"][1], "m2"))
+        if drain == source:
+            # a charge dummy: its drains meet the source strap beside them
+            dx, dy = x + points["drain"][0], y + points["drain"][1]
+            box(top, "m2", dx - 0.15, y + points["source"][1] - 0.15, dx + 0.15, dy + 0.15)
+            box(top, "m2", dx - 0.15, y + points["source"][1] - 0.15, x + points["source"][0], y + points["source"][1] + 0.15)
+        else:
+            taps.setdefault(drain, []).append((x + points["drain"][0], y + points["drain"][1], "m2"))
         sources.setdefault(source, []).append((x + points["source"][0], y + points["source"][1], "m2"))
-        spans.setdefault(device, [x, x])[1] = x + device_width(w, l)
+        spans.setdefault(device, [x, x])[1] = x + width
     (n_left, n_right), (p_left, p_right) = spans["nmos"], spans["pmos"]
     ring(layout, top, "ptap1", n_left - 1.0, y_f - 1.5, n_right + 0.9, y_f + f_height + 1.0)
     ring(layout, top, "ntap1", p_left - 1.0, y_f - 1.5, p_right + 0.9, y_f + f_height + 1.0)
@@ -391,7 +403,8 @@ def integrator_network(layout):
     trunk(top, foot_y, taps.pop("f_b"), 0.15)
     lanes_x = [x for points in taps.values() for x, _, layer in points if layer == "m4"]
     corner = (n_left - 1.5, y_f - 2.0)
-    x = clear(corner[0], lanes_x, (corner[0] - 0.3, corner[0] + 0.3))
+    x = clear(corner[0], lanes_x, (corner[0] - 2.0, corner[0] + 0.3))
+    box(top, "m1", min(x, corner[0]) - 0.2, corner[1] - 0.2, max(x, corner[0]) + 0.2, corner[1] + 0.2)
     for layer, size in (("v1", 0.19), ("m2", 0.4), ("v2", 0.19), ("m3", 0.4), ("v3", 0.19)):
         via(top, layer, x, corner[1], size)
     taps["vss"].append((x, corner[1] + 0.15, "m4"))
@@ -442,20 +455,269 @@ def integrator_network(layout):
     return top
 
 
-CELLS = {"integrator_network": integrator_network}
+# OTA
+# Matched devices share one diffusion: a dummy finger at each end, then two fingers around each unit's
+# drain. The letters give the order of the units; a group is device, l, finger width, source net, its
+# devices as (name, gate, drain) and that order.
+OTA_GROUPS = {
+    "pair": ("pmos", 0.2, 8.0, "tail", {"A": ("xm1", "inp", "fa"), "B": ("xm2", "inn", "fb")},
+             "ABBAABBAABBAABBAABBAABBA"),
+    "sink_low": ("nmos", 1.0, 5.0, "vss", {"A": ("xmna", "ib", "fa"), "B": ("xmnb", "ib", "fb")}, "ABBAABBAA"),
+    "sink_high": ("nmos", 1.0, 5.0, "vss", {"A": ("xmna", "ib", "fa"), "B": ("xmnb", "ib", "fb")}, "BBAABBAAB"),
+    "cascode_a": ("nmos", 0.3, 6.0, "fa", {"A": ("xmca", "ga", "mg")}, "AAAA"),
+    "cascode_b": ("nmos", 0.3, 6.0, "fb", {"A": ("xmcb", "gb", "out")}, "AAAA"),
+    "top_a": ("pmos", 0.3, 6.0, "pa", {"A": ("xm9", "bp", "mg")}, "AA"),
+    "top_b": ("pmos", 0.2, 6.0, "pb", {"A": ("xm10", "gp", "out")}, "AAAA"),
+    "mirror": ("pmos", 0.3, 8.0, "vdd", {"A": ("xm7", "mg", "pa"), "B": ("xm8", "mg", "pb")}, "ABBA"),
+    "tail": ("pmos", 0.5, 4.0, "vdd", {"A": ("xmt", "pd", "tail")}, "AAAAAAAA"),
+    "booster_a": ("pmos", 0.5, 1.0, "ta", {"A": ("xaa1", "fr", "da"), "B": ("xaa2", "fa", "ga")}, "ABBA"),
+    "booster_b": ("pmos", 0.5, 1.0, "tb", {"A": ("xab1", "fr", "db"), "B": ("xab2", "fb", "gb")}, "ABBA"),
+    "load_a": ("nmos", 1.4, 0.35, "vss", {"A": ("xaa3", "da", "da"), "B": ("xaa4", "da", "ga")}, "AB"),
+    "load_b": ("nmos", 1.4, 0.35, "vss", {"A": ("xab3", "db", "db"), "B": ("xab4", "db", "gb")}, "AB"),
+    "booster_p": ("nmos", 2.0, 1.0, "tp", {"A": ("xpp1", "pa", "dp"), "B": ("xpp2", "pb", "po")}, "ABBA"),
+    "load_p": ("pmos", 0.5, 4.0, "vdd", {"A": ("xpp3", "dp", "dp"), "B": ("xpp4", "dp", "po")}, "ABBA"),
+}
+OTA_SINGLES = {  # name: drain, gate, source, device, w, l in um, fingers, as in the OTA's schematic
+    "xmb0": ("ib", "ib", "vss", "nmos", 10, 1, 2),
+    "xmb1": ("pdc", "ib", "vss", "nmos", 5, 1, 1),
+    "xmb1c": ("pd", "bn", "pdc", "nmos", 5, 0.3, 1),
+    "xmpd": ("pd", "pd", "vdd", "pmos", 4, 0.5, 1),
+    "xmb2": ("bp", "ib", "vss", "nmos", 2, 1, 1),
+    "xmbp": ("bp", "bp", "vdd", "pmos", 0.4, 1, 1),
+    "xmp2": ("bn", "pd", "vdd", "pmos", 2, 0.5, 1),
+    "xmbn": ("bn", "bn", "vss", "nmos", 0.6, 3, 1),
+    "xmfx": ("vdd", "bn", "fr", "nmos", 0.8, 1.2, 1),
+    "xmfy": ("fr", "ib", "vss", "nmos", 2, 1, 1),
+    "xata": ("ta", "pd", "vdd", "pmos", 8, 0.5, 1),
+    "xatb": ("tb", "pd", "vdd", "pmos", 8, 0.5, 1),
+    "xpt": ("tp", "ib", "vss", "nmos", 4.4, 1, 1),
+    "xpf": ("vdd", "po", "gp", "nmos", 16, 0.13, 4),
+    "xpfs": ("gp", "ib", "vss", "nmos", 5, 1, 1),
+}
+
+# Bands bottom to top, each a left and a right column of (item, mirrored, side of the source, ring).
+# A normal item has its gates below and drains above, a mirrored one the other way round.
+OTA_BANDS = [
+    ([("sink_low", False, -1, "sink_low")],
+     [("xmb0", False, -1, "bias_n"), ("xmb2", False, -1, "bias_n"), ("xmfy", False, -1, "bias_n"),
+      ("xmb1", False, -1, "bias_n")]),
+    ([("sink_high", True, 1, "sink_high", 1.38)],  # shifted a finger, so its drains pass those below
+     [("pair", True, 1, "pair")]),
+    ([("booster_a", False, 1, "booster_a"), ("xata", False, 1, "booster_a"), ("cascode_a", False, -1, "cascode"),
+      ("cascode_b", False, -1, "cascode"), ("xatb", False, 1, "booster_b"), ("booster_b", False, 1, "booster_b")],
+     [("tail", True, 1, "tail"), ("xmpd", True, 1, "tail"), ("xmp2", True, 1, "tail"), ("xmbp", True, 1, "tail"),
+      ("xmb1c", False, -1, "fold_n"), ("xmbn", False, -1, "fold_n"), ("xmfx", False, -1, "fold_n")]),
+    ([("load_a", True, -1, "load_a"), ("top_a", True, 1, "top_a"), ("top_b", True, 1, "top_b"),
+      ("load_b", True, -1, "load_b")],
+     [("load_p", True, 1, "load_p"), ("booster_p", True, -1, "booster_p"), ("xpt", True, -1, "booster_p"),
+      ("xpf", False, 1, "booster_p"), ("xpfs", False, -1, "booster_p")]),
+    ([("mirror", False, 1, "mirror")], []),
+]
+# Tracks of the channel below each band and above the last. Nets in a tuple share a track at different
+# places, and empty tracks keep the fold nodes away from their neighbours.
+OTA_TRACKS = [
+    ["vss", "ib"],
+    ["fa", "", "ib", "bp", "fr", "pdc", "", "fb"],
+    ["vss", "", "fa", "", "ib", "fr", "inp", "pd", "inn", ("ga", "tail"), ("gb", "bn"), "bp", "", "fb", "", "pdc"],
+    [("da", "pd"), ("ga", "bp"), ("db", "bn"), ("gb", "dp"), ("ta", "po"), ("tb", "tp"), ("mg", "ib"), "out", "vdd",
+     "vss"],
+    [("da", "dp"), ("db", "ib"), "bp", "gp", "pa", "pb", "vdd", "mg"],
+    ["pa", "pb", "vdd"],
+]
+OTA_TIES = {"sink_low": "vss", "bias_n": "vss", "sink_high": "vss", "pair": "tail", "booster_a": "vdd",
+            "booster_b": "vdd", "cascode": "vss", "tail": "vdd", "fold_n": "vss", "load_a": "vss", "top_a": "vdd",
+            "top_b": "pb", "load_b": "vss", "booster_p": "vss", "load_p": "vdd", "mirror": "vdd"}
+OTA_PORTS = ["inp", "inn", "out", "ib", "vdd", "vss"]
+OTA_PITCH = 0.6
+
+
+def fingers(layout, name, group):
+    device, l, finger, source, devices, order = group
+    count = 2 * len(order) + 2
+    cell = layout.create_cell(name)
+    place(cell, pcell(layout, device, w=f"{round(finger * count, 3)}u", l=f"{l}u", ng=count), 0, 0)
+    strips, polys = boxes(cell, "m1"), boxes(cell, "poly")
+    middle = grid(finger / 2)
+
+    # sources, the end strips too, on a Metal2 rail at mid-height
+    for strip in [strips[0], *strips[1::2], strips[-1]]:
+        x = strip.center().x
+        box(cell, "m1", x - 0.145, middle - 0.145, x + 0.145, middle + 0.145)
+        via(cell, "v1", x, middle)
+    end = strips[-1].center().x + 0.6
+    box(cell, "m2", strips[0].center().x - 0.15, middle - 0.15, end + 0.15, middle + 0.15)
+
+    # gates strapped under each unit, the dummies' tied to the rail
+    gates = []
+    for poly in [polys[:1], *[polys[1 + 2 * k:3 + 2 * k] for k in range(len(order))], polys[-1:]]:
+        x = grid((poly[0].left + poly[-1].right) / 2)
+        box(cell, "poly", min(poly[0].left, x - 0.15), -0.57, max(poly[-1].right, x + 0.15), -0.18)
+        via(cell, "cont", x, -0.38, 0.16)
+        box(cell, "m1", x - 0.15, -0.90, x + 0.15, -0.24)
+        via(cell, "v1", x, -0.705)
+        box(cell, "m2", x - 0.15, -0.85, x + 0.15, -0.56)
+        gates.append(x)
+    for x in (gates[0], gates[-1]):
+        box(cell, "m2", x - 0.15, -0.85, x + 0.15, middle + 0.15)
+
+    # drains
+    pins = [(source, end, middle, 0)]
+    for letter, gate_x, strip in zip(order, gates[1:-1], strips[2:-1:2]):
+        _, gate, drain = devices[letter]
+        x = strip.center().x
+        box(cell, "m1", strip.left, finger, strip.right, finger + 0.62)
+        box(cell, "m1", x - 0.145, finger + 0.31, x + 0.145, finger + 0.61)
+        via(cell, "v1", x, finger + 0.46)
+        box(cell, "m2", x - 0.15, finger + 0.31, x + 0.15, finger + 0.61)
+        pins += [(gate, gate_x, -0.705, -1), (drain, x, finger + 0.46, 1)]
+    return cell, pins, finger, device
+
+
+def single(layout, name):
+    """Fingers as wide as the schematic's, so the bias mirrors keep their ratios."""
+    drain, gate, source, device, w, l, count = OTA_SINGLES[name]
+    finger = w / count
+    cell, points = switch(layout, name, device, w, l, device_width(w, l, finger) + 0.45, finger=finger)
+    pins = [(gate, *points["gate"], -1), (drain, *points["drain"], 1), (source, *points["source"], 0)]
+    return cell, pins, points["drain"][1] - 0.46, device
+
+
+def track(channel, net):
+    return next(i for i, lane in enumerate(OTA_TRACKS[channel]) if net in (lane if isinstance(lane, tuple) else [lane]))
+
+
+def stub(top, stubs, channel, net, x, y, direction):
+    """Pins rise into the channel above on Metal2 and fall into the one below on Metal4, so the two never cross."""
+    if direction > 0:
+        stubs.setdefault((channel, net), []).append((x, y, "m2"))
+        return
+    box(top, "m2", x - 0.15, y - 0.25, x + 0.15, y + 0.25)
+    via(top, "v2", x, y)
+    box(top, "m3", x - 0.15, y - 0.25, x + 0.15, y + 0.25)
+    via(top, "v3", x, y)
+    stubs.setdefault((channel, net), []).append((x, y + 0.15, "m4"))
+
+
+def ota(layout):
+    top = layout.create_cell("ota")
+    items = {name: fingers(layout, name, group) for name, group in OTA_GROUPS.items()}
+    items.update({name: single(layout, name) for name in OTA_SINGLES})
+
+    # vertical plan: each gap holds its tracks and the guard rings either side of them
+    gaps = [max(6.5, OTA_PITCH * len(tracks) + 3.4) for tracks in OTA_TRACKS]
+    heights = [max(items[name][2] for name, *_ in left + right) for left, right in OTA_BANDS]
+    bottoms = [grid(gaps[0])]
+    for k in range(1, len(OTA_BANDS)):
+        bottoms.append(grid(bottoms[-1] + heights[k - 1] + gaps[k]))
+    tops = [0.0] + [bottom + height for bottom, height in zip(bottoms, heights)]
+    rows = [[grid(tops[k] + (gaps[k] - OTA_PITCH * (len(tracks) - 1)) / 2 + OTA_PITCH * i) for i in range(len(tracks))]
+            for k, tracks in enumerate(OTA_TRACKS)]
+
+    # placement, left to right in each band
+    stubs, rings = {}, {}
+    for k, (left, right) in enumerate(OTA_BANDS):
+        x, last = 0.0, None
+        for name, mirrored, side, key, *shift in left + right:
+            x = grid(x + (shift[0] if shift else 0.0) + (4.4 if last and key != last else 0.0))
+            last = key
+            cell, pins, height, device = items[name]
+            origin = grid(bottoms[k] + height if mirrored else bottoms[k])
+            place(top, cell, x, origin, mirrored)
+            sign = -1 if mirrored else 1
+            for net, px, py, direction in pins:
+                direction = side if direction == 0 else direction * sign
+                stub(top, stubs, k if direction < 0 else k + 1, net, x + px, origin + sign * py, direction)
+            right_edge = x + cell.dbbox().right
+            low = bottoms[k] - (1.0 if mirrored else 1.5)
+            high = bottoms[k] + heights[k] + (1.5 if mirrored else 1.0)
+            bounds = rings.setdefault(key, [x - 1.0, low, right_edge + 0.6, high, device])
+            rings[key] = [min(bounds[0], x - 1.0), min(bounds[1], low), max(bounds[2], right_edge + 0.6),
+                          max(bounds[3], high), device]
+            x = right_edge + 1.6
+    start = max(bounds[2] for bounds in rings.values())
+
+    # guard rings, each tied to its net in the channel beside
+    for key, (x1, y1, x2, y2, device) in rings.items():
+        ring(layout, top, "ptap1" if device == "nmos" else "ntap1", x1, y1, x2, y2)
+        if device == "pmos":
+            box(top, "nwell", x1 - 1.24, y1 - 1.24, x2 + 1.24, y2 + 1.24)
+        k = next(k for k, bottom in enumerate(bottoms) if y1 < bottom < y2)
+        net, y = OTA_TIES[key], grid((y1 + y2) / 2)
+        direction = 1 if any(net in (lane if isinstance(lane, tuple) else [lane]) for lane in OTA_TRACKS[k + 1]) else -1
+        via(top, "v1", x1 - 0.5, y)
+        box(top, "m2", x1 - 0.65, y - 0.15, x1 - 0.35, y + 0.15)
+        stub(top, stubs, k + 1 if direction > 0 else k, net, x1 - 0.5, y, direction)
+
+    # stubs of two nets must not meet in a channel
+    runs = [(c, x, min(y, rows[c][track(c, net)]), max(y, rows[c][track(c, net)]), net, layer)
+            for (c, net), points in stubs.items() for x, y, layer in points]
+    for i, (c, x, y1, y2, net, layer) in enumerate(runs):
+        for c_, x_, y1_, y2_, net_, layer_ in runs[i + 1:]:
+            if (c, layer) == (c_, layer_) and net != net_ and abs(x - x_) < 0.51 and y1 < y2_ + 0.5 and y1_ < y2 + 0.5:
+                raise ValueError(f"{net} meets {net_} at x = {x:.2f} in channel {c}")
+
+    # tracks, joined across channels by Metal4 risers clear of the falling stubs
+    spans = {key: [min(x for x, _, _ in points), max(x for x, _, _ in points)] for key, points in stubs.items()}
+    used = [(x, y1, y2) for c, x, y1, y2, net, layer in runs if layer == "m4"]
+    for net in sorted({net for _, net in stubs}):
+        channels = sorted(c for c, n in stubs if n == net)
+        for lower, upper in zip(channels, channels[1:]):
+            a, b = spans[(lower, net)], spans[(upper, net)]
+            y1, y2 = rows[lower][track(lower, net)], rows[upper][track(upper, net)]
+            x = clear((max(a[0], b[0]) + min(a[1], b[1])) / 2,
+                      [x for x, u1, u2 in used if u1 < y2 + 0.5 and y1 < u2 + 0.5], (-1.0, start))
+            used.append((x, y1, y2))
+            for key in ((lower, net), (upper, net)):
+                spans[key] = [min(spans[key][0], x), max(spans[key][1], x)]
+            box(top, "m4", x - 0.1, y1 - 0.15, x + 0.1, y2 + 0.15)
+            via(top, "v3", x, y1)
+            via(top, "v3", x, y2)
+    for (channel, net), points in stubs.items():
+        y = rows[channel][track(channel, net)]
+        trunk(top, y, points, 0.15)
+        box(top, "m3", spans[(channel, net)][0] - 0.3, y - 0.15, spans[(channel, net)][1] + 0.3, y + 0.15)
+    for channel, lanes in enumerate(OTA_TRACKS):
+        for lane in [lane for lane in lanes if isinstance(lane, tuple)]:
+            ranges = sorted(spans[(channel, net)] for net in lane if (channel, net) in spans)
+            if any(a[1] + 1.0 > b[0] for a, b in zip(ranges, ranges[1:])):
+                raise ValueError(f"{lane} overlap in channel {channel}")
+
+    # ports on their lowest track
+    for net in OTA_PORTS:
+        channel = min(c for c, n in stubs if n == net)
+        label(top, "m3", net, spans[(channel, net)][0], rows[channel][track(channel, net)])
+    return top
+
+
+CELLS = {"integrator_network": integrator_network, "ota": ota}
 
 
 def picture(path):
     import klayout.lay as lay
 
+    # the OTA to the left of the network, bottoms aligned
+    layout = db.Layout()
+    layout.dbu = 0.001
+    both = layout.create_cell("integrator_core")
+    x = 0.0
+    for name in ("ota", "integrator_network"):
+        source = db.Layout()
+        source.read(f"build/layout/{name}.gds")
+        cell = layout.create_cell(name)
+        cell.copy_tree(source.top_cell())
+        bounds = cell.dbbox()
+        place(both, cell, x - bounds.left, -bounds.bottom)
+        x += bounds.width() + 5.0
+    both.write("build/layout/integrator_core.gds")
+
     view = lay.LayoutView()
-    view.load_layout("build/layout/integrator_network.gds", True)
+    view.load_layout("build/layout/integrator_core.gds", True)
     view.load_layer_props(os.path.join(KIT, "tech/sg13g2.lyp"))
     view.set_config("background-color", "#ffffff")
     view.max_hier()
     view.zoom_fit()
     box = view.active_cellview().cell.dbbox()
-    view.save_image(path, 900, round(900 * box.height() / box.width()))
+    view.save_image(path, 1400, round(1400 * box.height() / box.width()))
 
 
 def main():

@@ -181,6 +181,9 @@ def test_ktc_of_input_capacitor_over_both_halves():
     assert measure.ktc_input_uv(250e-15, 85.0, 32) == pytest.approx(70.3, abs=0.5)
     assert measure.ktc_input_uv(62.5e-15, 85.0, 32) == pytest.approx(2 * 70.3, abs=1.0)
     assert measure.ktc_input_uv(250e-15, 85.0, 32, gain=4) == pytest.approx(70.3 / 4, abs=0.2)
+    assert measure.ktc_input_uv(250e-15, 85.0, 32, per_transfer=1) == pytest.approx(70.3 / 2 ** 0.5, abs=0.5)
+    with pytest.raises(MeasurementError):
+        measure.ktc_input_uv(250e-15, 85.0, 32, per_transfer=0)
 
 
 def test_slot_margin_is_least_left_in_either_order():

@@ -19,12 +19,21 @@ the bias block puts into `ib`.
 - Each NMOS booster is a five-transistor PMOS-input amplifier that holds its fold node at `fr`,
   about 0.15 V, made by a follower from the cascode bias diode. The booster pair's body is on vdd,
   which raises its threshold and leaves the booster's output device room above the cascode gate.
-  Each booster draws 9 uA, enough to keep its unity gain above the loop's 90 to 150 MHz.
+  Each booster draws 9 uA, enough to keep its unity gain above the loop's 80 to 135 MHz. Its loads
+  are 0.7/1.4 um, the gate area of 1/1 um with half the output conductance.
+- The NMOS cascodes are 48 um wide. Their low gate-source voltage leaves the booster pair about
+  0.22 V at out = 0.30 V, and their low vdsat keeps them out of triode there. Wider ones (64 um)
+  add 1 dB but leave a slower booster doublet in the step.
 - The PMOS booster holds `pb` at `pa`, so the two mirror devices see the same drain voltage. Its
   NMOS pair cannot sit below the cascode gate, so its output drives that gate through an NMOS
-  follower, a gate-source voltage lower.
+  follower, a gate-source voltage lower. The wide loads and the wide follower bring the booster's
+  output close to its diode's level, which keeps the pair out of triode and `pb` within 6 to 17 mV
+  of `pa` (21 to 32 mV before).
+- The output PMOS cascode is 48/0.2 um and keeps about 0.11 V at out = 0.80 V on 1.08 V. At
+  48/0.3 um with 64 um mirror devices the booster's own loop was slow, and the step settled in
+  26 ns at tt.
 
-The OTA draws 209 uA at tt with the 10 uA into `ib`, well above the 110 uA of its budget. The load
+The OTA draws 209.4 uA at tt with the 10 uA into `ib`, well above the 110 uA of its budget. The load
 seen by the loop is C_eff/beta = 1.4 pF, so 0.05 % in 16 ns needs about 0.85 mS at ss_hot, where a
 weak-inversion input device gives no more than 23 per volt: that is 37 uA a side, and a sink above
 the tail doubles it. With a 60 uA tail (13 fingers, 183 uA in all at tt) an earlier version
@@ -49,8 +58,8 @@ closed. The sizes that changed with this OTA and the new Cy precharge:
 | y0e, y1e | 4/0.13 | y0e is in series with yu while Cy charges, y1e settles the flip within 60 ns |
 | yc | N 8/0.13 | 2 pF to vcm in a few ns |
 | c0 | 8/0.13 | bottom plate in the loop, its parasitic costs no flip gain |
-| c0o | N 3/0.3, P 3/0.13 | between phase margin at ss_cold and flip gain error |
-| c1t | 2/0.13 | the feedback switch for the whole signal half |
+| c0o | N 3/0.3, P 2/0.13 in two fingers | between phase margin at ss_cold and flip gain error, f_t on the PMOS's inner drain |
+| c1t | 2/0.13 in two fingers | the feedback switch for the whole signal half, f_t on the inner drain |
 | c1d | 4/0.13, both ends on vg | dummy on c1, takes back the charge c0 and y0e leave on vg |
 
 ## Sequence
@@ -78,48 +87,99 @@ loads (the network's estimated loads were removed when it was drawn).
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| ota_step.settle_ns | 13.52 | 14.99 | 15.44 | 12.00 | 13.47 | at most 16 |
-| ota_step.flip_error_pct | 2.03 | 6.15 | 2.63 | -0.13 | -1.00 | -0.5 to 0.5 |
-| ota_step.flip_gain_error_pct | 0.70 | 0.12 | 0.49 | 0.82 | 0.91 | -0.5 to 0.5 |
-| ota_step.flip_offset_mv | 1.21 | 5.59 | 1.99 | -0.86 | -1.74 | reported |
-| ota_step.ota_offset_mv | 1.11 | 2.15 | 1.37 | 0.97 | 0.71 | reported |
-| ota_step.ota_current_ua | 209.4 | 189.3 | 211.1 | 209.9 | 231.1 | |
-| ota_loop.pm_deg | 75.4 | 64.2 | 72.5 | 74.4 | 76.4 | at least 60 |
-| ota_loop.ugf_mhz | 120 | 99 | 91 | 151 | 123 | |
-| ota_loop.dc_gain_030 | 64.8 | 65.3 | 58.5 | 68.0 | 60.6 | |
-| ota_loop.dc_gain_055 | 68.1 | 67.8 | 64.2 | 70.6 | 67.6 | |
-| ota_loop.dc_gain_080 | 68.9 | 64.2 | 54.0 | 72.0 | 69.4 | |
-| ota_loop.dc_gain_db | 64.8 | 64.2 | 54.0 | 68.0 | 60.6 | at least 66 |
-| ota_reset.pm_deg | 105.1 | 121.3 | 117.0 | 99.1 | 100.1 | at least 60 |
+| ota_step.settle_ns | 13.00 | 14.91 | 15.08 | 12.04 | 13.15 | at most 16 |
+| ota_step.flip_error_pct | 1.65 | 3.76 | 1.14 | 0.31 | -0.36 | -0.5 to 0.5 |
+| ota_step.flip_gain_error_pct | 0.45 | -0.10 | 0.27 | 0.53 | 0.61 | -0.5 to 0.5 |
+| ota_step.flip_offset_mv | 1.10 | 3.61 | 0.81 | -0.20 | -0.89 | reported |
+| ota_step.ota_offset_mv | 0.67 | 1.33 | 0.71 | 0.67 | 0.40 | reported |
+| ota_step.ota_current_ua | 209.4 | 189.4 | 211.5 | 209.6 | 231.1 | |
+| ota_loop.pm_deg | 75.7 | 64.2 | 71.6 | 75.8 | 76.7 | at least 60 |
+| ota_loop.ugf_mhz | 108 | 88 | 81 | 135 | 111 | |
+| ota_loop.dc_gain_030 | 67.1 | 67.4 | 62.3 | 69.7 | 63.5 | |
+| ota_loop.dc_gain_055 | 70.0 | 69.5 | 66.9 | 72.1 | 69.4 | |
+| ota_loop.dc_gain_080 | 71.2 | 68.2 | 62.3 | 73.8 | 71.4 | |
+| ota_loop.dc_gain_db | 67.1 | 67.4 | 62.3 | 69.7 | 63.5 | at least 66 |
+| ota_reset.pm_deg | 103.3 | 118.1 | 114.2 | 97.5 | 98.6 | at least 60 |
 
-Across 8 mismatch samples at tt the flip gain error stays at 0.68 to 0.71 % and the OTA offset
-spreads over -2.5 to 2.9 mV (sigma 1.9 mV). The flip offset follows it four times over.
+Across 8 mismatch samples at tt (`--samples 8`) the flip gain error stays at 0.42 to 0.45 %, the
+settling at 11.95 to 13.03 ns and the current at 206.9 to 219.3 uA. The OTA offset spreads over
+-2.8 to 2.5 mV (sigma 1.8 mV), and the flip offset follows it four times over (-12.8 to 8.4 mV).
 
 ## Failures and open items
 
-- Gain at the ends of the swing. At 0.30 V the fold node (0.17 V at ss_hot) and the cascode both
-  sit at their vdsat, and at 0.80 V the PMOS cascode and mirror share 0.28 V at 1.08 V. The gain row
-  is met only at ff_cold. NMOS cascodes of 32/0.4 um add 3 dB at 0.30 V (tt 67.3 dB) but cost 3
-  degrees at ss_cold. A booster on the PMOS cascode alone lifts the middle of the range, not 0.80 V
-  at ss_hot, where the cascode is in triode.
-- OTA offset in the flip. The flip gives 2 u0 - u + 4 Vos. The PMOS booster leaves `pb` 13 to 32 mV
-  below `pa`, and the systematic offset of 0.6 to 2.1 mV follows that difference. Driving both PMOS
-  cascodes from the booster against a replica reference halved the offset but cost 8 to 20 dB of
-  gain, because the mirror side then moves with the output.
-- Flip gain error. The channel charge of c0o follows u when c0o opens, which is about 0.55 % per um2
-  of its gate. At 0.55 V at ss_cold the NMOS passes 51 uS per um of width and the PMOS 4, so c0o
-  cannot shrink: 2/2 um left 56 degrees at ss_cold, and with the OTA alone the loop has 86.
+- Gain at the ends of the swing. The row is met at tt, ss_cold and ff_cold and missed at the hot
+  corners, 62.3 dB at ss_hot (0.30 and 0.80 V) and 63.5 dB at ff_hot (0.30 V). At 0.30 V the sink
+  and the NMOS cascode share 0.30 V, and at 85 C both sit near their vdsat, so the fold side's
+  output resistance (1.8 Mohm at ss_hot against 10 Mohm on the PMOS side) sets the gain. At 0.80 V
+  on 1.08 V the mirror keeps 0.16 V and the PMOS cascode 0.11 V. Records, ota_loop on the schematic:
+  - 24 um NMOS cascodes, 24/0.3 um PMOS cascode: 64.8 (tt), 64.2 (ss_cold), 54.0 (ss_hot), 60.6 dB
+    (ff_hot).
+  - NMOS cascodes of 32/0.4 um: tt 67.3 dB at 0.30 V, 3 degrees less at ss_cold.
+  - A booster on the PMOS cascode alone lifts the middle of the range, not 0.80 V at ss_hot.
+  - The design above (48 um NMOS cascodes, PMOS booster evened, 48/0.2 um PMOS cascode, booster
+    loads 0.7/1.4 um): 67.1, 67.4, 62.3, 63.5 dB.
+  - NMOS cascodes of 64 um: about 1 dB more at 0.30 V, but ss_hot settles in 15.5 ns.
+  - Sinks, their diode and every `ib` mirror at L = 2 um with the same currents: 64.2 dB at ss_hot
+    and 64.4 dB at ff_hot, but 58.3 degrees at ss_cold.
+  - Sinks 1.5 times wider, with the diode and mirrors scaled to keep the currents: 0.7 to 1.3 dB
+    less at 0.30 V.
+  - Fold reference lower (xmfx 0.5/2 um): 56.0 dB at ss_hot, the sinks leave saturation. Higher
+    (xmfx 1.2 um): 61.1 dB at ss_hot at 0.30 V.
+  - Booster pairs at 4/1 um: 0.7 dB more at ss_hot and 61.2 degrees at ss_cold. Loads of 0.5/2 um:
+    0.6 to 1.8 dB less at 0.30 V at ss_hot.
+  - PMOS cascode diode xmbp at 0.3 um: 50.8 dB at 0.80 V at ss_hot. At 0.6 um: 51.4 degrees at
+    ss_cold, the mirror then runs in triode and its pole drops.
+  - Mirror devices of 64 um with the PMOS cascode at 48/0.3 um: 63.8 dB at 0.80 V at ss_hot with
+    the 32 um booster loads below. With the first cut's PMOS booster the step settled in 26 ns at tt.
+- OTA offset in the flip. The flip gives 2 u0 - u + 4 Vos. The PMOS booster leaves `pb` 6 to 17 mV
+  below `pa` (13 to 32 mV in the first cut), and the systematic offset of 0.4 to 1.3 mV (0.7 to
+  2.2 mV before) follows that difference. Booster loads and follower of 32 um brought `pb` within
+  2 to 10 mV, but their gates put a slow pole on the booster's diode node and tt settled in
+  15.2 ns. Loads of 8/0.3 um with 64 um mirror devices made the booster's loop ring, 47 ns at tt.
+  Driving both PMOS cascodes from the booster against a replica reference halved the offset but
+  cost 8 to 20 dB of gain, because the mirror side then moves with the output.
+- Flip error. The row is met at ff_cold and ff_hot and missed at tt (1.65 %), ss_cold (3.76 %)
+  and ss_hot (1.14 %). At w = -91 mV the row allows +-0.46 mV for offset and gain error
+  together, and the flip offset spreads from -0.9 to 3.6 mV over the corners, so no size of the
+  dummy c1d centres it. tt needs the offset at least 1.05 mV lower, ff_cold no more than 0.74 mV
+  lower. Its largest part is four OTA offsets at ss_cold. Records, ota_step on the schematic:
+  - First cut: 2.03, 6.15, 2.63, -0.13, -1.00 % (tt, ss_cold, ss_hot, ff_cold, ff_hot).
+  - c0 opening 0.4 ns before c0o: -1.97 % at tt, 3.07 % at ss_cold.
+  - PMOS booster evened and c0o's PMOS at 2 um: 1.06, 3.29, 0.66, -0.39, -1.07 %.
+  - Then c1t in two fingers (kept): 1.65, 3.76, 1.14, 0.31, -0.36 %. The narrower fingers move the
+    flip offset by 0.5 to 0.7 mV.
+- Flip gain error. The row is met at tt (0.45 %), ss_cold and ss_hot and missed at ff_cold (0.53 %)
+  and ff_hot (0.61 %). What remains is the top plate's parasitic, the junctions and overlaps of
+  c0o, c1t and cu, and the channel charge of c0o, which follows u and grows with the supply. At
+  0.55 V at ss_cold the NMOS of c0o passes 51 uS per um of width and the PMOS 4, so the NMOS cannot
+  shrink. Records, ota_step and ota_loop on the schematic:
+  - c0o at N 3/0.3, P 3/0.13 um: 0.70, 0.12, 0.49, 0.82, 0.91 %.
+  - c0 opening 0.4 ns before c0o (an early output), so that f_b floats when c0o opens: 0.78 % at tt
+    and 0.50 % at ss_cold, and the flip offset at tt moved from 1.21 to -2.50 mV. The charge of c0o
+    is not the larger part, and the order stays as it was.
+  - Every top-plate switch in two fingers with f_t on the inner drain: 0.55 % at tt against 0.68 %
+    with the same OTA, but 61.9 degrees at ss_cold against 64.7, because the 1.5 um fingers of
+    c0o's NMOS have a higher threshold.
+  - c0o's PMOS at 2/0.13 um in two fingers (kept): 0.49, -0.06, 0.31, 0.58, 0.66 %. At out = 0.80 V
+    at ss_cold, where the NMOS is off, the loop keeps 70.1 degrees (74.8 before). At 1 um it keeps
+    60.1.
+  - Then c1t in two fingers with f_t on the inner drain (kept): 0.45, -0.10, 0.27, 0.53, 0.61 %.
+  - c0o's NMOS at 2/0.3 um: 56.4 degrees at ss_cold. At 3/0.2 um 55.0, at 3/0.15 um 40.7 and at
+    4/0.2 um 61.4 degrees. Short NMOS in this kit have the higher threshold.
 - Flip offset. c0 and y0e open onto vg at the flip and y1e opens onto vg 60 ns later, about 9 mV at
-  tt before the dummy c1d. The remainder spreads from -1.7 to 5.6 mV over the corners.
+  tt before the dummy c1d. The remainder spreads from -0.9 to 3.6 mV over the corners.
 - Cy precharge. With yu at 2/4 um and y0e at 2 um, y_l was 16 mV short of u0 at ss_hot when yu
   opened, and the flip missed by -29 %.
 - Booster mirror pole. NMOS loads of 1/2 um put the booster's own mirror pole at 230 MHz, and the
-  step rang at that frequency until 16 ns. The loads are 1/1 um.
+  step rang at that frequency until 16 ns. The loads are 0.7/1.4 um, the area of 1/1 um.
 - Booster speed. A booster unity gain near the loop's (4 uA into a 32/0.4 um cascode) cost 16 degrees.
 - Open-loop operating point. With an unlimited servo, the operating point at 0.80 V settled at ff_hot
   with vgo 0.4 V below ground and the tail collapsed. The servo is limited to vcm +- 0.1 V.
 - Settling. The step rings near 250 MHz after the slew at every corner, with or without the
-  NMOS boosters, which puts the settling between 12 and 15.4 ns and leaves little margin for layout. A
-  256 um input pair moved ss_hot to 13.8 ns but ff_hot to 16.4 ns.
+  NMOS boosters. At ss_hot a booster doublet then leaves a 0.3 mV tail that decays with about
+  2.5 ns, so the settling lies between 12.0 and 15.1 ns and leaves little margin for layout. A
+  256 um input pair moved ss_hot to 13.8 ns but ff_hot to 16.4 ns. Cutting the PMOS booster's
+  follower to 3.6 uA, to save current, made the step ring at ff_hot until 15.7 ns.
 - The signal-half loop (c1 and c1t closed) is not a bench. With c1t at 1 um it had 56.5 degrees at
-  ss_cold. At 2 um the top plate carries about 1 fF more.
+  ss_cold. At 2 um in two fingers it has 63.4 degrees at ss_cold (64.5 in one finger) in a copy of
+  ota_loop with c1 closed and c0 and c0o open.

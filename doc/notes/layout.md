@@ -1,54 +1,52 @@
 # Integrator core layout
 
-The capacitor and switch network of the integrator, `integrator_network`, is drawn by one KLayout
-script, `layout/integrator.py`, from the kit's PCells (sg13_lv_nmos, sg13_lv_pmos, cap_cmim, ptap1,
-ntap1). `make layout` writes `build/layout/integrator_network.gds`, and `make layout-png` draws
-`doc/integrator_layout.png`. The OTA is a second cell of the same script, not drawn yet.
+The integrator core is two cells, the capacitor and switch network `integrator_network` and the OTA
+`ota`. Both are drawn by one KLayout script, `layout/integrator.py`, from the kit's PCells
+(sg13_lv_nmos, sg13_lv_pmos, cap_cmim, ptap1, ntap1). `make layout` writes
+`build/layout/integrator_network.gds` and `build/layout/ota.gds`, and `make layout-png` draws both
+side by side in `doc/integrator_layout.png`. Device sizes are the schematics', in tables at the top
+of each part of the script.
 
-## Floorplan
+## Network floorplan
 
-The block is 118.9 um by 111.8 um (13,287 um²). From the bottom up:
+The network is 118.9 um by 111.8 um (13,287 um²). From the bottom up:
 
 - the gate pins of the row switches, on Metal2;
 - the NMOS row, one column for each switch, inside a ring of substrate ties;
-- a channel of 18 Metal3 buses at 0.9 um pitch, one for each net that joins a switch to a plate or
-  to a port, with an empty track on either side of vg;
+- a channel of 18 Metal3 buses at 0.9 um pitch, with an empty track on either side of vg;
 - the PMOS row, inside an n-well with a ring of n-well ties, with their gate pins above it;
-- the flip group, Cf's eight switches, right under Cf's two columns;
+- the flip group, Cf's switches, right under Cf's two columns;
 - the capacitor array, 10 by 6 units with its ring of dummies, and Cx alone to its right.
 
-Each PMOS of a transmission gate in the rows sits directly above its NMOS, so the two reach the
-channel on the same Metal2 lines from either side. The row columns run left to right as Cy, Cs_A,
-Cs_B, Cr, the reset switch and Cx, centred under the array. Switch sizes are the schematic's, in one
-table at the top of the script. Fingers are at most 2 um wide, so the widest switch (8 um) has four.
+Each PMOS of a transmission gate in the rows sits above its NMOS, so the two reach the channel on
+the same Metal2 lines. The row columns run left to right as Cy, Cs_A, Cs_B, Cr, the reset switch and
+Cx, centred under the array. Fingers are at most 2 um wide.
 
 ### Flip group
 
-f_t, Cf's top plate, moves from out to vg at the flip, so every fF on it besides Cf's own brings
-about 0.1 V times that capacitance onto vg. Its wiring is therefore kept out of the channel. The
-switches on f_t and f_b (mc1n, mc0, mc1t, mcun, mc0on in a substrate ring; mcup, mc0op, mc1p in an
-n-well ring) sit under Cf's columns with their tops aligned. The f_t drains meet on one 13 um Metal2
-bar inside the rings, and one via stack takes it to Cf's foot. Cf's two TopMetal2 lines join over its
-lowest units and drop once, in the gap between its columns, so f_t crosses no dummy plate. In the
-two-finger switches on f_t (mc0on, mc0op), f_t takes the middle diffusion, which halves its junction.
+f_t moves from out to vg at the flip, so every fF on it besides Cf's own brings about 0.1 V times
+that capacitance onto vg. Its wiring is kept out of the channel. The switches on f_t and f_b (mc1n,
+mc0, mc1d, mc1t, mcun, mc0on in a substrate ring; mcup, mc0op, mc1p in an n-well ring) sit under Cf's
+columns with their tops aligned. The f_t drains meet on one 13 um Metal2 bar inside the rings, and
+one via stack takes it to Cf's foot. Cf's two TopMetal2 lines join over its lowest units and drop
+once, in the gap between its columns, so f_t crosses no dummy plate. The switches on f_t from 2 um
+up (mc0on, mc1t, mc0op) have two fingers with f_t on the middle diffusion, which halves its junction.
 
 The f_b drains rise to a Metal3 bar above the rings, where Cf's bottom-plate lanes end. The sources
 fall to three Metal3 bars below the rings. vu0 has no other load and is labelled on its bar, while out
-and vg drop on Metal4 to their buses. The substrate ring takes vss from a Metal4 drop at its corner,
-and the n-well ring is strapped to the row's n-well ring on Metal1.
+and vg drop on Metal4 to their buses. mc1d has vg on both sides, and its drains meet its source strap
+beside them.
 
-## Capacitor array
+### Capacitor array
 
-The unit is a 9.075 um square cap_cmim. A 1 MHz AC run of the kit's model at tt gives 124.99 fF
-for it, 250.13 fF for the former 12.86 um square and 4.10 fF for Cx (1.6 um square), so two units
-hold Cs_A, Cs_B and Cr within 0.1 %. The schematic lists every unit as its own instance.
+The unit is a 9.075 um square cap_cmim, 124.99 fF at tt by the kit's model, so two units hold Cs_A,
+Cs_B and Cr within 0.1 %. Cx is one 1.6 um device (4.1 fF).
 
 | Capacitor | Units | Value |
 |---|---|---|
 | Cs_A, Cs_B, Cr | 2 each | 250 fF |
 | Cf | 8 | 1.00 pF |
 | Cy | 16 | 2.00 pF |
-| Cx | one 1.6 um device | 4.1 fF |
 
 The interior is 8 columns by 4 rows, top row first:
 
@@ -57,119 +55,161 @@ The interior is 8 columns by 4 rows, top row first:
     R Y A F F Y B Y
     D Y Y F F Y Y Y
 
-Every capacitor is point-symmetric about the array's centre, so a linear gradient in either
-direction cancels in each of them. Cf fills the two centre columns alone. The other columns each
-hold Cy and one unit of Cs_A, Cs_B or Cr. The two inner dummies (D) take the places that 30 units
-leave free in 32. A ring of dummy units surrounds the interior. Every dummy has both plates on vss,
-so LVS drops them.
+Every capacitor is point-symmetric about the array's centre. Cf fills the two centre columns alone,
+and the other columns each hold Cy and one unit of Cs_A, Cs_B or Cr. A ring of dummy units, with both
+plates on vss, surrounds the interior.
 
-Top plates (PLUS) are routed on TopMetal2, one 2 um line for each capacitor over each column,
-with a TopVia2 on each unit. The lines drop to Metal4 below the array. Bottom plates reach Metal4
-lanes under the array through Via4. Each column has two vss lanes, one on each side of the first
-bottom-plate lane. Cf's columns have f_b as their only lane, and no vss lane runs under Cf's units.
-The lower dummy there has a short lane of its own, and the upper one takes vss from the next
-column's dummy over Metal5. Cf's line keeps to the array's centre line, where its only neighbour is the other Cf line.
-Dummies reach vss through a TopMetal2 line in each dummy column and a TopMetal1 strap along the top
-and bottom rows. The bottom strap is split under Cf's drop. The two inner dummies are strapped to
-the row beside them.
+Top plates are routed on TopMetal2, one 2 um line for each capacitor over each column, and drop to
+Metal4 below the array. Bottom plates reach Metal4 lanes under the array. Each column has two vss
+lanes, one on each side of the first bottom-plate lane. Cy takes the first line and that inner lane,
+which keeps its own plate coupling at 0.69 % of its value, as Cf's is. Cf's columns have f_b as their
+only lane, and no vss lane runs under Cf's units. Dummies reach vss through the dummy columns' lines
+and TopMetal1 straps along the top and bottom rows.
 
-## Guard rings and pins
+## OTA floorplan
 
-The NMOS rows are ringed by ptap1 bars and the PMOS rows by ntap1 bars, each 1 um wide. The side
-bars stop 0.4 um short of the others and Metal1 closes the corners. The substrate rings are tied to
-vss, and the n-well rings to vdd.
+The OTA is 115.4 um by 81.5 um (9,406 um²). It is drawn in five bands of devices with channels of
+Metal3 tracks between them. A device rises into the channel above on Metal2 and falls into the one
+below on Metal4, so stubs from either side never cross. Tracks of one net in two channels are joined
+by Metal4 risers. From the bottom up:
 
-| Port | Layer | Where |
+| Band | Left | Right |
 |---|---|---|
-| col, vz, vrefp, vrefn, vcm, out, vg, vss | Metal3 | left end of their bus |
-| vu0 | Metal3 | left end of its bar in the flip group |
-| vdd | Metal1 | left bar of the row's n-well ring |
-| row NMOS gates | Metal2 | bottom edge, y = 0.65 um |
-| row PMOS gates | Metal2 | above the n-well ring, y = 34.45 um |
-| flip group gates (c0, c1, cu, c0o, cu_b, c0o_b, c1_b) | Metal2 | below the flip group, y = 35.2 um |
+| 1 | sinks xmna, xmnb, first half | bias NMOS on ib |
+| 2 | sinks, second half | input pair xm1, xm2 |
+| 3 | booster A, cascodes xmca, xmcb, booster B | tail xmt, PMOS bias, fold reference |
+| 4 | loads of booster A, xm9, xm10, loads of booster B | PMOS cascode booster |
+| 5 | mirror xm7, xm8 | |
 
-c1 drives mc1t and mc1n. Their pins are joined on Metal3 and c1 is labelled once.
+The fold nodes fa and fb are tracks in the two channels beside the second band, where the sinks, the
+pair and the cascode sources meet. out is only the cascodes' drains and one track.
+
+### Matching
+
+Matched devices share one diffusion with a dummy finger at each end, whose gate, drain and source
+are on the source net, so LVS drops it. Two fingers surround each unit's drain.
+
+| Devices | Fingers | Order |
+|---|---|---|
+| xm1, xm2 | 24 of 8 um each | ABBA six times in one row |
+| xmna, xmnb | 18 of 5 um each | ABBAABBAA over BBAABBAAB, point-symmetric |
+| xm7, xm8 | 4 of 8 um each | ABBA |
+| xaa1, xaa2 and xab1, xab2 | 4 of 1 um each | ABBA, the two boosters mirror each other about the cascodes |
+| xpp1, xpp2 | 4 of 1 um each | ABBA |
+| xpp3, xpp4 | 4 of 4 um each | ABBA |
+| xaa3, xaa4 and xab3, xab4 | 2 of 0.35 um each | AB |
+| xmca, xmcb | 8 of 6 um each | side by side in one ring, between the two boosters |
+| xm9, xm10 | 4 and 8 of 6 um | side by side, each in its own well |
+
+The second sink row is shifted by one finger, so its drains pass between those of the first. The
+single bias devices keep the schematic's finger width, so xmpd stays one finger of the tail and xmb0
+two fingers of the sinks, and the mirrors keep their ratios.
+
+### Guard rings and wells
+
+Every group has its own ring, 1 um ptap1 bars around NMOS and ntap1 bars in an n-well around PMOS.
+The pair's well is tied to tail, xm10's to pb, and the others to vdd.
+
+## Pins
+
+| Cell | Port | Layer | Where |
+|---|---|---|---|
+| network | col, vz, vrefp, vrefn, vcm, out, vg, vss | Metal3 | left end of their bus |
+| network | vu0 | Metal3 | left end of its bar in the flip group |
+| network | vdd | Metal1 | left bar of the row's n-well ring |
+| network | row NMOS gates | Metal2 | bottom edge, y = 0.65 um |
+| network | row PMOS gates | Metal2 | above the n-well ring, y = 34.45 um |
+| network | c0, c1, cu, c0o, cu_b, c0o_b, c1_b | Metal2 | below the flip group, y = 35.2 um |
+| ota | inp, inn, out, ib, vdd, vss | Metal3 | left end of their lowest track |
 
 ## Results
 
-These figures come from `signoff run signoff/integrator.toml --only drc,lvs,pex` on the extracted
-layout.
+`signoff run signoff/integrator.toml --only drc,lvs,pex`:
 
-| Check | Result |
-|---|---|
-| DRC, the kit's deck on one thread | 0 errors |
-| LVS | matched, 39 switches and the capacitors, dummies dropped |
-| integrator_network.area_um2 | 13,287 |
-| integrator_network.wiring_fF | 496 |
-| planted fault (one Cr unit typed as Cs_B) | LVS fails, Cs_B 375 fF and Cr 125 fF |
+| Check | integrator_network | ota |
+|---|---|---|
+| DRC, the kit's deck on one thread | 0 errors | 0 errors |
+| LVS | matched | matched |
+| area_um2 | 13,287 | 9,406 |
+| wiring_fF | 508 | 476 |
 
-Wiring capacitance per net is the sum of the coupling capacitors on that net in
-`build/extracted/integrator_network.spice`, written by `signoff extract`. In fF, before and after
-the flip group:
+The planted fault (one Cr unit typed as Cs_B) fails LVS with Cs_B at 375 fF and Cr at 125 fF.
 
-| Net | Channel routing | Flip group | to its own plate pair | to vss |
+Wiring capacitance of a net is the sum of the coupling capacitors on it in the netlists that
+`signoff extract` writes to `build/extracted/`. In fF:
+
+| Net | Channel routing | Now | to its own plate pair | to vss |
 |---|---|---|---|---|
-| f_t | 38.4 | 22.7 | 7.2 | 8.4 |
-| f_b | 57.6 | 34.3 | 7.2 | 19.5 |
-| vg | 22.0 | 16.1 | | 5.3 |
-| out | 28.2 | 22.1 | | 4.0 |
-| vu0 | 5.3 | 2.2 | | 0.4 |
-| y_r, y_l | 100.2, 133.6 | 96.1, 139.8 | 16.1 | 34.8, 85.6 |
+| f_t | 38.4 | 22.6 | 7.2 | 8.5 |
+| f_b | 57.6 | 35.5 | 7.2 | 19.9 |
+| vg | 22.0 | 18.2 | | 6.0 |
+| out | 28.2 | 25.0 | | 4.5 |
+| y_r | 100.2 | 100.3 | 13.8 | 37.4 |
 
-Besides Cf's own plate, f_t now carries 15.5 fF, against 29.5 fF. About 12 fF of it lies in the array
-itself: the fringe of the TopMetal1 plates of Cf's units to the Cy and Cs_A plates beside them
-(4.5 fF), to the dummies above and below (2.1 fF) and to the substrate through the gaps. The five
-switches with their bar and foot carry about 3.5 fF. f_t to f_b, 7.2 fF, is 0.72 % of Cf, close to
-Cy's 0.80 %, so the Cy to Cf ratio keeps its match.
+Besides Cf's own plate, f_t carries 15.5 fF, against 29.5 fF with the switches in the rows. About
+12 fF of it is in the array: the fringe of Cf's TopMetal1 plates to the Cy and Cs_A plates beside them,
+to the dummies above and below and to the substrate through the gaps. The switches with their bar and
+foot carry about 3.5 fF.
 
-`signoff sim signoff/kahcds.toml ota_step --corner tt`, with the OTA still a schematic:
+In the OTA, fa and fb carry 52 and 50 fF, of which 19 fF is the input pair's own drain to source
+strips and most of the rest the sinks' and the tracks'. mg carries 17 fF, out 13 fF.
 
-| Figure | Schematic network | Channel routing | Flip group |
+Simulations on the extracted core (both cells extracted), against the schematic OTA with the
+extracted network:
+
+| Figure | Corner | Extracted core | Schematic OTA |
 |---|---|---|---|
-| step_mv | 127.58 | 126.51 | 126.35 |
-| settle_ns | 30.94 | 33.10 | 32.63 |
-| flip_offset_mv | +0.82 | −5.05 | −1.24 |
-| flip_gain_error_pct | 0.22 | 0.52 | −0.27 |
-| flip_error_pct | +1.12 | −5.06 | −1.64 |
+| ota_step settle_ns | tt | 35.7 | 34.0 |
+| ota_step flip_offset_mv | tt | −2.92 | −2.74 |
+| ota_step flip_error_pct | tt | −3.05 | −2.87 |
+| ota_step flip_gain_error_pct | tt | 0.13 | 0.13 |
+| ota_step settle_ns | ss_cold | 36.8 | 35.3 |
+| ota_step flip_offset_mv | ss_cold | −3.03 | −2.39 |
+| ota_step flip_error_pct | ss_cold | −3.36 | −2.72 |
+| ota_step flip_gain_error_pct | ss_cold | −0.14 | −0.19 |
+| ota_loop pm_deg | tt | 72.6 | 76.4 |
+| ota_loop dc_gain_db | tt | 67.6 | 67.1 |
+| ota_loop pm_deg | ss_cold | 58.8 | 61.8 |
+| ota_loop dc_gain_db | ss_cold | 67.8 | 67.4 |
 
-The schematic column is the earlier run on the schematic network with its estimated wire loads.
-The flip error still misses the specification's ±0.5 %. Part of what remains is not f_t's wiring.
-With the vss lanes still under Cf's columns, f_b carried 15 fF more to vss and the same bench gave
-−0.73 mV and −1.00 %, with 0.2 fF more on f_t. That capacitance takes a share of mc0's charge when
-it opens, so the flip error also depends on the switch charge balance at the bottom plate.
+The layout costs 3 to 4 degrees of phase margin, and at ss_cold it falls below the specification's
+60 degrees. Taking every wiring capacitor off fa and fb in the extracted netlist gives back 2.2 of
+the 3.0 degrees at ss_cold, and taking them off mg, ga, gb and gp another 0.4.
 
 ## Failures met
 
-- Via4 off the 5 nm grid and of the wrong width (V4.a, offgrid). Centres at half a plate fell
-  between grid points. Every coordinate is now snapped to 5 nm, and vias are drawn about a snapped
-  centre.
-- pSD.b at the ring corners. The tap bars' pSD came within 0.24 um. The side bars now stop 0.4 um
-  short of the others.
-- M2.c1 at the ring's vss via. The stub began at the via's centre. It now starts 0.15 um below.
-- LVS refused the schematic while it held the cparasitic wire loads ("ideal elements"). LVS was
-  checked in a scratch copy without them until the layout matched, and the loads were then removed.
-- x_r shorted to y_l. Cx was first placed below the array, on top of the array's Metal4 lanes, and
-  its Via4 landed on one. Cx now sits beside the array.
-- The first routing took every plate on Metal4 lanes under the array and reached 625 fF of wiring.
-  Lanes of different capacitors ran side by side for 100 um. Moving the top plates to TopMetal2 and
-  giving Cf columns of its own brought f_t to 29 fF besides Cf.
+- Via4 off the 5 nm grid (V4.a, offgrid). Every coordinate is now snapped to 5 nm, and vias are
+  drawn about a snapped centre.
+- pSD.b at the ring corners. The side bars of a ring stop 0.4 um short of the others.
+- LVS refused the schematic while it held cparasitic wire loads ("ideal elements"). They were removed
+  once the layout matched.
+- x_r shorted to y_l when Cx sat below the array on its Metal4 lanes. Cx sits beside the array.
+- The first routing put every plate on Metal4 lanes under the array, 625 fF of wiring. Top plates on
+  TopMetal2 and Cf's own columns brought f_t to 29 fF besides Cf.
 - NBL.b between the flip group's n-well ring and the row's. The ntap1 bars' nBuLay came 1.0 um
-  apart. The flip group sits 0.5 um higher.
-- M4.b in the channel, and Cx drawn in the middle of the block. A later loop reused the list of
-  column origins, so Cx took the position of the last gate pins. The origins have their own name.
-- Cf surrounded by f_b. A Metal5 sheet under Cf's block, TopMetal1 shields tied to f_b in widened
-  gaps beside it and its dummies on f_b turned f_t's fringe into f_t to f_b, and f_t besides Cf
-  fell to 6.9 fF. f_t to f_b rose to 22 fF, 2.2 % of Cf against Cy's 0.8 %, and the flip offset
-  went to −7.6 mV, because the flip relies on the Cy to Cf ratio. It was taken out. A wider gap
-  beside Cf alone only moved f_t's fringe from the Cy plates to the substrate.
+  apart, and the flip group sits 0.5 um higher.
+- Cx drawn in the middle of the block. A later loop reused the list of column origins. The origins
+  have their own name now.
+- The network's layout changed from run to run. The order of two capacitors in a column came from a
+  set, so their lines swapped with Python's hash seed. They are sorted by name now.
+- Cf surrounded by f_b. A Metal5 sheet under Cf's block, TopMetal1 shields tied to f_b and its dummies
+  on f_b brought f_t besides Cf to 6.9 fF, but f_t to f_b rose to 2.2 % of Cf against Cy's 0.8 %,
+  and the flip offset went to −7.6 mV because the flip relies on the Cy to Cf ratio. It was taken out.
+- Rings of the OTA's right column overlapped the left column's, and tail shorted to vss. Groups with
+  different rings are now 4.4 um further apart, and each band is placed left to right in one pass.
+- In the OTA, a ring tie fell on a track of its own channel and left a Via3 and Metal4 too small
+  (V3.a, M4.d). Ties sit on the side bar at mid-height.
+- The first OTA drawing split the bias devices into 2.5 um fingers. xmpd then no longer matched one
+  finger of the tail, and the supply current at tt rose from 209 to 240 uA. The single devices keep
+  the schematic's finger count.
+- fa and fb on adjacent tracks coupled 15 fF to each other. They are now apart, and the input pair
+  sits next to the sinks, which brought the phase margin at ss_cold from 59.1 to 60.1 degrees on the
+  OTA as it then was.
 
 ## Open
 
-- The flip error at tt is −1.6 % on the extracted network, outside ±0.5 %. The fringe of Cf's units
-  to their neighbours sets most of what remains on f_t. The bottom plate's switch charge is the
-  schematic's to balance.
-- The OTA is not drawn. Its function in the script draws cell `ota` with ports inp, inn, out, ib,
-  vdd and vss labelled on metal, and is added to the script's cell list. Its layout entry then
-  replaces `layout = ""` in `signoff/integrator.toml`. The free area left of the switch rows
-  (x below 35 um, y below 34 um) lies next to the left ends of the vg bus (46.3, 10.55) and the out
-  bus (40.0, 19.55).
+- The flip error misses ±0.5 % on the extracted core. Most of what remains on f_t is the fringe of
+  Cf's units to their neighbours.
+- The phase margin at ss_cold misses 60 degrees on the extracted core by about 1.2 degrees, and the
+  settling time misses 16 ns with the schematic OTA too. Most of the margin lost is the pair's and the
+  sinks' own strip capacitance on the fold nodes, which the schematic does not model.

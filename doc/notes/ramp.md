@@ -8,18 +8,19 @@ units. Its upper device sets the cascode gate for every copy. Each trim cell (25
 64 down to 1) always conducts and a PMOS pair steers it either to the summing node or to vss, so no
 cell ever switches off. The bit complements come from local inverters.
 
-The reference is 128 units (0.3/8 um) under a 0.3/0.3 um cascode, loaded by one NMOS input unit
-(1/4 um, like those of the input diode). A symmetric OTA with a PMOS pair compares that unit's gate,
-nk, with ngin and drives gp, the gate of every unit, until the reference carries one input unit's
-77 nA. gp is the OTA's only high-impedance node, so its 5 pF is the dominant pole. A separate branch
-of 1 uA puts vcp, the gate of every cascode and the OTA's tail bias, one PMOS diode (2/1 um) below
-vdd. The units keep 0.16 to 0.27 V of Vsd at the corners.
+The reference is 512 units (0.3/8 um) under a 0.3/0.3 um cascode, loaded by four NMOS input units
+(1/4 um, like those of the input diode). A symmetric OTA with a PMOS pair (6/1.5 um) compares nk,
+the gate of the input units, with ngin and drives gp, the gate of every unit, until the reference
+carries four input units' 308 nA. gp is the OTA's only high-impedance node, so its capacitance is
+the dominant pole. A separate branch of 1 uA puts vcp, the gate of every cascode and the OTA's tail
+bias, one PMOS diode (2/1 um) below vdd. The units keep 0.16 to 0.27 V of Vsd at the corners.
 
 The bit units are 0.6/16 um, four times the area of the reference and fixed units, so that each bit
 stays within half a step across mismatch. The fixed cell and the reference only set I0 and keep the
-small unit, which halves gp's capacitance.
+small unit, which halves gp's capacitance. Every bit unit is a separate device, and the reference
+and fixed units use m (see Trim across mismatch).
 
-The summing node feeds an NMOS stacked diode (1/4 um under 4/1 um), and its cascoded 1:1 copy sinks
+The summing node feeds an NMOS stacked diode (0.3/8 um under 4/1 um), and its cascoded 1:1 copy sinks
 the ramp current. run and its local complement steer that sink between out and a dummy node held by
 a PMOS diode near 0.8 V. out carries a 36.46 x 36.46 um cap_cmim (2.00 pF) and a transmission gate
 to vramp that rst closes.
@@ -28,8 +29,8 @@ I0 is about 199 nA, for a slope of 0.977 mV per 10 ns at t = 64 on the 2.00 pF c
 comparator's input once its auto-zero has opened (about 37 fF, from an AC run of the comparator).
 The OTA's systematic offset (nk sits 2 to 3 mV above ngin) puts the reference 5 to 9 % above the
 input unit's current, and the input diode went from 63 to 65 units to bring t = 64 back to
-0.981 mV per count at tt. The ramp now draws 6.2 uA of its own at tt (7.4 uW) against 0.36 uA before, for the
-OTA (1.5 uA tail, 1.5 uA in each output branch) and the cascode branch.
+0.978 mV per count at tt. The ramp draws 6.4 uA of its own at tt (7.7 uW), for the OTA (1.5 uA
+tail, 1.5 uA in each output branch), the cascode branch and the 308 nA reference.
 
 ## Ports
 
@@ -48,19 +49,20 @@ rst and run must not be high together. run may rise once rst has been low for a 
 ## Results
 
 All figures are from the schematic, from `signoff sim signoff/kahcds.toml ramp --corner C` with
-40 fF on out. Slopes are in mV per 10 ns count over the 128 counts that start 20 ns after run rises.
+40 fF on out. The ss_cold, ff_cold and ff_hot columns were taken with the reference and fixed units drawn
+with m, which is the same circuit without mismatch. Slopes are in mV per 10 ns count over the 128 counts that start 20 ns after run rises.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| slope_t0_mv_per_count | 0.788 | 0.708 | 0.714 | 0.880 | 0.899 |
-| slope_t64_mv_per_count | 0.981 | 0.914 | 0.915 | 1.039 | 1.078 |
-| slope_t127_mv_per_count | 1.171 | 1.117 | 1.113 | 1.195 | 1.255 |
-| span_ratio | 1.486 | 1.578 | 1.559 | 1.359 | 1.396 |
-| nonlin_pct at t = 64 | 0.009 | 0.008 | 0.008 | 0.037 | 0.022 |
-| pedestal_mv | 0.110 | 0.064 | 0.068 | 0.184 | 0.286 |
-| ramp_vdd_ua (own, ib excluded) | 6.19 | 5.83 | 6.03 | 6.38 | 6.52 |
-| bit_error_steps, no mismatch | 0.029 | 0.007 | 0.017 | 0.026 | 0.020 |
-| least_step, no mismatch | 0.981 | 0.995 | 0.962 | 0.990 | 0.940 |
+| slope_t0_mv_per_count | 0.785 | 0.708 | 0.712 | 0.876 | 0.891 |
+| slope_t64_mv_per_count | 0.978 | 0.915 | 0.913 | 1.035 | 1.070 |
+| slope_t127_mv_per_count | 1.168 | 1.118 | 1.110 | 1.191 | 1.246 |
+| span_ratio | 1.487 | 1.578 | 1.560 | 1.359 | 1.398 |
+| nonlin_pct at t = 64 | 0.007 | 0.010 | 0.008 | 0.027 | 0.024 |
+| pedestal_mv | 0.110 | 0.062 | 0.068 | 0.181 | 0.279 |
+| ramp_vdd_ua (own, ib excluded) | 6.44 | 6.07 | 6.27 | 6.63 | 6.77 |
+| bit_error_steps, no mismatch | 0.018 | 0.057 | 0.012 | 0.018 | 0.019 |
+| least_step, no mismatch | 0.996 | 0.982 | 0.978 | 0.998 | 0.944 |
 
 The ideal slope at t = 64 (0.977) lies inside the trim range at every corner, at least 10 % from
 either end. The bit units and the fixed units differ in width, so their currents track only to
@@ -97,14 +99,14 @@ auto-zero open. The row asks for the two slopes to agree within 0.1 %.
 
 | Corner | slope_2us | slope_20us | slope_error_pct |
 |---|---|---|---|
-| tt | 0.98715 | 0.98741 | 0.026 |
-| ss_cold | 0.91774 | 0.91789 | 0.017 |
-| ss_hot | 0.92005 | 0.91953 | 0.056 |
-| ff_cold | 1.0471 | 1.0471 | 0.007 |
-| ff_hot | 1.0878 | 1.0878 | 0.001 |
+| tt | 0.98389 | 0.98406 | 0.017 |
+| ss_cold | 0.91874 | 0.91858 | 0.017 |
+| ss_hot | 0.91699 | 0.91690 | 0.009 |
+| ff_cold | 1.0430 | 1.0430 | 0.002 |
+| ff_hot | 1.0796 | 1.0796 | 0.001 |
 
-gp falls from vdd at the OTA's 3 uA of slew, undershoots by 33 to 42 mV near 1 us and settles in a
-ringing of a few cycles. ss_hot is the slowest corner. vcp settles in 0.3 us.
+gp falls from vdd at the OTA's 3 uA of slew, undershoots by 27 mV near 1.2 us at ss_hot, the
+slowest corner, and is within 0.1 mV of its final level by 1.8 us. vcp settles in 0.3 us.
 
 The diode reference it replaces gave 89 to 98 % at every corner, and at ss_cold even its 20 us slope
 was 73 % below the settled 0.88. The slow node was gp, not the cascode node vcp. gp fell from vdd at
@@ -134,6 +136,61 @@ Loops tried on gp before the one above (scratch runs, tt and ss_cold):
 
 The channel benches can now power up for about 3 us instead of 25 us.
 
+## Noise
+
+The noise estimate holds out at 0.78 V at t = 64 and reads the current's spectrum in .noise. Its
+figure takes the density at 1 MHz as white over the 1.32 us ramp, and it also integrates the whole
+spectrum through the ramp's window, sin(pi f T)/(pi f). Both are in uV at the input, from
+`signoff sim signoff/kahcds.toml noise --corner C`, schematic. The runs had the reference and fixed
+units drawn with m, the same circuit without mismatch.
+
+| Corner | term_ramp_uv | window | density at 1 MHz, fA per root hertz | current, nA |
+|---|---|---|---|---|
+| tt | 59.0 | 70.1 | 582 | 201.6 |
+| ss_cold | 56.0 | 66.0 | 607 | 206.6 |
+| ss_hot | 50.1 | 63.7 | 543 | 206.3 |
+| ff_cold | 66.5 | 75.8 | 592 | 193.3 |
+| ff_hot | 60.2 | 74.5 | 536 | 200.2 |
+
+At ss_cold the bench stopped in its hold deck (timestep too small), which does not hold the ramp.
+The ss_cold row is the bench's own arithmetic on the spectrum its ramp deck wrote.
+
+The window figure is the one to design to. The loop's bandwidth now sits below 1 MHz, so the
+spectrum falls through 1 MHz (673 fA at 316 kHz, 534 fA at 1.26 MHz at tt), and the density there
+reads 12 to 21 % low. Below 100 kHz the OTA's flicker noise lifts it to 1.17 pA at 10 kHz.
+
+The row asks for 40 uV. The DAC's own units and the output mirror already exceed it. With gp held
+by a noiseless source in a scratch run, the current carried 455 fA at 1 MHz (46.1 uV, 47.0 uV in
+the window), 300 fA from the fixed cell, 171 fA from the bit cells and 295 fA from the mirror.
+A unit in weak inversion carries full shot noise, and for one such source of I0 the figure is
+sqrt(q dV / C)/4 = 25 uV for the 130 mV ramp on 2 pF, which is the plan's budget. The mirror's two
+devices carry the same current, and the kit's gate-current noise adds about 30 % to each device.
+
+Per device at 100 kHz, tt, the design carries 725 fA, of which the OTA gives 443 fA (mostly the
+pair's and the output stage's thermal noise), the fixed cell 309, the reference units 267, the
+mirror 240, the bias block's ib 210, the input units 187 and the bit cells 153. The loop puts the
+reference's and the input units' noise on the DAC times I0/Iref, and the OTA's noise times
+gm/I of the input units times I0.
+
+Attempts, all at tt unless named, from the noise bench's ramp deck in scratch runs:
+
+| Change | term_ramp_uv | window | Start-up | Result |
+|---|---|---|---|---|
+| gate amplifier, 128 reference units, one input unit, 4/1 um pair | 100.2 | 96.2 | met | replaced |
+| 512 reference units and four input units | 65.4 | 76.1 | | kept |
+| same with 6/1.5 um pair and 0.3/8 um mirror | 59.0 | 70.1 | met, all corners | design |
+| mirror 0.3/16 um | 52.0 | 68.0 | | sum at 0.81 V at ss_cold leaves the DAC cascodes 0.11 V |
+| input units 0.3/8 or 0.5/8 um (lower gm/I) | 63.9, 63.8 | 61.1, 63.2 | ss 0.20 to 0.38 % | loop gain up, gp rings at 2 MHz |
+| same with 8/2 um pair | 58.0 | 59.2 | ss_hot 0.18 % | the slower nk pole makes the loop ring on |
+| 1024 reference units, eight input units | 48.2 | 65.2 | ss 2.2 to 6.0 % | gp too slow to settle by 2 us |
+
+The reference current went from 77 to 308 nA, which halved the reference's share, and the larger
+gp capacitance lowered the loop's crossover, which also took its peaking near 1 MHz away. Lower
+gm/I in the input units would cut the OTA's share by a third but needs a weaker OTA, whose slew
+then misses the 2 us start. Below the floor above, a lower figure needs a larger ramp current on a
+larger capacitor, or DAC units that carry less than shot noise, neither of which this block can
+do alone.
+
 ## Trim across mismatch
 
 The ramp bench also runs the seven single-bit codes and prints each bit's weight in steps of
@@ -144,33 +201,56 @@ of eight samples at tt.
 The kit scales a device's threshold mismatch by 1/sqrt(m W L) but draws one absolute width error
 (4 nm rms for the PMOS) for a whole instance, whatever its m. A cell of 64 units drawn with m=64
 therefore carries one width error for all 64, 0.7 % of its current for 0.6 um units, where
-silicon averages 64 independent ones. The bit units are therefore separate devices, grouped in
-binary subcircuits (ramp_units1 to ramp_units64). The reference and the fixed cell keep m. Their
-common draws move only I0, which the trim takes out, but they overstate its spread.
+silicon averages 64 independent ones. Every bit unit is therefore a separate device, grouped in
+binary subcircuits (ramp_units1 to ramp_units64). We also tried the reference and fixed units as
+separate devices (ramp_small1 to ramp_small256). That halved I0's spread, but the 766 more devices
+made every run that holds the ramp about five times slower (a ramp sample at tt went from about 50 s
+to 4 min), which the channel's conversions cannot afford. Those units keep m. Their common width
+draw moves only I0, which the trim takes up, so the spread below overstates silicon's.
 
 | Figure, tt, 8 samples | DAC | bit_error_steps | least_step |
 |---|---|---|---|
 | diode reference, 0.3/8 um units with m | first cut | 0.23 to 0.71 | -0.37 to 0.91 |
 | diode reference, 0.6/16 um units with m | | 0.08 to 0.39 | 0.44 to 0.93 |
 | gate amplifier, 0.6/16 um bit units with m | | 0.06 to 0.56 | 0.29 to 0.88 |
-| gate amplifier, bit units separate | final | 0.11 to 0.35 | 0.46 to 0.92 |
+| gate amplifier, bit units separate | | 0.11 to 0.35 | 0.46 to 0.92 |
+| 512 reference units with m, four input units, 6/1.5 um pair | | 0.08 to 0.34 | 0.46 to 0.92 |
+| same, every unit separate (not kept) | | 0.05 to 0.30 | 0.67 to 0.94 |
 
 With 0.3/8 um units (sigma of Vth 1.4 mV, 3.9 % of a unit's current, plus 1.3 % from the common
 width draw) three samples broke the half-step rule and two were not monotonic. The MSB carries
 sqrt(64) unit errors. Four times the area halves the threshold part.
 
-I0 spreads more than before. Across the same eight samples slope_t64 runs from 0.811 to
-1.019 mV per count (9.5 % rms, mean 0.927), against 0.877 to 1.143 (7.8 % rms) for the diode
-reference. The OTA pair's offset now adds to the input unit's mismatch against the input diode.
-In samples 2 and 7 the slope at t = 127 is 0.970 and 0.967, so the ideal 0.977 lies just outside
-the trim range there. A larger input unit (2/8 um in place of 1/4 um) and pair would halve both
-terms, at the cost of nk's pole and so of the start-up margin, and the fixed cell and reference
-drawn as separate devices would show how much of the spread is the kit's common width draw.
+I0 and so the trim's reach spread as follows (slope in mV per count, tt, eight samples, schematic,
+`signoff sim signoff/kahcds.toml ramp --corner tt --samples 8`).
+
+| Design | slope_t64 | rms | least slope_t127 | greatest slope_t0 |
+|---|---|---|---|---|
+| diode reference | 0.877 to 1.143 | 7.8 % | | |
+| gate amplifier, one input unit, 4/1 um pair | 0.811 to 1.019 | 9.5 % | 0.967 | |
+| four input units, 6/1.5 um pair, reference with m (final) | 0.827 to 1.083 | 8.5 % | 0.994 | 0.874 |
+| same, every unit separate (not kept) | 0.967 to 1.124 | 4.9 % | 1.156 | 0.902 |
+
+| Sample, every unit separate | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| slope_t0 | 0.902 | 0.850 | 0.791 | 0.814 | 0.800 | 0.832 | 0.775 | 0.813 |
+| slope_t64 | 1.124 | 1.061 | 0.981 | 1.013 | 0.997 | 1.031 | 0.967 | 1.010 |
+| slope_t127 | 1.344 | 1.270 | 1.169 | 1.208 | 1.190 | 1.226 | 1.156 | 1.203 |
+| bit_error_steps | 0.068 | 0.178 | 0.133 | 0.099 | 0.047 | 0.298 | 0.108 | 0.098 |
+| least_step | 0.859 | 0.747 | 0.674 | 0.890 | 0.945 | 0.869 | 0.915 | 0.913 |
+
+With every unit separate the ideal 0.977 lies inside the trim range in every sample, at least 7.7 %
+above slope_t0 and 18 % below slope_t127. With the reference and fixed units on m, as kept, the
+least slope_t127 of the eight samples is 0.994, 1.7 % above the ideal. With one input unit, samples 2 and 7 could not reach it even at t = 127.
+The reference and fixed cell drawn with m carried one width draw each, 1.3 % of I0 apiece, which
+was half of the remaining spread. The pair's offset acts through gm/I of the input units, about
+25 per volt, and the load devices' through the same factor, so they are now the largest terms.
+Sample 1 sits 10 % above the mean at t = 64, so a ninth sample may come closer to the trim's end.
 
 ## Not done
 
-- ff_cold and ss_hot were run for the NMOS version of the DAC but not for the PMOS one.
-- The span, noise and channel benches have not been run with the gate amplifier. Its 2/0.5 um pair
-  adds flicker noise on gp within the loop's 1 MHz, next to the input unit's, and the noise bench
-  should show it.
-- The ramp's own current grew from 0.36 to 7.5 uA.
+- The noise row: the ramp term is 50 to 66 uV at the corners (64 to 76 uV in the window) against
+  40 uV, and the DAC units and the output mirror alone give 46 uV at tt (see Noise).
+- The channel benches have not been run with the present reference.
+- A scratch AC run of the gp loop with 512 reference units would give its crossover and phase
+  margin, which the start-up runs show only indirectly.

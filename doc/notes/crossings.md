@@ -1,0 +1,50 @@
+# Crossed corners
+
+The locked corners pair slow MOS with slow passives and a low supply, and fast MOS with fast
+passives and a high supply. We ran each block's shortest bench once, outside CI, at three crossings
+that the specification's ranges allow, with the drawn core extracted and every other block as
+schematic. The run was `signoff run` on a configuration of the blocks' benches and rows with these
+corners in place of the locked ones (kept under build/, not committed), before the last change to
+the ramp's reference units (m in place of separate devices, the same circuit without mismatch).
+
+| Corner | MOS | Supply | Temperature | Passives | vpix |
+|---|---|---|---|---|---|
+| ff_low_hot | ff | 1.08 V | 85 C | bcs | 3.0 V |
+| ss_fast_passives | ss | 1.08 V | -20 C | bcs | 3.0 V |
+| ff_slow_passives | ff | 1.32 V | 85 C | wcs | 3.6 V |
+
+## Results
+
+| Row | Limit | ff_low_hot | ss_fast_passives | ff_slow_passives |
+|---|---|---|---|---|
+| ota_step.settle_ns | at most 16 ns | 19.24 | 15.85 | 16.42 |
+| ota_loop.pm_deg | at least 60 deg | see below | 56.21 | see below |
+| ota_loop.dc_gain_db | at least 66 dB | 62.76 | 67.83 | 63.93 |
+| ota_step.flip_error_pct | +-0.5 % | -4.15 | -1.44 | -4.64 |
+| ota_step.flip_gain_error_pct | +-0.5 % | 0.26 | -0.33 | 0.19 |
+| ota_reset.pm_deg | at least 60 deg | met | met | 99.7 at the worst |
+| comparator.pm_deg | at least 60 deg | met | met | 93.5 at the worst |
+| colsrc.current_ua | 19 to 21 uA | 20.21 | 20.06 | 20.23 |
+| colsrc.current_030_ua | at least 19 uA | 20.09 | 19.97 | 20.10 |
+| startup.slope_error_pct | at most 0.1 % | 0.0013 | 0.016 | 0.0013 |
+| ramp.bit_error_steps | at most 0.5 | 0.015 | 0.063 | 0.019 |
+| ramp.least_step | above 0 | 0.975 | 0.978 | 0.940 |
+
+The transfer loop's phase margin was 56.2 degrees at ss_fast_passives and 60 degrees or more at
+the two others (76.3 at the best). The ramp's ideal slope of 0.977 mV per count stays inside the
+trim range at all three (0.733 to 1.025 at ff_slow_passives, 0.861 to 1.359 at ss_fast_passives).
+The sampling bench did not finish within its 15 minutes at these corners, so the input gain was
+not measured there.
+
+## What failed
+
+- Settling of the extracted OTA: 19.2 ns at ff_low_hot, the worst case of all corners, and
+  16.4 ns at ff_slow_passives. At 85 C and 1.08 V the fast process does not help the slow booster
+  doublet and the drawn fold nodes.
+- Phase margin at ss_fast_passives: 56.2 degrees, 2.6 degrees below ss_cold, because the smaller
+  capacitors raise the feedback factor and the loop's crossover.
+- DC gain and flip error miss as they do at the hot locked corners.
+
+None of these is a new failure mode. Each is the same miss as at the locked corners, one step
+further, so we keep them on the pending list under crossed_corners with these figures rather than
+as rows of a configuration of their own, and mend them with the OTA.
