@@ -60,10 +60,7 @@ def deck(corner, column, title):
     lines = [corner.preamble(title),
              f".include {spice.ROOT / 'benches' / 'pixel.sp'}",
              "vsup vdd 0 {vdd}", "vpixsrc vpix 0 {vpix}"]
-    for name, level in (("vrefp", 0.85), ("vrefn", 0.35), ("vcm", 0.35), ("vu0", 0.55),
-                        ("vramp", 0.85), ("vz", VZ)):
-        lines += [f"v{name} {name}_src 0 {level}", f"r{name} {name}_src {name} 50",
-                  f"c{name} {name} 0 20p"]
+    lines += bench.reference_lines((("vz", VZ),))
     lines += ["iiref vdd iref 5u", "riref vdd iref 20meg"]
     for name in bench.LOGIC_INPUTS.split():
         lines.append(bench.logic_pwl(name, edges.get(name, []), levels[name]))

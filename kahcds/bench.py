@@ -222,6 +222,18 @@ def logic_pwl(name, edges, initial=0):
     return f"v{name} {name} 0 pwl({' '.join(points)})"
 
 
+REFERENCES = (("vrefp", 0.85), ("vrefn", 0.35), ("vcm", 0.35), ("vu0", 0.55), ("vramp", 0.85))
+
+
+def reference_lines(extra=()):
+    """The channel's references and any extra levels, each through 50 ohm onto 20 pF."""
+    lines = []
+    for name, level in (*REFERENCES, *extra):
+        lines += [f"v{name} {name}_src 0 {level}", f"r{name} {name}_src {name} 50",
+                  f"c{name} {name} 0 20p"]
+    return lines
+
+
 def reference_step_deck(corner):
     """The integrator, through its drivers, takes one reference step after reset."""
     levels = {name: 0 for name in LOGIC_INPUTS.split()}
@@ -229,10 +241,7 @@ def reference_step_deck(corner):
     edges = {"lcr": [60], "lc0o": [70], "laz": [80], "lrt": [100, 120], "lrp": [100, 120]}
     lines = [corner.preamble("kahcds reference step"),
              "vsup vdd 0 {vdd}"]
-    for name, level in (("vrefp", 0.85), ("vrefn", 0.35), ("vcm", 0.35), ("vu0", 0.55),
-                        ("vramp", 0.85), ("vz", 0.35), ("col", 0.60)):
-        lines += [f"v{name} {name}_src 0 {level}", f"r{name} {name}_src {name} 50",
-                  f"c{name} {name} 0 20p"]
+    lines += reference_lines((("vz", 0.35), ("col", 0.60)))
     lines += ["iiref vdd iref 5u", "riref vdd iref 20meg"]
     for name in LOGIC_INPUTS.split():
         lines.append(logic_pwl(name, edges.get(name, []), levels[name]))
@@ -322,9 +331,7 @@ def timing_deck(corner, charge, vfd):
     lines = [corner.preamble("kahcds slot settling"),
              f".include {ROOT / 'benches' / 'pixel.sp'}",
              "vsup vdd 0 {vdd}", "vpixsrc vpix 0 {vpix}"]
-    for name, level in (("vrefp", 0.85), ("vrefn", 0.35), ("vcm", 0.35), ("vu0", 0.55),
-                        ("vramp", 0.85), ("vz", COLUMN_RESET_V - 0.5)):
-        lines += [f"v{name} {name}_src 0 {level}", f"r{name} {name}_src {name} 50", f"c{name} {name} 0 20p"]
+    lines += reference_lines((("vz", COLUMN_RESET_V - 0.5),))
     lines += ["iiref vdd iref 5u", "riref vdd iref 20meg"]
     for name in LOGIC_INPUTS.split():
         lines.append(logic_pwl(name, TIMING_EDGES.get(name, []), levels[name]))

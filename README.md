@@ -24,41 +24,64 @@ gaps.
                                                                                    d_cosim)
 ```
 
+The integrator core (`ota` and `integrator_network`) is drawn by one KLayout script from the kit's
+PCells (`layout/integrator.py`, picture in `doc/integrator_layout.png`). Every bench of the channel
+simulates it extracted, with the other blocks as schematics.
+
 ## Results
 
-All figures are from the schematic with estimated wire loads, none from a layout. They come from one
-`signoff run signoff/kahcds.toml` of the first channel at the five corners of the specification
-(tt, ss_cold, ss_hot, ff_cold, ff_hot). In that run the channel benches stopped on a parsing fault of
-their power figure after every conversion had finished, so their codes and power were read from the
-run's ngspice logs. The fault is fixed, and CI runs the benches whole.
+Figures name their run. CI is `signoff run` of both configurations in the clean-clone run of
+.ci/run on this commit, with the drawn core extracted and the other blocks as schematics. S is
+`signoff sim signoff/kahcds.toml BENCH --corner C --schematic --samples 0`, the core as schematic
+with no wire loads, from the design runs in the integrator note. B is a `signoff sim` of the block
+bench during design, recorded in the block's note. Worst is the worst of the five corners.
 
-| Row | Limit | tt | Worst corner | Status |
-|---|---|---|---|---|
-| OTA settling to 0.05 % (ota_step) | 16 ns | 12.5 ns | 21.0 ns, ss_cold | pending |
-| Transfer-loop phase margin (ota_loop) | 60 deg | 71.7 deg | 65.3 deg, ss_cold | met |
-| Reset-loop phase margin (ota_reset) | 60 deg | 67.0 deg | 56.6 deg, ss_cold | pending |
-| Preamplifier auto-zero phase margin (comparator) | 60 deg | 94.6 deg | 91.2 deg, ss_cold | met |
-| Conversion time (slots) | 3000 ns | 2980 ns | 2980 ns | met |
-| Least slot margin after settling (slots) | 0 ns | 1.77 ns | 0.25 ns, ss_hot | met |
-| Ramp span against one reference step, trimmed (span) | 0.39 % | 0.013 % | 0.158 %, ff_cold | met |
-| Ramp span untrimmed, trim 64 (span) | reported | 0.62 % | 16.1 %, ff_hot | reported |
-| Input-referred noise, estimate (noise) | 200 uV | 166 uV | 190 uV, ff_hot | met |
-| Channel power (channel) | 400 uW | 317 uW | | met |
-| Conversions across the range, reset level 30 mV off (channel_tt) | 16 LSB | 9.1 LSB | | met |
-| One conversion near a coarse boundary (channel) | 8 LSB | 9.2 LSB | 14.0 LSB, ss_hot | pending |
-| Column source current (colsrc) | 19 to 21 uA | 20.08 uA | 20.23 uA, ff_hot | met |
-| Column source at col = 0.30 V (colsrc) | 19 uA | 19.99 uA | 19.94 uA, ss_hot | met |
+| Row | Limit | Schematic tt | Schematic worst | Extracted core tt | Extracted core worst | Status |
+|---|---|---|---|---|---|---|
+| OTA settling to 0.05 % (ota_step) | 16 ns | 13.0 (S) | 15.1 ss_hot (S) | 15.45 (CI) | 18.78 ss_hot (CI) | pending |
+| Transfer-loop phase margin (ota_loop) | 60 deg | 75.7 (S) | 64.2 ss_cold (S) | 72.6 (CI) | 58.8 ss_cold (CI) | pending |
+| Reset-loop phase margin (ota_reset) | 60 deg | 103.3 (S) | 97.5 ff_cold (S) | 102.8 (CI) | 96.9 ff_cold (CI) | met |
+| OTA DC gain, worst of 0.30, 0.55, 0.80 V (ota_loop) | 66 dB | 67.1 (S) | 62.3 ss_hot (S) | 67.6 (CI) | 62.6 ss_hot (CI) | pending |
+| Flip error at w = -91 mV (ota_step) | 0.5 % | 1.65 (S) | 3.76 ss_cold (S) | -3.05 (CI) | -5.81 ff_hot (CI) | pending |
+| Flip gain error, two flips (ota_step) | 0.5 % | 0.45 (S) | 0.61 ff_hot (S) | 0.13 (CI) | 0.26 ff_hot (CI) | met |
+| OTA current with its bias (ota_step) | plan 110 uA | 209 (S) | 231 ff_hot (S) | 209 (CI) | | listed |
+| Conversion time (slots) | 3000 ns | | | 2980 (CI) | 2980 (CI) | met |
+| Least slot margin after settling (slots) | 0 ns | | | -2.6 (CI) | -4.35 ff_cold (CI) | pending |
+| Ramp span against one reference step, trimmed (span) | 0.39 % | | | 0.083 (CI) | 0.135 ss_cold (CI) | met |
+| Ramp span untrimmed, trim 64 (span) | reported | | | 0.083 (CI) | 9.16 ff_hot (CI) | reported |
+| Input-referred noise, estimate (noise) | 200 uV | | | 204.5 (CI) | 233.2 ff_hot (CI), ss_cold not measured | pending |
+| Ramp slope at 2 us against 20 us (startup) | 0.1 % | 0.017 (B) | 0.017 ss_cold (B) | | | met |
+| Ramp trim bits, 8 mismatch samples (ramp) | 0.5 step | 0.08 to 0.34 (B) | | | | met |
+| Ramp trim least step, 8 mismatch samples (ramp) | above 0 | 0.46 to 0.92 (B) | | | | met |
+| Input gain error, 20 um follower (sampling) | reported | 0.68 (B) | 1.27 ss_hot (B) | | | reported |
+| Comparator trip, 8 mismatch samples (comparator) | reported | 5.2 mV rms (B) | | | | reported |
+| Column source current (colsrc) | 19 to 21 uA | 20.08 (B) | 20.23 ff_hot (B) | | | met |
+| Column source at col = 0.30 V (colsrc) | 19 uA | 19.99 (B) | 19.94 ss_hot (B) | | | met |
+| Channel power (channel) | 400 uW | | | 382 (D) | | met |
+| One conversion near a coarse boundary (channel) | 8 LSB | | | 5.1 (D) | ss_cold reads 0 (CI) | pending |
 
-The model rows (DNL, missing codes, span across mismatch, model agreement), the sequencer's bench,
-reset test and flow, the layout of the integrator and the 40 MHz stretch are not built yet. They
-stand in `signoff/pending` with the rows above that are not met.
+D is `signoff sim signoff/kahcds.toml channel --corner tt` during design, with the drawn OTA of the
+sizes before its last gain pass. At ss_cold the channel's OTA does not start within the benches'
+3 us of power-up (its cascode bias loop rests low), so the conversion there reads code 0; the
+operating-point benches do not see it. DRC and LVS pass on both drawn cells, and the planted layout
+fault (a Cr unit wired as Cs_B) fails LVS (CI). The crossed corners are in the crossed corners note.
+
+The model rows (DNL, missing codes, span across mismatch, model agreement), the sequencer's start-up
+calibration, bench, reset test and flow, and the 40 MHz stretch are not built yet. They stand in
+`signoff/pending` with every row above that is not met, each with its best figure and its reason.
 
 ## Use
 
 The tools the project needs are ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Python 3
-with numpy, scipy and pytest, and `signoff`, the sign-off command of this machine. A configuration is
-signed off only when the last line of `signoff run` reads SIGNOFF PASS. SIGNOFF OPEN means that every
-failing item is on the list in `signoff/pending`, which CI prints.
+with numpy, scipy and pytest, KLayout's Python module (`$PYTHON_EXE`), and `signoff`, the sign-off
+command of this machine. A configuration is signed off only when the last line of `signoff run`
+reads SIGNOFF PASS. SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`,
+which CI prints.
+
+The drawn core is written to `build/layout/` from its script, and its picture is made from the GDS:
+
+    make layout
+    make layout-png
 
 One transistor conversion at tt, with the ramp trim found on transistors first, prints its code:
 
@@ -68,14 +91,19 @@ The tests (pytest, then `signoff run` on every configuration in `signoff/`):
 
     make test
 
+`signoff/kahcds.toml` holds every row of the channel at the five corners, with the drawn core
+extracted. `signoff/integrator.toml` judges the drawn core alone: DRC, LVS, the extracted netlist,
+the settling row and the planted layout fault.
+
 ## Contents
 
 | Folder | What it holds |
 |---|---|
 | circuits | one SPICE subcircuit a block, and the channel top level |
+| layout | the KLayout script of the drawn integrator core |
 | rtl | the sequencer and its d_cosim wrapper |
 | benches | ngspice decks and command benches, the bench pixel |
 | kahcds | measurement code and deck builders used by the benches |
-| signoff | the locked limits, the configuration and the pending list |
-| doc | the design review table and design notes |
+| signoff | the locked limits, the configurations and the pending list |
+| doc | the design review table, design notes and the layout picture |
 | tests | pytest tests, test cases and planted faults |

@@ -30,9 +30,9 @@ ALIGN needs this: an upward step samples vrefp one period after its decision.
 
 | Slot | Clocks | Events (clocks into the slot) |
 |---|---|---|
-| RESET | 12 | pixel reset 0 to 4, Cf reset 0 to 6, ramp reset released at 8, auto-zero released at 9, Cx step from 10 |
+| RESET | 12 | pixel reset 0 to 4, Cf reset 0 to 4, Cy charged from out 0 to 8, ramp reset released at 8, auto-zero released at 9, Cx step from 10 |
 | RST_INT | 64 | Cs_A samples odd cycles, Cs_B even cycles, each transfers in phi2 of the next cycle |
-| TRANSFER | 12 | transfer 16 at 2, pixel transfer pulse 1 to 7, flip at 4, Cy on vg 4 to 10 with its far plate at vcm 5 to 11 |
+| TRANSFER | 12 | transfer 16 at 2, pixel transfer pulse 1 to 5, flip at 4, Cy on vg 4 to 10 with its far plate at vcm from 5 until the next RESET |
 | SIG_INT | 64 | as RST_INT, counting down |
 | ALIGN | 12 | transfer 16 at 2, step up or down at 6, step down at 10, Cx step from 8 |
 | RAMP | 132 | comparator clocked every period until it trips |
@@ -62,7 +62,27 @@ Its gate then dominates the diffusion, so the bench pixel's conversion gain is w
 100 uV per electron of a real 1.6 fF diffusion. A real pixel is therefore slower than this bench, and
 the column's settling is open work for the architecture.
 
+## Aim of the channel benches
+
+A conversion is aimed by its raw code, not by the settled swing alone. After the trim search, one
+conversion aimed at code 1030 gives the channel's offset against the settled swing, the column's
+reset level with the input capacitors on it and the column's swing per coulomb. The cases are then
+aimed with these three figures. The boundary case must read a fine count (raw code modulo 128) of 2
+to 10 in coarse count 8, and in channel_tt the boundary pair must read coarse counts 8 and 7. A case
+that misses its window is aimed once more from its own conversion, and the bench fails if it misses
+again. The first conversion is the boundary case of `channel` when it lands in the window. Every
+conversion prints its code and fine count. The sequencer has no offset calibration yet, so the raw
+code is the output code.
+
+At tt with the drawn core the aim conversion read 1004 for a target of 1030, an offset of -9.6 LSB
+against the settled swing, and the boundary conversion aimed from it read 1034 (fine count 10),
+5.1 LSB off its swing (`signoff sim signoff/kahcds.toml channel --corner tt`, power 382 uW).
+
 ## Failures and fixes
+
+- With the drawn core extracted, one 6.2 us conversion (3 us of power-up) takes about 22 minutes of
+  one core at tt, against 8 minutes with the schematic core and the first ramp. The channel benches
+  therefore take two conversions in a row at each corner and dominate CI's time (run notes).
 
 - d_cosim with Icarus stalled for good as soon as an output bit above bit 6 toggled in a 39-bit
   output vector, even with nothing else in the deck. A 32-bit vector and two vectors of 19 and

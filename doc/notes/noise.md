@@ -9,13 +9,17 @@ quadrature. The bench runs six small decks, two at a time, and takes about 7 s a
 
 | Term | How it is found |
 |---|---|
-| term_cs_uv | kT/(4 Cs), two kT/C per sample over 32 samples and both halves. Cs comes from a 1 MHz AC run of a cap_cmim with the size of xcsa |
-| term_cr_uv | the same with Cs^2/Cr, Cr from xcr |
+| term_cs_uv | kT/C of the sampling phase over 32 samples and both halves. Cs is the sum of the cap_cmim units between sa_r and sa_l in the network as simulated (extracted once drawn), from a 1 MHz AC run |
+| term_cr_uv | the same with Cs^2/Cr, Cr from the units between r_r and r_l |
+| term_cy_precharge_uv | kT/Cy left on Cy when it leaves the output, times Cy/Cf, divided by 4 |
+| term_flip_uv | noise of the charge Cy takes from the virtual ground when it leaves after the flip, as volts on Cs, divided by 16 |
+| term_align_cr_uv | the sampling-phase kT/C of Cr in the two reference steps of ALIGN, not averaged |
+| term_align_ota_uv | the transfer term of one transfer, for the two ALIGN steps, not averaged |
 | term_comparator_az_uv | sqrt(2kT/Cc)/4, Cc from xcca |
 | term_ota_sampled_uv | noise of the charge that Cs and Cr carry away at the end of a transfer, times sqrt(32)/16 |
 | term_ota_hold_uv | output noise of the integrator holding its residue, shaped by the preamplifier's response, divided by 4 |
 | term_comparator_decision_uv | preamplifier output noise in the decision state over its gain from u, divided by 4 |
-| term_ramp_uv | ramp current density at 1 MHz taken as white, sqrt(S T/2)/C over T = 1.32 us, divided by 4 |
+| term_ramp_uv | the ramp current's whole spectrum through the ramp's 1.32 us window, sin(pi f T)/(pi f), on C, divided by 4 |
 | term_column_source_uv | column source current density at 1 MHz taken as white, on the column conductance with 2 pF, times sqrt(32)/16 |
 
 The transfer deck is the network of `benches/ota_loop.sp`. Its injection source is 0 V, so the
@@ -45,14 +49,26 @@ open, the charge on that capacitance stays on the Cf side and is not an error. T
 therefore takes the voltage across Cs plus Cr/Cs times the voltage across Cr, through a noiseless
 polynomial source. This is the charge that leaves with the two capacitors. Cut at 1 GHz, the node
 figure gives 110 uV, close to the 103 uV of the charge over the whole sweep. The plain node figure (153 uV at the input) is printed in a note.
-The transfer switches appear both here and in the kT/C terms, so the term is conservative.
+The transfer switches' thermal noise is inside this term, so the kT/C terms of Cs and Cr count the
+sampling phase alone. The first estimate counted both phases there as well.
 
 The column source term uses the column's conductance with the floating diffusion floating
 (124 uS at tt), not gm of the follower (227 uS). The gate follows the column through Cgs, which
 is large against the bench pixel's 1.6 fF, so the column is softer than 1/gm. With 1/gm the term
 would be 36.3 uV instead of 49.1 uV.
 
-## Results
+## Terms added with the Cy precharge
+
+Cy is charged from the integrator output after the Cf reset opens, so the flip takes the Cf reset
+noise out again and that term is not counted. Cy's own kT/C, the noise Cy carries away from the
+virtual ground after the flip and the two unaveraged reference steps of ALIGN are counted. The flip
+deck is the transfer deck with c1, y1e and yc closed.
+
+The ramp's reference is now held by an amplifier inside a loop near 1 MHz, so the ramp's spectrum is
+no longer white at 1 MHz. The term takes the whole spectrum through the ramp's window, which is 12 to
+21 % above the white figure at 1 MHz.
+
+## Results of the first channel
 
 Schematic, `signoff sim signoff/kahcds.toml noise --corner C`, all figures in uV rms at the column.
 

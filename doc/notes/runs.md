@@ -1,23 +1,26 @@
 # Run times
 
-These come from the first whole `signoff run signoff/kahcds.toml` on 8 cores, with about 10 to 15
-simulations running at once for most of it. The spec check took 2140 s (36 min) in all. The run of
-.ci/run on a clean clone that followed took 2626 s (44 min) for the spec check, because the channel
-benches had grown a probe run. Both are above the 30 minutes that CI aims at. Times are the spans between the first and last file each run wrote, so
-they include waiting for a core.
+These come from the clean-clone run of .ci/run on 8 cores, with the drawn core extracted in every
+bench. The integrator configuration (DRC, LVS, extraction, ota_step at five corners and the layout
+fault) took about 7 minutes. In the channel configuration signoff keeps about eight simulations
+running at once, and the channel benches start several ngspice runs of their own, so the times
+below include waiting for a core.
 
-| Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| ota_step, ota_loop, ota_reset, comparator, colsrc (each) | under 1 min | under 1 min | under 1 min | under 1 min | under 1 min |
-| noise | 0.1 min | 0.1 min | 0.1 min | 0.2 min | 0.1 min |
-| span | 3.1 min | 3.1 min | 3.1 min | 3.2 min | 3.1 min |
-| slots | 12.8 min | 11.1 min | 11.7 min | 13.0 min | 12.4 min |
-| channel | about 23 min | about 23 min | about 23 min | about 23 min | about 23 min |
-| channel_tt | about 32 min | | | | |
+| Bench | Time at each corner |
+|---|---|
+| ota_step on the extracted core | about 5 min (2 to 3 min alone) |
+| ota_loop, ota_reset, comparator, colsrc, startup | under 1 min |
+| noise | about 2 min |
+| span | about 4 min |
+| slots | about 6 min |
+| one channel conversion (3 us of power-up, then 3 us) | 12 to 30 min |
+| channel (trim search, aim conversion, boundary conversion) | about 60 min |
+| channel_tt (trim search, aim conversion, six conversions) | about 60 min |
 
-One conversion is a 28 us transient (25 us of power-up, then 3 us of conversion) and takes 13 to
-15 minutes of one core at tt. A conversion that stops on 'timestep too small' and is run again with
-the strict trtol takes about twice that. In this run every boundary conversion was run twice.
-
-The slots bench spends its time in a 600 ns transient with a 20 ps step, which the settling
-measurement does not need; a coarser step is the first place to save time.
+One conversion takes about 22 minutes of one core at tt with the drawn core extracted, against about
+8 minutes with the schematic core and 13 to 15 minutes for the first channel's 28 us transients.
+The extracted OTA is drawn finger by finger with its wiring capacitance, which roughly triples the
+matrix, so the shorter power-up did not bring CI under the 30 minutes it aims at. The two
+conversions in a row of the channel benches set the run's length. Aiming from a block figure in
+place of the aim conversion, or a channel bench that reuses one trim search for both channel rows,
+are the next places to save time.
