@@ -50,18 +50,20 @@ bench during design, recorded in the block's note. Worst is the worst of the fiv
 | Ramp span against one reference step, trimmed (span) | 0.39 % | | | 0.083 (CI) | 0.135 ss_cold (CI) | met |
 | Ramp span untrimmed, trim 64 (span) | reported | | | 0.083 (CI) | 9.16 ff_hot (CI) | reported |
 | Input-referred noise, estimate (noise) | 200 uV | | | 204.5 (CI) | 233.2 ff_hot (CI), ss_cold not measured | pending |
-| Ramp slope at 2 us against 20 us (startup) | 0.1 % | 0.017 (B) | 0.017 ss_cold (B) | | | met |
-| Ramp trim bits, 8 mismatch samples (ramp) | 0.5 step | 0.08 to 0.34 (B) | | | | met |
-| Ramp trim least step, 8 mismatch samples (ramp) | above 0 | 0.46 to 0.92 (B) | | | | met |
+| Ramp slope at 2 us against 20 us (startup) | 0.1 % | 0.016 (CI) | 0.016 ss_cold (CI) | | | met |
+| Ramp trim bits, 8 mismatch samples (ramp) | 0.5 step | 0.08 to 0.34 (CI) | | | | met |
+| Ramp trim least step, 8 mismatch samples (ramp) | above 0 | 0.46 to 0.92 (CI) | | | | met |
 | Input gain error, 20 um follower (sampling) | reported | 0.68 (B) | 1.27 ss_hot (B) | | | reported |
-| Comparator trip, 8 mismatch samples (comparator) | reported | 5.2 mV rms (B) | | | | reported |
-| Column source current (colsrc) | 19 to 21 uA | 20.08 (B) | 20.23 ff_hot (B) | | | met |
-| Column source at col = 0.30 V (colsrc) | 19 uA | 19.99 (B) | 19.94 ss_hot (B) | | | met |
-| Channel power (channel) | 400 uW | | | 382 (D) | | met |
-| One conversion near a coarse boundary (channel) | 8 LSB | | | 5.1 (D) | ss_cold reads 0 (CI) | pending |
+| Comparator trip, 8 mismatch samples (comparator) | reported | -6.5 to 9.2 mV (CI) | | | | reported |
+| Preamplifier auto-zero phase margin (comparator) | 60 deg | 94.6 (CI) | 91.2 ss_cold (CI) | | | met |
+| Flip gain error, 8 mismatch samples (ota_step) | 0.5 % | | | 0.11 to 0.14 (CI) | | met |
+| OTA offset, 8 mismatch samples (ota_step) | reported | | | -0.8 to 2.3 mV (CI) | | reported |
+| Column source current (colsrc) | 19 to 21 uA | 20.08 (CI) | 20.23 ff_hot (CI) | | | met |
+| Column source at col = 0.30 V (colsrc) | 19 uA | 19.99 (CI) | 19.94 ss_hot (CI) | | | met |
+| Channel power (channel) | 400 uW | | | 382.2 (CI) | | met |
+| One conversion near a coarse boundary (channel) | 8 LSB | | | 3.9, code 1031 (CI) | 11.1 ss_hot, ss_cold reads 0 (CI) | pending |
 
-D is `signoff sim signoff/kahcds.toml channel --corner tt` during design, with the drawn OTA of the
-sizes before its last gain pass. At ss_cold the channel's OTA does not start within the benches'
+At ss_cold the channel's OTA does not start within the benches'
 3 us of power-up (its cascode bias loop rests low), so the conversion there reads code 0; the
 operating-point benches do not see it. DRC and LVS pass on both drawn cells, and the planted layout
 fault (a Cr unit wired as Cs_B) fails LVS (CI). The crossed corners are in the crossed corners note.
