@@ -1,8 +1,9 @@
 # Run times
 
 These come from the clean-clone run of .ci/run on 8 cores, with the drawn core extracted in every
-bench. The integrator configuration (DRC, LVS, extraction, ota_step at five corners and the layout
-fault) took about 7 minutes. In the channel configuration signoff keeps about eight simulations
+bench. The whole run took 67 minutes. The integrator configuration (DRC, LVS, extraction, ota_step
+at five corners and the layout fault) took about 7 minutes, and the channel configuration's spec
+check 3723 s (62 minutes). In the channel configuration signoff keeps about eight simulations
 running at once, and the channel benches start several ngspice runs of their own, so the times
 below include waiting for a core.
 
