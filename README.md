@@ -53,7 +53,7 @@ bench during design, recorded in the block's note. Worst is the worst of the fiv
 | Ramp slope at 2 us against 20 us (startup) | 0.1 % | 0.016 (CI) | 0.016 ss_cold (CI) | | | met |
 | Ramp trim bits, 8 mismatch samples (ramp) | 0.5 step | 0.08 to 0.34 (CI) | | | | met |
 | Ramp trim least step, 8 mismatch samples (ramp) | above 0 | 0.46 to 0.92 (CI) | | | | met |
-| Input gain error, 20 um follower (sampling) | reported | 0.68 (B) | 1.27 ss_hot (B) | | | reported |
+| Input gain error, 20 um follower (sampling) | reported | 0.88 (CI) | 1.15 (CI) | | | reported |
 | Comparator trip, 8 mismatch samples (comparator) | reported | -6.5 to 9.2 mV (CI) | | | | reported |
 | Preamplifier auto-zero phase margin (comparator) | 60 deg | 94.6 (CI) | 91.2 ss_cold (CI) | | | met |
 | Flip gain error, 8 mismatch samples (ota_step) | 0.5 % | | | 0.11 to 0.14 (CI) | | met |
@@ -61,6 +61,7 @@ bench during design, recorded in the block's note. Worst is the worst of the fiv
 | Column source current (colsrc) | 19 to 21 uA | 20.08 (CI) | 20.23 ff_hot (CI) | | | met |
 | Column source at col = 0.30 V (colsrc) | 19 uA | 19.99 (CI) | 19.94 ss_hot (CI) | | | met |
 | Channel power (channel) | 400 uW | | | 382.2 (CI) | | met |
+| Conversions across the range, reset level 30 mV off (channel_tt) | 16 LSB | | | 5.1 (CI) | | met |
 | One conversion near a coarse boundary (channel) | 8 LSB | | | 3.9, code 1031 (CI) | 11.1 ss_hot, ss_cold reads 0 (CI) | pending |
 
 At ss_cold the channel's OTA does not start within the benches'
