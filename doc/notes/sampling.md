@@ -56,3 +56,10 @@ column. We have not isolated it further.
 The small-signal estimate of the architecture, 0.11 exp(-40 ns / tau), gives 0.4 % at 12 ns. The
 bench finds more because it also holds that average current. The gain error enters the model as a
 gain of the input, and the datasheet states it against the follower width.
+
+## Time step
+
+The deck's print step went from 0.1 ns to 0.5 ns to bring the bench within CI's time once the core
+was drawn. At tt the figure moved from 0.68 % (0.1 ns, schematic core) to 0.88 % (0.5 ns, extracted
+core, clean-clone CI run). The two changes were not separated, so the step's share of that 0.2 % is
+not known.
