@@ -484,7 +484,7 @@ OTA_SINGLES = {  # name: drain, gate, source, device, w, l in um, fingers, as in
     "xmpd": ("pd", "pd", "vdd", "pmos", 4, 0.5, 1),
     "xmb2": ("bp", "ib", "vss", "nmos", 2, 1, 1),
     "xmbp": ("bp", "bp", "vdd", "pmos", 0.4, 1, 1),
-    "xmp2": ("bn", "pd", "vdd", "pmos", 2, 0.5, 1),
+    "xmp2": ("bn", "bp", "vdd", "pmos", 0.5, 1, 1),
     "xmbn": ("bn", "bn", "vss", "nmos", 0.6, 3, 1),
     "xmfx": ("vdd", "bn", "fr", "nmos", 0.8, 1.2, 1),
     "xmfy": ("fr", "ib", "vss", "nmos", 2, 1, 1),
