@@ -12,7 +12,7 @@ xcsb1 sb_r sb_l cap_cmim w=9.075u l=9.075u                      $ Cs_B 250 fF
 xcsb2 sb_r sb_l cap_cmim w=9.075u l=9.075u
 xcr1 r_r r_l cap_cmim w=9.075u l=9.075u                         $ Cr 250 fF, one reference step 125 mV
 xcr2 r_r r_l cap_cmim w=9.075u l=9.075u
-xcx x_r x_l cap_cmim w=1.6u l=1.6u                              $ Cx 4.1 fF, smallest mim, 2 mV step
+xcx x_r x_l cap_cmim w=1.4u l=1.4u                              $ Cx 3.2 fF, with the 1 fF of its drawn wiring a 2 mV step
 xcf1 f_t f_b cap_cmim w=9.075u l=9.075u                         $ Cf 1 pF
 xcf2 f_t f_b cap_cmim w=9.075u l=9.075u
 xcf3 f_t f_b cap_cmim w=9.075u l=9.075u

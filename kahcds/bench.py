@@ -345,11 +345,13 @@ def timing_deck(corner, charge, vfd):
         ".control",
         "set num_threads=1",
         "save out col",
-        "tran 0.1n 600n",
+        "tran 0.1n 620n",
         "wrdata timing.txt v(out) v(col)",
         "meas tran gr_step find v(out) at=499n",
         "meas tran gr_after find v(out) at=539n",
-        "meas tran cx_after find v(out) at=579n",
+        # Cx step as the ramp reads it, after x_r has left vg and x_l is back on vrefn. While Cx is
+        # on vg the output also holds the charge of x1e's channel and of x_l's wiring to vg.
+        "meas tran cx_after find v(out) at=619n",
         "let reference = gr_step - gr_after",
         "let cx = gr_after - cx_after",
         "echo reference_step_v = $&reference",

@@ -63,7 +63,7 @@ ARRAY = [  # top row first, inside the ring of dummies; Cf alone in its columns,
     "RYAFFYBY",
     "DYYFFYYY",
 ]
-CX = ("x_r", "x_l", 1.6)  # Cx stays one small device beside the array
+CX = ("x_r", "x_l", 1.4)  # one small device beside the array, about 1 fF of its wiring adds to it
 
 # CHANNEL, from the nmos row up
 BUSES = ["vss", "", "vg", "", "vcm", "sa_r", "sb_r", "r_r", "x_r", "y_r", "vrefn", "vrefp", "out", "y_l", "x_l",
@@ -440,7 +440,7 @@ def integrator_network(layout):
     box(top, "m5", top_x - 0.4, pad - 0.4, top_x + 0.4, pad + 0.4)
     via(top, "tv1", top_x, pad, 0.42)
     via(top, "v4", top_x, pad)
-    box(top, "tm1", top_x - 0.82, pad - 0.63, top_x + 0.82, cx_y + 0.6 + side - 0.17)
+    box(top, "tm1", top_x - 0.82, pad - 0.63, top_x + 0.82, cx_y + 0.6 + side / 2 + 0.63)  # over the cell's 1.26 um plate
     via(top, "v4", bottom_x, cx_y + 0.6 + side / 2)
     taps.setdefault(plus, []).append((top_x, pad + 0.3, "m4"))
     taps.setdefault(minus, []).append((bottom_x, cx_y + 0.6 + side / 2 + 0.3, "m4"))

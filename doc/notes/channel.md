@@ -41,6 +41,29 @@ ALIGN needs this: an upward step samples vrefp one period after its decision.
 The code counter and the comparator's RAMP clock each pass through a latch-based clock gate, so
 they see the 100 MHz clock only in periods where they count or fire.
 
+## Slot margin
+
+The slots bench runs the integrator on the bench column through every settling event of the
+schedule in one 620 ns deck, and reads how long each event takes to come within a quarter of an LSB
+of its final level. RAMP must hold 128 counts for the largest residue, the Cx step after ALIGN and
+one count more. The Cx step is read as the ramp sees it, from before x_r goes to vg until 30 ns after
+x_l is back on vrefn. By then x1e has opened at the start of RAMP and x_l has returned one period
+later, so neither x1e's channel charge nor x_l's wiring to vg is left on the residue.
+
+The table is from `signoff sim signoff/kahcds.toml slots --corner C` with the drawn core extracted
+and Cx at 1.4 um. The tightest slot is named with its settling time against its length.
+
+| Corner | Cx step (mV) | RAMP needs (counts of 132) | Tightest slot (ns) | margin_ns |
+|---|---|---|---|---|
+| tt | 2.09 | 131.1 | transfer, 19.42 of 20 | 0.582 |
+| ss_cold | 1.80 | 130.8 | transfer, 19.94 of 20 | 0.057 |
+| ss_hot | 2.10 | 131.2 | transfer, 19.91 of 20 | 0.087 |
+| ff_cold | 2.12 | 131.2 | transfer, 16.92 of 20 | 3.076 |
+| ff_hot | 2.13 | 131.2 | transfer, 18.53 of 20 | 1.474 |
+
+RAMP now keeps 8 to 12 ns of its own. The margin at every corner is set by the OTA's settling in
+the transfer slot, and at ss_cold the flip release comes within 0.15 ns of its 20 ns as well.
+
 ## Bench pixel and column
 
 The bench pixel is an sg13_hv_nmos source follower on a 1.6 fF floating diffusion, with a select
@@ -80,6 +103,28 @@ against the settled swing, and the boundary conversion aimed from it read 1034 (
 
 ## Failures and fixes
 
+- RAMP was 0.3 to 0.4 counts short on the drawn core. The slots bench read a Cx step of 3.3 to 3.4
+  counts against the planned 2, so RAMP needed 132.3 counts at tt and 132.4 at ff_cold (margin
+  -2.6 ns at tt, -4.35 ns at ff_cold). The bench then read the step at the end of the Cx slot, with
+  x1e still closed and x_l still on vrefp. We ran its deck to 640 ns at tt with out sampled at
+  every event (scratch runs, tt):
+
+  | Reading of out (mV) | Schematic core | Extracted core |
+  |---|---|---|
+  | x_r onto vg, before x_l moves | 0.35 | 0.36 |
+  | x1e closed, x_l on vrefp (the old reading) | 2.49 | 3.18 |
+  | x1e open, x_l back on vrefn | 2.07 | 2.53 |
+
+  The 0.35 mV is the channel and overlap charge of x1e (with x0e's charge on the floating x_r),
+  which leaves vg again when x1e opens. x_l couples 0.66 fF to vg in the extracted network, which
+  adds 0.33 mV only while x_l sits on vrefp. Neither reaches the residue the ramp reads from its
+  second count on. What is left on the extracted core is Cx with 0.94 fF of wiring between x_l and
+  x_r (0.47 mV). Out is flat within 0.02 mV from 570 to 579 ns, so the OTA's settling plays no part,
+  and its offset is common to both readings. The bench now reads the step after x_l's return, and
+  Cx is 1.4 um (3.16 fF), which with its wiring makes 4.1 fF, a step of 2.1 counts at tt.
+  Moving x_l's Metal4 drop 2.5 um away from x_r's took that wiring only from 0.94 to 0.67 fF and
+  widened the block, so it was not kept. On the schematic core Cx alone gives 1.60 mV, 1.6 counts
+  (`signoff sim signoff/kahcds.toml slots --corner tt --schematic`, margin 2.471 ns).
 - With the drawn core extracted, one 6.2 us conversion (3 us of power-up) takes about 22 minutes of
   one core at tt, against 8 minutes with the schematic core and the first ramp. The channel benches
   therefore take two conversions in a row at each corner and dominate CI's time (run notes).

@@ -9,7 +9,7 @@ of each part of the script.
 
 ## Network floorplan
 
-The network is 118.9 um by 111.8 um (13,287 um²). From the bottom up:
+The network is 118.7 um by 111.8 um (13,265 um²). From the bottom up:
 
 - the gate pins of the row switches, on Metal2;
 - the NMOS row, one column for each switch, inside a ring of substrate ties;
@@ -40,7 +40,8 @@ beside them.
 ### Capacitor array
 
 The unit is a 9.075 um square cap_cmim, 124.99 fF at tt by the kit's model, so two units hold Cs_A,
-Cs_B and Cr within 0.1 %. Cx is one 1.6 um device (4.1 fF).
+Cs_B and Cr within 0.1 %. Cx is one 1.4 um device (3.16 fF by the model). Its wiring adds 0.98 fF
+between x_l and x_r in the extracted network, so the drawn Cx is 4.1 fF.
 
 | Capacitor | Units | Value |
 |---|---|---|
@@ -130,7 +131,7 @@ The pair's well is tied to tail, xm10's to pb, and the others to vdd.
 |---|---|---|
 | DRC, the kit's deck on one thread | 0 errors | 0 errors |
 | LVS | matched | matched |
-| area_um2 | 13,287 | 9,406 |
+| area_um2 | 13,265 | 9,406 |
 | wiring_fF | 508 | 476 |
 
 The planted fault (one Cr unit typed as Cs_B) fails LVS with Cs_B at 375 fF and Cr at 125 fF.
@@ -188,6 +189,9 @@ the 3.0 degrees at ss_cold, and taking them off mg, ga, gb and gp another 0.4.
   TopMetal2 and Cf's own columns brought f_t to 29 fF besides Cf.
 - NBL.b between the flip group's n-well ring and the row's. The ntap1 bars' nBuLay came 1.0 um
   apart, and the flip group sits 0.5 um higher.
+- TM1.a at Cx once it shrank to 1.4 um. The cell's own TopMetal1 is 1.26 um wide whatever the
+  device's size, and the strap to the top plate left a sliver of it uncovered. The strap now covers
+  the cell's TopMetal1 to its top edge.
 - Cx drawn in the middle of the block. A later loop reused the list of column origins. The origins
   have their own name now.
 - The network's layout changed from run to run. The order of two capacitors in a column came from a

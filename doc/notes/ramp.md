@@ -95,15 +95,17 @@ left the first run's slope 1 % low. The bench now resets from the operating poin
 benches/startup.sp brings bias, ramp and comparator up from zero. The supply and every reference
 rise over 100 ns, the supply through 0.5 Ohm, and all nodes start at 0 V (`uic`). At trim 64 the
 ramp runs 132 counts at 2 us, is reset, and runs again at 20 us, loaded by the comparator with its
-auto-zero open. The row asks for the two slopes to agree within 0.1 %.
+auto-zero open. The row asks for the two slopes to agree within 0.1 %. The figures are from
+`signoff sim signoff/kahcds.toml startup --corner C`, schematic, with the OTA powered from the bias
+block.
 
 | Corner | slope_2us | slope_20us | slope_error_pct |
 |---|---|---|---|
-| tt | 0.98389 | 0.98406 | 0.017 |
-| ss_cold | 0.91874 | 0.91858 | 0.017 |
-| ss_hot | 0.91699 | 0.91690 | 0.009 |
-| ff_cold | 1.0430 | 1.0430 | 0.002 |
-| ff_hot | 1.0796 | 1.0796 | 0.001 |
+| tt | 0.98391 | 0.98406 | 0.016 |
+| ss_cold | 0.91874 | 0.91860 | 0.016 |
+| ss_hot | 0.91700 | 0.91691 | 0.010 |
+| ff_cold | 1.0431 | 1.0430 | 0.002 |
+| ff_hot | 1.0796 | 1.0796 | 0.0001 |
 
 gp falls from vdd at the OTA's 3 uA of slew, undershoots by 27 mV near 1.2 us at ss_hot, the
 slowest corner, and is within 0.1 mV of its final level by 1.8 us. vcp settles in 0.3 us.
@@ -190,6 +192,46 @@ gm/I in the input units would cut the OTA's share by a third but needs a weaker 
 then misses the 2 us start. Below the floor above, a lower figure needs a larger ramp current on a
 larger capacitor, or DAC units that carry less than shot noise, neither of which this block can
 do alone.
+
+We split the window figure by device with the per-device output of .noise, in scratch runs of the
+noise bench's ramp deck at tt (design, 70.1 uV in the window):
+
+| Source | uV in the window |
+|---|---|
+| fixed cell xp_uf | 29.9 |
+| reference units xp_ru | 25.6 |
+| OTA pair xp_a1, xp_a2 | 21.3, 21.1 |
+| output mirror xn_su, xn_ou | 16.5, 16.9 |
+| OTA PMOS output mirror xp_m2, xp_o2 | 14.0, 14.3 |
+| OTA NMOS loads xn_d1, xn_d2 | 13.2, 12.9 |
+| OTA output NMOS xn_o1, xn_m2 | 9.5, 9.2 |
+| input units xn_k1 to xn_k4 | 9.0 each |
+
+The OTA gives 42.6 uV of it in quadrature, the DAC, mirror, reference and input units about 49 uV.
+With the other terms of the noise bench at 192.3 uV at tt (`signoff sim signoff/kahcds.toml noise
+--corner tt`, drawn core extracted), the row at tt needs the ramp below about 55 uV, so the OTA's
+share has to fall to about a half. At ff_hot the other terms alone give 220.9 uV. Further attempts,
+noise from the same scratch runs at tt, start-up from the start-up deck in scratch runs:
+
+| Change | Window (uV) | I0 (nA) | slope_error_pct | Result |
+|---|---|---|---|---|
+| design | 70.1 | 201.6 | 0.0001 to 0.016, every corner | kept |
+| input diode, input units and cascode branch at 1/16 um, for lower gm/I at the same ratio | 64.2 | 199.1 | 1.93 at ss_hot | gp slews later and rings |
+| the same three degenerated with rhigh, 130 kOhm under the input units, 8 and 40 kOhm under the others | 60.6 | 200.8 | 0.77 tt, 2.64 ss_cold, 0.017 ss_hot, 0.026 ff_cold, 0.028 ff_hot | loop gain doubled, gp rings near 1.7 MHz |
+| the same at 60, 260 and 500 kOhm | 63.0, 61.5, 55.4 | 204.0, 197.9, 196.1 | 21.9 at ss_hot at 500 kOhm | the loop oscillates at 500 kOhm |
+| 130 kOhm with the OTA's gain at 1 (xn_o1, xn_m2 m=1) | 59.2 | 199.7 | 1.31 at ss_hot | half the slew, gp arrives late |
+| 130 kOhm with 1 or 2 pF of MIM on gp | | | 1.48 and 0.74 at ss_hot | rings all the same |
+| 130 kOhm with 80 kOhm and 2 pF in series from gp to vdd, a zero near 1 MHz | | | 0.84 at ss_hot | rings all the same |
+| pair 12/3 um | 69.2 | 201.7 | | |
+| OTA loads and output NMOS at 1/8 um | 68.8 | 199.3 | | |
+| both | 67.8 | 199.3 | 0.66 ss_hot, 0.31 ss_cold, 0.41 tt | the slower nk and d poles cost the start |
+| fixed cell and reference units at 0.3/4 um, half as many | 71.2 | 203.4 | | |
+
+Every change that lowers gm/I of the input units raises the loop gain by the same factor, and gp
+then rings past the 2 us start. Slowing the loop with capacitance or a weaker output stage costs the
+slew instead, and a zero on gp did not damp the ring either. The ramp stays as it was. A quieter
+reference needs the loop's compensation worked out from an AC run of the opened loop, which we have
+not done.
 
 ## Trim across mismatch
 
