@@ -141,31 +141,28 @@ The channel benches can now power up for about 3 us instead of 25 us.
 ## Noise
 
 The noise estimate holds out at 0.78 V at t = 64 and reads the current's spectrum in .noise. Its
-figure takes the density at 1 MHz as white over the 1.32 us ramp, and it also integrates the whole
-spectrum through the ramp's window, sin(pi f T)/(pi f). Both are in uV at the input, from
-`signoff sim signoff/kahcds.toml noise --corner C`, schematic. The runs had the reference and fixed
-units drawn with m, the same circuit without mismatch.
+figure, term_ramp_uv, integrates the whole spectrum through the ramp's window, sin(pi f T)/(pi f),
+and a note gives the density at 1 MHz taken as white over the 1.32 us ramp. Both are in uV at the
+input, from `signoff sim signoff/kahcds.toml noise --corner C`, ramp on its schematic, drawn core
+extracted. The last column is the bench's total against the 200 uV of the noise row.
 
-| Corner | term_ramp_uv | window | density at 1 MHz, fA per root hertz | current, nA |
-|---|---|---|---|---|
-| tt | 59.0 | 70.1 | 582 | 201.6 |
-| ss_cold | 56.0 | 66.0 | 607 | 206.6 |
-| ss_hot | 50.1 | 63.7 | 543 | 206.3 |
-| ff_cold | 66.5 | 75.8 | 592 | 193.3 |
-| ff_hot | 60.2 | 74.5 | 536 | 200.2 |
-
-At ss_cold the bench stopped in its hold deck (timestep too small), which does not hold the ramp.
-The ss_cold row is the bench's own arithmetic on the spectrum its ramp deck wrote.
+| Corner | term_ramp_uv | white at 1 MHz | density at 1 MHz, fA per root hertz | current, nA | input_uv |
+|---|---|---|---|---|---|
+| tt | 70.1 | 59.0 | 582 | 201.6 | 204.7 |
+| ss_cold | 66.0 | 56.0 | 607 | 206.6 | 177.6 |
+| ss_hot | 63.7 | 50.0 | 543 | 206.3 | 212.4 |
+| ff_cold | 75.8 | 66.5 | 592 | 193.3 | 198.9 |
+| ff_hot | 74.5 | 60.2 | 536 | 200.2 | 233.1 |
 
 The window figure is the one to design to. The loop's bandwidth now sits below 1 MHz, so the
 spectrum falls through 1 MHz (673 fA at 316 kHz, 534 fA at 1.26 MHz at tt), and the density there
 reads 12 to 21 % low. Below 100 kHz the OTA's flicker noise lifts it to 1.17 pA at 10 kHz.
 
-The row asks for 40 uV. The DAC's own units and the output mirror already exceed it. With gp held
-by a noiseless source in a scratch run, the current carried 455 fA at 1 MHz (46.1 uV, 47.0 uV in
-the window), 300 fA from the fixed cell, 171 fA from the bit cells and 295 fA from the mirror.
-A unit in weak inversion carries full shot noise, and for one such source of I0 the figure is
-sqrt(q dV / C)/4 = 25 uV for the 130 mV ramp on 2 pF, which is the plan's budget. The mirror's two
+The budget for the ramp is 25 uV, and the DAC's own units and the output mirror already exceed it.
+With gp held by a noiseless source in a scratch run, the current carried 455 fA at 1 MHz (46.1 uV,
+47.0 uV in the window), 300 fA from the fixed cell, 171 fA from the bit cells and 295 fA from the
+mirror. A unit in weak inversion carries full shot noise, and for one such source of I0 the figure
+is sqrt(q dV / C)/4 = 25 uV for the 130 mV ramp on 2 pF, the budget itself. The mirror's two
 devices carry the same current, and the kit's gate-current noise adds about 30 % to each device.
 
 Per device at 100 kHz, tt, the design carries 725 fA, of which the OTA gives 443 fA (mostly the
@@ -291,8 +288,13 @@ Sample 1 sits 10 % above the mean at t = 64, so a ninth sample may come closer t
 
 ## Not done
 
-- The noise row: the ramp term is 50 to 66 uV at the corners (64 to 76 uV in the window) against
-  40 uV, and the DAC units and the output mirror alone give 46 uV at tt (see Noise).
+- The noise row: the ramp term is 63.7 to 75.8 uV at the corners, and the bench's total misses
+  200 uV at tt (204.7), ss_hot (212.4) and ff_hot (233.1). Only at tt could the ramp alone close
+  the row, below about 55 uV. The DAC units and the output mirror alone give 46 uV at tt (see Noise).
+- With the ramp bench run at every corner (`signoff sim signoff/kahcds.toml ramp --corner C`), one
+  of the eight samples at ss_cold has a bit 0.57 steps off its weight, against 0.5. The worst
+  samples elsewhere are 0.34 (tt), 0.31 (ss_hot), 0.41 (ff_cold) and 0.27 steps (ff_hot), and the
+  least step stays 0.33 steps or more at every corner.
 - The channel benches have not been run with the present reference.
 - A scratch AC run of the gp loop with 512 reference units would give its crossover and phase
   margin, which the start-up runs show only indirectly.
