@@ -219,6 +219,7 @@ noise from the same scratch runs at tt, start-up from the start-up deck in scrat
 | 130 kOhm with the OTA's gain at 1 (xn_o1, xn_m2 m=1) | 59.2 | 199.7 | 1.31 at ss_hot | half the slew, gp arrives late |
 | 130 kOhm with 1 or 2 pF of MIM on gp | | | 1.48 and 0.74 at ss_hot | rings all the same |
 | 130 kOhm with 80 kOhm and 2 pF in series from gp to vdd, a zero near 1 MHz | | | 0.84 at ss_hot | rings all the same |
+| 130 kOhm bypassed by 4 or 2 pF of MIM, so the loop keeps its old gain near crossover | 64.7, 62.8 | 200.8 | 4.06 and 2.19 at ss_hot | the source node charges slowly at start-up |
 | pair 12/3 um | 69.2 | 201.7 | | |
 | OTA loads and output NMOS at 1/8 um | 68.8 | 199.3 | | |
 | both | 67.8 | 199.3 | 0.66 ss_hot, 0.31 ss_cold, 0.41 tt | the slower nk and d poles cost the start |
@@ -226,9 +227,9 @@ noise from the same scratch runs at tt, start-up from the start-up deck in scrat
 
 Every change that lowers gm/I of the input units raises the loop gain by the same factor, and gp
 then rings past the 2 us start. Slowing the loop with capacitance or a weaker output stage costs the
-slew instead, and a zero on gp did not damp the ring either. The ramp stays as it was. A quieter
-reference needs the loop's compensation worked out from an AC run of the opened loop, which we have
-not done.
+slew instead. A zero on gp did not damp the ring, and a bypassed degeneration slows the start. The
+ramp stays as it was. A quieter reference needs the loop's compensation worked out from an AC run
+of the opened loop, which we have not done.
 
 ## Trim across mismatch
 
