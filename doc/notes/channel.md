@@ -116,14 +116,14 @@ against the settled swing, and the boundary conversion aimed from it read 1034 (
   | x1e open, x_l back on vrefn | 2.07 | 2.53 |
 
   The 0.35 mV is the channel and overlap charge of x1e (with x0e's charge on the floating x_r),
-  which leaves vg again when x1e opens. x_l couples 0.66 fF to vg in the extracted network, which
-  adds 0.33 mV only while x_l sits on vrefp. Neither reaches the residue the ramp reads from its
-  second count on. What is left on the extracted core is Cx with 0.94 fF of wiring between x_l and
+  which leaves vg again when x1e opens. x_l couples 0.66 fF to vg in the network extracted for
+  these runs, which adds 0.33 mV only while x_l sits on vrefp. Neither reaches the residue the ramp
+  reads from its second count on. What is left on the extracted core is Cx with 0.94 fF of wiring between x_l and
   x_r (0.47 mV). Out is flat within 0.02 mV from 570 to 579 ns, so the OTA's settling plays no part,
   and its offset is common to both readings. The bench now reads the step after x_l's return, and
-  Cx is 1.4 um (3.16 fF), which with its wiring makes 4.1 fF, a step of 2.1 counts at tt.
-  Moving x_l's Metal4 drop 2.5 um away from x_r's took that wiring only from 0.94 to 0.67 fF and
-  widened the block, so it was not kept. On the schematic core Cx alone gives 1.60 mV, 1.6 counts
+  Cx is 1.4 um (3.16 fF), which with its wiring makes 4.1 fF, a step of 2.1 counts at tt (table
+  above). Moving x_l's Metal4 drop 2.5 um away from x_r's took that wiring only from 0.94 to
+  0.67 fF (`signoff extract`) and widened the block, so it was not kept. On the schematic core Cx alone gives 1.60 mV, 1.6 counts
   (`signoff sim signoff/kahcds.toml slots --corner tt --schematic`, margin 2.471 ns).
 - With the drawn core extracted, one 6.2 us conversion (3 us of power-up) takes about 22 minutes of
   one core at tt, against 8 minutes with the schematic core and the first ramp. The channel benches

@@ -40,8 +40,9 @@ beside them.
 ### Capacitor array
 
 The unit is a 9.075 um square cap_cmim, 124.99 fF at tt by the kit's model, so two units hold Cs_A,
-Cs_B and Cr within 0.1 %. Cx is one 1.4 um device (3.16 fF by the model). Its wiring adds 0.98 fF
-between x_l and x_r in the extracted network, so the drawn Cx is 4.1 fF.
+Cs_B and Cr within 0.1 %. Cx is one 1.4 um device (3.16 fF by the kit's model). Its wiring adds
+0.98 fF between x_l and x_r in the netlist of `signoff extract signoff/kahcds.toml
+integrator_network`, so the drawn Cx is 4.1 fF.
 
 | Capacitor | Units | Value |
 |---|---|---|
