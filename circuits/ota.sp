@@ -14,6 +14,7 @@ xmp2 bn bp vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58
 xmbn bn bn vss vss sg13_lv_nmos w=0.6u l=3u as=0.174p ad=0.174p ps=1.78u pd=1.78u                                      $ long diode, a vgs above the fold reference
 xmfx vdd bn fr vss sg13_lv_nmos w=0.8u l=1.2u as=0.232p ad=0.232p ps=2.18u pd=2.18u                                    $ follower, fold reference fr at 0.12 to 0.17 V
 xmfy fr ib vss vss sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u                                          $ about 1.8 uA for the follower
+xcf vdd fr vdd vdd sg13_lv_pmos w=10u l=5u ng=2 as=1.45p ad=2.9p ps=10.58u pd=21.16u                                  $ about 0.3 pF, holds fr while the booster tails swing
 
 * INPUT PAIR AND TAIL
 xmt tail pd vdd vdd sg13_lv_pmos w=64u l=0.5u ng=16 as=12.96p ad=12.16p ps=78.48u pd=70.08u                            $ 74 uA at tt, 16 fingers of the reference
@@ -46,17 +47,17 @@ xab4 gb db vss vss sg13_lv_nmos w=0.7u l=1.4u as=0.203p ad=0.203p ps=1.98u pd=1.
 * PMOS CASCODES AND MIRROR
 xm9 mg bp pa vdd sg13_lv_pmos w=24u l=0.3u ng=4 as=5.76p ad=4.56p ps=37.92u pd=25.52u                                  $ short, the mirror node mg stays fast
 xm10 out gp pb pb sg13_lv_pmos w=48u l=0.2u ng=8 as=10.32p ad=9.12p ps=63.44u pd=51.04u                                $ short and wide, stays saturated at out = 0.80 V on 1.08 V
-xm7 pa mg vdd vdd sg13_lv_pmos w=32u l=0.3u ng=4 as=7.68p ad=6.08p ps=49.92u pd=33.52u                                 $ short, its gate load sets the mirror pole
-xm8 pb mg vdd vdd sg13_lv_pmos w=32u l=0.3u ng=4 as=7.68p ad=6.08p ps=49.92u pd=33.52u                                 $ matched to xm7
+xm7 pa mg vdd vdd sg13_lv_pmos w=32u l=0.2u ng=4 as=7.68p ad=6.08p ps=49.92u pd=33.52u                                 $ shortest that keeps the gain, its gate load sets the mirror pole
+xm8 pb mg vdd vdd sg13_lv_pmos w=32u l=0.2u ng=4 as=7.68p ad=6.08p ps=49.92u pd=33.52u                                 $ matched to xm7
 
 * PMOS CASCODE BOOSTER
 * It holds pb at pa. Its output po drives xm10 through a follower, which lifts po a vgs above gp
 * and gives the nmos pair room to work at the top of the output swing.
 xpt tp ib vss vss sg13_lv_nmos w=4.4u l=1u as=1.276p ad=1.276p ps=9.38u pd=9.38u                                       $ 4 uA tail
-xpp1 dp pa tp vss sg13_lv_nmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u                                           $ long, low gds keeps the booster offset small
-xpp2 po pb tp vss sg13_lv_nmos w=4u l=2u as=1.16p ad=1.16p ps=8.58u pd=8.58u                                           $ matched to xpp1
-xpp3 dp dp vdd vdd sg13_lv_pmos w=16u l=0.5u as=4.64p ad=4.64p ps=32.58u pd=32.58u                                     $ wide load, low vsg keeps xpp1 out of triode
-xpp4 po dp vdd vdd sg13_lv_pmos w=16u l=0.5u as=4.64p ad=4.64p ps=32.58u pd=32.58u                                     $ matched to xpp3
+xpp1 dp pa tp vss sg13_lv_nmos w=2u l=1u ng=4 as=0.48p ad=0.38p ps=4.92u pd=3.52u                                     $ long for a small offset, short enough to keep pa and pb light
+xpp2 po pb tp vss sg13_lv_nmos w=2u l=1u ng=4 as=0.48p ad=0.38p ps=4.92u pd=3.52u                                     $ matched to xpp1
+xpp3 dp dp vdd vdd sg13_lv_pmos w=10u l=0.3u ng=4 as=2.4p ad=1.9p ps=16.92u pd=11.52u                                 $ low vsg keeps xpp1 out of triode, short for a fast mirror pole
+xpp4 po dp vdd vdd sg13_lv_pmos w=10u l=0.3u ng=4 as=2.4p ad=1.9p ps=16.92u pd=11.52u                                 $ matched to xpp3
 xpf vdd po gp vss sg13_lv_nmos w=16u l=0.13u ng=4 as=3.84p ad=3.04p ps=25.92u pd=17.52u                                $ wide follower, its low vgs brings po down toward dp
 xpfs gp ib vss vss sg13_lv_nmos w=5u l=1u as=1.45p ad=1.45p ps=10.58u pd=10.58u                                        $ 4.5 uA for the follower
 

@@ -468,14 +468,14 @@ OTA_GROUPS = {
     "cascode_b": ("nmos", 0.3, 6.0, "fb", {"A": ("xmcb", "gb", "out")}, "AAAA"),
     "top_a": ("pmos", 0.3, 6.0, "pa", {"A": ("xm9", "bp", "mg")}, "AA"),
     "top_b": ("pmos", 0.2, 6.0, "pb", {"A": ("xm10", "gp", "out")}, "AAAA"),
-    "mirror": ("pmos", 0.3, 8.0, "vdd", {"A": ("xm7", "mg", "pa"), "B": ("xm8", "mg", "pb")}, "ABBA"),
+    "mirror": ("pmos", 0.2, 8.0, "vdd", {"A": ("xm7", "mg", "pa"), "B": ("xm8", "mg", "pb")}, "ABBA"),
     "tail": ("pmos", 0.5, 4.0, "vdd", {"A": ("xmt", "pd", "tail")}, "AAAAAAAA"),
     "booster_a": ("pmos", 0.5, 1.0, "ta", {"A": ("xaa1", "fr", "da"), "B": ("xaa2", "fa", "ga")}, "ABBA"),
     "booster_b": ("pmos", 0.5, 1.0, "tb", {"A": ("xab1", "fr", "db"), "B": ("xab2", "fb", "gb")}, "ABBA"),
     "load_a": ("nmos", 1.4, 0.35, "vss", {"A": ("xaa3", "da", "da"), "B": ("xaa4", "da", "ga")}, "AB"),
     "load_b": ("nmos", 1.4, 0.35, "vss", {"A": ("xab3", "db", "db"), "B": ("xab4", "db", "gb")}, "AB"),
-    "booster_p": ("nmos", 2.0, 1.0, "tp", {"A": ("xpp1", "pa", "dp"), "B": ("xpp2", "pb", "po")}, "ABBA"),
-    "load_p": ("pmos", 0.5, 4.0, "vdd", {"A": ("xpp3", "dp", "dp"), "B": ("xpp4", "dp", "po")}, "ABBA"),
+    "booster_p": ("nmos", 1.0, 0.5, "tp", {"A": ("xpp1", "pa", "dp"), "B": ("xpp2", "pb", "po")}, "ABBA"),
+    "load_p": ("pmos", 0.3, 2.5, "vdd", {"A": ("xpp3", "dp", "dp"), "B": ("xpp4", "dp", "po")}, "ABBA"),
 }
 OTA_SINGLES = {  # name: drain, gate, source, device, w, l in um, fingers, as in the OTA's schematic
     "xmb0": ("ib", "ib", "vss", "nmos", 10, 1, 2),
@@ -488,6 +488,7 @@ OTA_SINGLES = {  # name: drain, gate, source, device, w, l in um, fingers, as in
     "xmbn": ("bn", "bn", "vss", "nmos", 0.6, 3, 1),
     "xmfx": ("vdd", "bn", "fr", "nmos", 0.8, 1.2, 1),
     "xmfy": ("fr", "ib", "vss", "nmos", 2, 1, 1),
+    "xcf": ("vdd", "fr", "vdd", "pmos", 10, 5, 2),
     "xata": ("ta", "pd", "vdd", "pmos", 8, 0.5, 1),
     "xatb": ("tb", "pd", "vdd", "pmos", 8, 0.5, 1),
     "xpt": ("tp", "ib", "vss", "nmos", 4.4, 1, 1),
@@ -506,7 +507,8 @@ OTA_BANDS = [
     ([("booster_a", False, 1, "booster_a"), ("xata", False, 1, "booster_a"), ("cascode_a", False, -1, "cascode"),
       ("cascode_b", False, -1, "cascode"), ("xatb", False, 1, "booster_b"), ("booster_b", False, 1, "booster_b")],
      [("tail", True, 1, "tail"), ("xmpd", True, 1, "tail"), ("xmp2", True, 1, "tail"), ("xmbp", True, 1, "tail"),
-      ("xmb1c", False, -1, "fold_n"), ("xmbn", False, -1, "fold_n"), ("xmfx", False, -1, "fold_n")]),
+      ("xmb1c", False, -1, "fold_n"), ("xmbn", False, -1, "fold_n"), ("xmfx", False, -1, "fold_n"),
+      ("xcf", False, 1, "fold_p")]),
     ([("load_a", True, -1, "load_a"), ("top_a", True, 1, "top_a"), ("top_b", True, 1, "top_b"),
       ("load_b", True, -1, "load_b")],
      [("load_p", True, 1, "load_p"), ("booster_p", True, -1, "booster_p"), ("xpt", True, -1, "booster_p"),
@@ -525,22 +527,31 @@ OTA_TRACKS = [
     ["pa", "pb", "vdd"],
 ]
 OTA_TIES = {"sink_low": "vss", "bias_n": "vss", "sink_high": "vss", "pair": "tail", "booster_a": "vdd",
-            "booster_b": "vdd", "cascode": "vss", "tail": "vdd", "fold_n": "vss", "load_a": "vss", "top_a": "vdd",
+            "booster_b": "vdd", "cascode": "vss", "tail": "vdd", "fold_n": "vss", "fold_p": "vdd", "load_a": "vss", "top_a": "vdd",
             "top_b": "pb", "load_b": "vss", "booster_p": "vss", "load_p": "vdd", "mirror": "vdd"}
+# The extractor counts a dummy's whole diffusion net once more when its drain and source are one net, about
+# 35 fF on a fold node. Groups whose source is a signal node are drawn without end dummies.
+OTA_BARE = {"cascode_a", "cascode_b", "top_a", "top_b"}
 OTA_PORTS = ["inp", "inn", "out", "ib", "vdd", "vss"]
 OTA_PITCH = 0.6
 
 
 def fingers(layout, name, group):
     device, l, finger, source, devices, order = group
-    count = 2 * len(order) + 2
+    ends = name not in OTA_BARE
+    count = 2 * len(order) + (2 if ends else 0)
     cell = layout.create_cell(name)
     place(cell, pcell(layout, device, w=f"{round(finger * count, 3)}u", l=f"{l}u", ng=count), 0, 0)
     strips, polys = boxes(cell, "m1"), boxes(cell, "poly")
     middle = grid(finger / 2)
+    if ends:
+        rails, drains, units = [strips[0], *strips[1::2], strips[-1]], strips[2:-1:2], [polys[:1], polys[-1:]]
+        units[1:1] = [polys[1 + 2 * k:3 + 2 * k] for k in range(len(order))]
+    else:
+        rails, drains, units = strips[0::2], strips[1::2], [polys[2 * k:2 + 2 * k] for k in range(len(order))]
 
     # sources, the end strips too, on a Metal2 rail at mid-height
-    for strip in [strips[0], *strips[1::2], strips[-1]]:
+    for strip in rails:
         x = strip.center().x
         box(cell, "m1", x - 0.145, middle - 0.145, x + 0.145, middle + 0.145)
         via(cell, "v1", x, middle)
@@ -549,7 +560,7 @@ def fingers(layout, name, group):
 
     # gates strapped under each unit, the dummies' tied to the rail
     gates = []
-    for poly in [polys[:1], *[polys[1 + 2 * k:3 + 2 * k] for k in range(len(order))], polys[-1:]]:
+    for poly in units:
         x = grid((poly[0].left + poly[-1].right) / 2)
         box(cell, "poly", min(poly[0].left, x - 0.15), -0.57, max(poly[-1].right, x + 0.15), -0.18)
         via(cell, "cont", x, -0.38, 0.16)
@@ -557,12 +568,14 @@ def fingers(layout, name, group):
         via(cell, "v1", x, -0.705)
         box(cell, "m2", x - 0.15, -0.85, x + 0.15, -0.56)
         gates.append(x)
-    for x in (gates[0], gates[-1]):
-        box(cell, "m2", x - 0.15, -0.85, x + 0.15, middle + 0.15)
+    if ends:
+        for x in (gates[0], gates[-1]):
+            box(cell, "m2", x - 0.15, -0.85, x + 0.15, middle + 0.15)
+        gates = gates[1:-1]
 
     # drains
     pins = [(source, end, middle, 0)]
-    for letter, gate_x, strip in zip(order, gates[1:-1], strips[2:-1:2]):
+    for letter, gate_x, strip in zip(order, gates, drains):
         _, gate, drain = devices[letter]
         x = strip.center().x
         box(cell, "m1", strip.left, finger, strip.right, finger + 0.62)
