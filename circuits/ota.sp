@@ -47,17 +47,17 @@ xab4 gb db vss vss sg13_lv_nmos w=0.7u l=1.4u as=0.203p ad=0.203p ps=1.98u pd=1.
 * PMOS CASCODES AND MIRROR
 xm9 mg bp pa vdd sg13_lv_pmos w=24u l=0.3u ng=4 as=5.76p ad=4.56p ps=37.92u pd=25.52u                                  $ short, the mirror node mg stays fast
 xm10 out gp pb pb sg13_lv_pmos w=48u l=0.2u ng=8 as=10.32p ad=9.12p ps=63.44u pd=51.04u                                $ short and wide, stays saturated at out = 0.80 V on 1.08 V
-xm7 pa mg vdd vdd sg13_lv_pmos w=32u l=0.2u ng=4 as=7.68p ad=6.08p ps=49.92u pd=33.52u                                 $ shortest that keeps the gain, its gate load sets the mirror pole
+xm7 pa mg vdd vdd sg13_lv_pmos w=32u l=0.2u ng=4 as=7.68p ad=6.08p ps=49.92u pd=33.52u                                 $ short, its gate load sets the mirror pole
 xm8 pb mg vdd vdd sg13_lv_pmos w=32u l=0.2u ng=4 as=7.68p ad=6.08p ps=49.92u pd=33.52u                                 $ matched to xm7
 
 * PMOS CASCODE BOOSTER
 * It holds pb at pa. Its output po drives xm10 through a follower, which lifts po a vgs above gp
 * and gives the nmos pair room to work at the top of the output swing.
 xpt tp ib vss vss sg13_lv_nmos w=4.4u l=1u as=1.276p ad=1.276p ps=9.38u pd=9.38u                                       $ 4 uA tail
-xpp1 dp pa tp vss sg13_lv_nmos w=2u l=1u ng=4 as=0.48p ad=0.38p ps=4.92u pd=3.52u                                     $ long for a small offset, short enough to keep pa and pb light
+xpp1 dp pa tp vss sg13_lv_nmos w=2u l=1u ng=4 as=0.48p ad=0.38p ps=4.92u pd=3.52u                                     $ long for a small offset, small gates keep pa, pb and the booster fast
 xpp2 po pb tp vss sg13_lv_nmos w=2u l=1u ng=4 as=0.48p ad=0.38p ps=4.92u pd=3.52u                                     $ matched to xpp1
-xpp3 dp dp vdd vdd sg13_lv_pmos w=10u l=0.3u ng=4 as=2.4p ad=1.9p ps=16.92u pd=11.52u                                 $ low vsg keeps xpp1 out of triode, short for a fast mirror pole
-xpp4 po dp vdd vdd sg13_lv_pmos w=10u l=0.3u ng=4 as=2.4p ad=1.9p ps=16.92u pd=11.52u                                 $ matched to xpp3
+xpp3 dp dp vdd vdd sg13_lv_pmos w=16u l=0.5u as=4.64p ad=4.64p ps=32.58u pd=32.58u                                     $ wide load, low vsg keeps xpp1 out of triode
+xpp4 po dp vdd vdd sg13_lv_pmos w=16u l=0.5u as=4.64p ad=4.64p ps=32.58u pd=32.58u                                     $ matched to xpp3
 xpf vdd po gp vss sg13_lv_nmos w=16u l=0.13u ng=4 as=3.84p ad=3.04p ps=25.92u pd=17.52u                                $ wide follower, its low vgs brings po down toward dp
 xpfs gp ib vss vss sg13_lv_nmos w=5u l=1u as=1.45p ad=1.45p ps=10.58u pd=10.58u                                        $ 4.5 uA for the follower
 

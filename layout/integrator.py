@@ -475,7 +475,7 @@ OTA_GROUPS = {
     "load_a": ("nmos", 1.4, 0.35, "vss", {"A": ("xaa3", "da", "da"), "B": ("xaa4", "da", "ga")}, "AB"),
     "load_b": ("nmos", 1.4, 0.35, "vss", {"A": ("xab3", "db", "db"), "B": ("xab4", "db", "gb")}, "AB"),
     "booster_p": ("nmos", 1.0, 0.5, "tp", {"A": ("xpp1", "pa", "dp"), "B": ("xpp2", "pb", "po")}, "ABBA"),
-    "load_p": ("pmos", 0.3, 2.5, "vdd", {"A": ("xpp3", "dp", "dp"), "B": ("xpp4", "dp", "po")}, "ABBA"),
+    "load_p": ("pmos", 0.5, 4.0, "vdd", {"A": ("xpp3", "dp", "dp"), "B": ("xpp4", "dp", "po")}, "ABBA"),
 }
 OTA_SINGLES = {  # name: drain, gate, source, device, w, l in um, fingers, as in the OTA's schematic
     "xmb0": ("ib", "ib", "vss", "nmos", 10, 1, 2),
