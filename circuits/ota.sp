@@ -14,7 +14,7 @@ xmp2 bn bp vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58
 xmbn bn bn vss vss sg13_lv_nmos w=0.6u l=3u as=0.174p ad=0.174p ps=1.78u pd=1.78u                                      $ long diode, a vgs above the fold reference
 xmfx vdd bn fr vss sg13_lv_nmos w=0.8u l=1.2u as=0.232p ad=0.232p ps=2.18u pd=2.18u                                    $ follower, fold reference fr at 0.12 to 0.17 V
 xmfy fr ib vss vss sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u                                          $ about 1.8 uA for the follower
-xcf vdd fr vdd vdd sg13_lv_pmos w=10u l=5u ng=2 as=1.45p ad=2.9p ps=10.58u pd=21.16u                                  $ about 0.3 pF, holds fr while the booster tails swing
+xcf vdd fr vdd vdd sg13_lv_pmos w=10u l=5u ng=2 as=1.45p ad=2.9p ps=10.58u pd=21.16u                                  $ about 0.7 pF, holds fr while the booster tails swing
 
 * INPUT PAIR AND TAIL
 xmt tail pd vdd vdd sg13_lv_pmos w=64u l=0.5u ng=16 as=12.96p ad=12.16p ps=78.48u pd=70.08u                            $ 74 uA at tt, 16 fingers of the reference

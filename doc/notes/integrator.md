@@ -2,8 +2,8 @@
 
 The integrator is a folded-cascode OTA (`circuits/ota.sp`) inside the switched-capacitor network of
 `circuits/integrator_network.sp`. The network has the virtual ground `vg` as a port, so the loop
-benches open the loop between `vg` and the OTA input. Every figure below is from the schematic of
-both cells.
+benches open the loop between `vg` and the OTA input. Each table and record below says whether its
+figures come from the schematic or from the extracted layout of both cells.
 
 ## OTA
 
@@ -24,11 +24,19 @@ the bias block puts into `ib`.
 - The NMOS cascodes are 48 um wide. Their low gate-source voltage leaves the booster pair about
   0.22 V at out = 0.30 V, and their low vdsat keeps them out of triode there. Wider ones (64 um)
   add 1 dB but leave a slower booster doublet in the step.
+- The fold reference `fr` carries a gate capacitor of about 0.7 pF (`xcf`, a 10/5 um PMOS to
+  vdd). The booster tails swing with the fold nodes while the OTA slews and pull `fr` through the
+  booster pairs' gates. Without the capacitor `fr` moved by 6 mV and came back over some 20 ns,
+  and both fold nodes followed it.
 - The PMOS booster holds `pb` at `pa`, so the two mirror devices see the same drain voltage. Its
   NMOS pair cannot sit below the cascode gate, so its output drives that gate through an NMOS
   follower, a gate-source voltage lower. The wide loads and the wide follower bring the booster's
   output close to its diode's level, which keeps the pair out of triode and `pb` within 6 to 17 mV
-  of `pa` (21 to 32 mV before).
+  of `pa` (21 to 32 mV before). The pair is 2/1 um in four fingers, 2 um² of gate on each of `pa`
+  and `pb`. At 4/2 um (8 um²) the booster was slow, and it left a 0.2 % bump in the step 17 ns
+  after the edge.
+- The mirror devices are 32/0.2 um. Their gates are most of the load on `mg`, and at 0.3 um the
+  mirror pole cost 2.3 degrees at ss_cold.
 - The output PMOS cascode is 48/0.2 um and keeps about 0.11 V at out = 0.80 V on 1.08 V. At
   48/0.3 um with 64 um mirror devices the booster's own loop was slow, and the step settled in
   26 ns at tt.
@@ -82,6 +90,33 @@ gain error and its offset against 2 u0 - u, and the first alone gives the locked
 
 ## Results
 
+Extracted core (both cells from `make layout`), `signoff sim signoff/kahcds.toml BENCH --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`, runs final_step, final_loop, final_reset and
+final_startup (`--out build/signoff/final_BENCH`):
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
+|---|---|---|---|---|---|---|
+| ota_step.settle_ns | 14.58 | 15.30 | 13.26 | 12.96 | 14.71 | at most 16 |
+| ota_step.flip_error_pct | -2.69 | -3.23 | -4.33 | -4.38 | -5.67 | -0.5 to 0.5 |
+| ota_step.flip_gain_error_pct | 0.12 | -0.17 | -0.04 | 0.22 | 0.26 | -0.5 to 0.5 |
+| ota_step.flip_offset_mv | -2.57 | -2.88 | -4.05 | -4.15 | -5.38 | reported |
+| ota_step.ota_offset_mv | 0.73 | 1.30 | 0.72 | 0.76 | 0.44 | reported |
+| ota_step.ota_current_ua | 207.4 | 185.9 | 207.1 | 209.5 | 229.9 | |
+| ota_loop.pm_deg | 76.5 | 62.1 | 70.7 | 77.5 | 77.9 | at least 60 |
+| ota_loop.ugf_mhz | 94 | 72 | 69 | 120 | 97 | |
+| ota_loop.dc_gain_030 | 67.2 | 66.5 | 62.7 | 69.9 | 64.2 | |
+| ota_loop.dc_gain_055 | 69.9 | 68.6 | 66.4 | 72.2 | 69.4 | |
+| ota_loop.dc_gain_080 | 70.8 | 67.4 | 61.5 | 73.5 | 71.1 | |
+| ota_loop.dc_gain_db | 67.2 | 66.5 | 61.5 | 69.9 | 64.2 | at least 66 |
+| ota_reset.pm_deg | 103.7 | 115.5 | 113.8 | 98.1 | 98.8 | at least 60 |
+| startup.ota_current_error_pct | 0 | 0 | 0 | 0 | 0.0007 | at most 1 |
+
+The OTA draws 207.4 uA at tt in the step bench. At ss_hot it drew 207.05 uA before the changes
+recorded under Failures and open items and draws 207.08 uA now. The flip error is open, see its
+entry below.
+
+The table below is the schematic of the OTA before the extracted core was brought under the
+settling and margin rows (booster pair 4/2 um, mirror 32/0.3 um, no capacitor on `fr`),
 `signoff sim signoff/kahcds.toml BENCH --corner C --schematic --samples 0`, schematic without wire
 loads (the network's estimated loads were removed when it was drawn).
 
@@ -131,6 +166,9 @@ settling at 11.95 to 13.03 ns and the current at 206.9 to 219.3 uA. The OTA offs
     ss_cold, the mirror then runs in triode and its pole drops.
   - Mirror devices of 64 um with the PMOS cascode at 48/0.3 um: 63.8 dB at 0.80 V at ss_hot with
     the 32 um booster loads below. With the first cut's PMOS booster the step settled in 26 ns at tt.
+  - Extracted core as now (final_loop): 61.5 dB at ss_hot (0.80 V) and 64.2 dB at ff_hot
+    (0.30 V). The 0.2 um mirror costs about 0.9 dB at 0.80 V at ss_hot (ota_loop deck with sizes
+    edited), traded for 2.3 degrees at ss_cold.
 - OTA offset in the flip. The flip gives 2 u0 - u + 4 Vos. The PMOS booster leaves `pb` 6 to 17 mV
   below `pa` (13 to 32 mV in the first cut), and the systematic offset of 0.4 to 1.3 mV (0.7 to
   2.2 mV before) follows that difference. Booster loads and follower of 32 um brought `pb` within
@@ -166,6 +204,8 @@ settling at 11.95 to 13.03 ns and the current at 206.9 to 219.3 uA. The OTA offs
   - Then c1t in two fingers with f_t on the inner drain (kept): 0.45, -0.10, 0.27, 0.53, 0.61 %.
   - c0o's NMOS at 2/0.3 um: 56.4 degrees at ss_cold. At 3/0.2 um 55.0, at 3/0.15 um 40.7 and at
     4/0.2 um 61.4 degrees. Short NMOS in this kit have the higher threshold.
+- Flip error on the extracted core. It is -2.7 to -5.7 % over the corners (final_step), with a flip
+  offset of -2.6 to -5.4 mV, and was -4.76 % at ss_hot before the OTA changes above. It is open.
 - Flip offset. c0 and y0e open onto vg at the flip and y1e opens onto vg 60 ns later, about 9 mV at
   tt before the dummy c1d. The remainder spreads from -0.9 to 3.6 mV over the corners.
 - Cy precharge. With yu at 2/4 um and y0e at 2 um, y_l was 16 mV short of u0 at ss_hot when yu
@@ -176,10 +216,38 @@ settling at 11.95 to 13.03 ns and the current at 206.9 to 219.3 uA. The OTA offs
 - Open-loop operating point. With an unlimited servo, the operating point at 0.80 V settled at ff_hot
   with vgo 0.4 V below ground and the tail collapsed. The servo is limited to vcm +- 0.1 V.
 - Settling. The step rings near 250 MHz after the slew at every corner, with or without the
-  NMOS boosters. At ss_hot a booster doublet then leaves a 0.3 mV tail that decays with about
-  2.5 ns, so the settling lies between 12.0 and 15.1 ns and leaves little margin for layout. A
-  256 um input pair moved ss_hot to 13.8 ns but ff_hot to 16.4 ns. Cutting the PMOS booster's
-  follower to 3.6 uA, to save current, made the step ring at ff_hot until 15.7 ns.
+  NMOS boosters. On the schematic of the earlier OTA a booster doublet left a 0.3 mV tail at
+  ss_hot that decayed with about 2.5 ns, so the settling lay between 12.0 and 15.1 ns. A 256 um
+  input pair moved ss_hot to 13.8 ns but ff_hot to 16.4 ns. Cutting the PMOS booster's follower
+  to 3.6 uA, to save current, made the step ring at ff_hot until 15.7 ns.
+- Settling and phase margin on the extracted core. Both locked rows were missed once the OTA was
+  drawn: 20.29 ns at ss_hot and 58.5 degrees at ss_cold (ota_step and ota_loop on the extracted
+  core as committed before the records below). In the waveform the ring had died by 114 ns, but
+  `fr` had been pulled 6 mV by the booster tails and came back over 20 ns, the fold nodes with it,
+  and `pb` and `gp` rang slowly against `pa`, which left a bump of 0.2 to 0.3 % that peaked 17 ns
+  after the edge. Records, ss_hot for settling and ss_cold for margin, extracted core:
+  - Cascodes xmca, xmcb, xm9 and xm10 without end dummies (the extractor counted about 33 um² of
+    diffusion once more on each fold node, see Integrator core layout, under Failures met):
+    20.11 ns, 60.0 degrees. The same for the input pair (tail) changed nothing, and its dummies
+    stay.
+  - The following were tried on a copy of that extracted deck with device sizes edited, 150 ns
+    of the step: PMOS booster loads at 10/0.3 um 18.31 ns, booster pair at 2/1 um 20.07 ns, 1 pF
+    on `fr` 18.81 ns, 30 fF more on `po` 21.26 ns, the three together 14.86 ns, those with the
+    booster tail doubled to 8 uA 15.29 ns, with 0.3 pF on `fr` 14.71 ns.
+  - Drawn: booster pair 2/1 um, loads 10/0.3 um, `xcf` on `fr`: 14.81 ns, 59.3 degrees. The faster
+    booster cost 0.7 degrees.
+  - On the ota_loop deck at ss_cold with sizes edited: mirror at 32/0.2 um 61.7 degrees and
+    0.2 dB less at 0.30 V, at 24/0.2 um 61.4, NMOS cascodes at 48/0.2 um 60.2 (and 62.5 dB at
+    0.30 V with the shorter mirror). Loads back at 16/0.5 um added 0.4 degrees.
+  - Drawn with the 0.2 um mirror: 14.32 ns at ss_hot, 13.78 ns at ff_hot, 61.7 degrees.
+  - On the step deck at ss_hot: loads at 13/0.4 um 13.88 ns, back at 16/0.5 um 13.31 ns, and the
+    booster pair back at 4/2 um with them 17.21 ns. The smaller pair alone is what the booster
+    needed, so the loads stay at 16/0.5 um (0.9 dB more at 0.80 V at ss_hot than 10/0.3 um).
+  - Drawn as now: the Results table, 15.30 ns at ss_cold at worst and 62.1 degrees at ss_cold.
+    The ss_cold step still carries a 0.6 % bump at 111 ns from the lower margin.
+  The ota_loop deck at ss_cold with a .noise added gives 593 uV of output noise up to 10 GHz for
+  the present OTA and 617 uV for the earlier booster and mirror without `xcf`, so the OTA's
+  sampled noise did not grow.
 - The signal-half loop (c1 and c1t closed) is not a bench. With c1t at 1 um it had 56.5 degrees at
   ss_cold. At 2 um in two fingers it has 63.4 degrees at ss_cold (64.5 in one finger) in a copy of
   ota_loop with c1 closed and c0 and c0o open.

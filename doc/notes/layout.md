@@ -68,7 +68,7 @@ and TopMetal1 straps along the top and bottom rows.
 
 ## OTA floorplan
 
-The OTA is 115.4 um by 81.5 um (9,406 um²). It is drawn in five bands of devices with channels of
+The OTA is 125.6 um by 81.5 um (10,236 um²). It is drawn in five bands of devices with channels of
 Metal3 tracks between them. A device rises into the channel above on Metal2 and falls into the one
 below on Metal4, so stubs from either side never cross. Tracks of one net in two channels are joined
 by Metal4 risers. From the bottom up:
@@ -77,7 +77,7 @@ by Metal4 risers. From the bottom up:
 |---|---|---|
 | 1 | sinks xmna, xmnb, first half | bias NMOS on ib |
 | 2 | sinks, second half | input pair xm1, xm2 |
-| 3 | booster A, cascodes xmca, xmcb, booster B | tail xmt, PMOS bias, fold reference |
+| 3 | booster A, cascodes xmca, xmcb, booster B | tail xmt, PMOS bias, fold reference, its capacitor xcf |
 | 4 | loads of booster A, xm9, xm10, loads of booster B | PMOS cascode booster |
 | 5 | mirror xm7, xm8 | |
 
@@ -87,7 +87,10 @@ pair and the cascode sources meet. out is only the cascodes' drains and one trac
 ### Matching
 
 Matched devices share one diffusion with a dummy finger at each end, whose gate, drain and source
-are on the source net, so LVS drops it. Two fingers surround each unit's drain.
+are on the source net, so LVS drops it. Two fingers surround each unit's drain. The cascodes xmca,
+xmcb, xm9 and xm10 have their sources on fa, fb, pa and pb and are drawn without the end dummies,
+because the extractor adds a whole net's diffusion once more to a dummy whose drain and source are
+that net (see Failures met).
 
 | Devices | Fingers | Order |
 |---|---|---|
@@ -95,11 +98,11 @@ are on the source net, so LVS drops it. Two fingers surround each unit's drain.
 | xmna, xmnb | 18 of 5 um each | ABBAABBAA over BBAABBAAB, point-symmetric |
 | xm7, xm8 | 4 of 8 um each | ABBA |
 | xaa1, xaa2 and xab1, xab2 | 4 of 1 um each | ABBA, the two boosters mirror each other about the cascodes |
-| xpp1, xpp2 | 4 of 1 um each | ABBA |
+| xpp1, xpp2 | 4 of 0.5 um each | ABBA |
 | xpp3, xpp4 | 4 of 4 um each | ABBA |
 | xaa3, xaa4 and xab3, xab4 | 2 of 0.35 um each | AB |
-| xmca, xmcb | 8 of 6 um each | side by side in one ring, between the two boosters |
-| xm9, xm10 | 4 and 8 of 6 um | side by side, each in its own well |
+| xmca, xmcb | 8 of 6 um each | side by side in one ring, between the two boosters, no dummies |
+| xm9, xm10 | 4 and 8 of 6 um | side by side, each in its own well, no dummies |
 
 The second sink row is shifted by one finger, so its drains pass between those of the first. The
 single bias devices keep the schematic's finger width, so xmpd stays one finger of the tail and xmb0
@@ -124,14 +127,16 @@ The pair's well is tied to tail, xm10's to pb, and the others to vdd.
 
 ## Results
 
-`signoff run signoff/integrator.toml --only drc,lvs,pex`:
+`signoff run signoff/integrator.toml` with the OTA as now:
 
 | Check | integrator_network | ota |
 |---|---|---|
 | DRC, the kit's deck on one thread | 0 errors | 0 errors |
 | LVS | matched | matched |
-| area_um2 | 13,287 | 9,406 |
-| wiring_fF | 508 | 476 |
+| area_um2 | 13,287 | 10,236 |
+| wiring_fF | 508 | 471 |
+
+The same run gives ota_settling_drawn 12.96 to 15.30 ns over the five corners (15.30 at ss_cold).
 
 The planted fault (one Cr unit typed as Cs_B) fails LVS with Cs_B at 375 fF and Cr at 125 fF.
 
@@ -151,11 +156,12 @@ Besides Cf's own plate, f_t carries 15.5 fF, against 29.5 fF with the switches i
 to the dummies above and below and to the substrate through the gaps. The switches with their bar and
 foot carry about 3.5 fF.
 
-In the OTA, fa and fb carry 52 and 50 fF, of which 19 fF is the input pair's own drain to source
-strips and most of the rest the sinks' and the tracks'. mg carries 17 fF, out 13 fF.
+In the OTA, fa and fb carry 51 and 49 fF, of which 19 fF is the input pair's own drain to source
+strips and most of the rest the sinks' and the tracks'. mg carries 16 fF, out 13 fF and fr 39 fF
+(the extracted OTA of run final_loop at ss_cold).
 
-Simulations on the extracted core (both cells extracted), against the schematic OTA with the
-extracted network:
+Simulations of an earlier OTA and network, on the extracted core (both cells extracted) against the
+schematic OTA with the extracted network:
 
 | Figure | Corner | Extracted core | Schematic OTA |
 |---|---|---|---|
@@ -172,9 +178,10 @@ extracted network:
 | ota_loop pm_deg | ss_cold | 58.8 | 61.8 |
 | ota_loop dc_gain_db | ss_cold | 67.8 | 67.4 |
 
-The layout costs 3 to 4 degrees of phase margin, and at ss_cold it falls below the specification's
-60 degrees. Taking every wiring capacitor off fa and fb in the extracted netlist gives back 2.2 of
-the 3.0 degrees at ss_cold, and taking them off mg, ga, gb and gp another 0.4.
+The layout costs 3 to 4 degrees of phase margin. Taking every wiring capacitor off fa and fb in the
+extracted netlist gave back 2.2 of the 3.0 degrees at ss_cold, and taking them off mg, ga, gb and gp
+another 0.4. The present OTA's figures on the extracted core are in Integrator and OTA, under
+Results.
 
 ## Failures met
 
@@ -202,6 +209,13 @@ the 3.0 degrees at ss_cold, and taking them off mg, ga, gb and gp another 0.4.
 - The first OTA drawing split the bias devices into 2.5 um fingers. xmpd then no longer matched one
   finger of the tail, and the supply current at tt rose from 209 to 240 uA. The single devices keep
   the schematic's finger count.
+- Extra junction on the fold nodes. Magic gave a dummy finger whose drain and source are one net
+  the whole diffusion of that net once more, besides what each finger already carried. With the
+  cascodes' dummies on fa and fb, each fold node had 62.6 um² of NMOS junction against 28.0 um²
+  drawn, about 35 fF more, and pb had 62 um² against 17 um². The cascodes xmca, xmcb, xm9 and
+  xm10 are drawn without dummies now, which moved the phase margin at ss_cold from 58.5 to 60.0
+  degrees (ota_loop on the extracted core). The tail's lump stays: without the pair's dummies
+  the margin moved by 0.01 degrees.
 - fa and fb on adjacent tracks coupled 15 fF to each other. They are now apart, and the input pair
   sits next to the sinks, which brought the phase margin at ss_cold from 59.1 to 60.1 degrees on the
   OTA as it then was.
@@ -210,6 +224,7 @@ the 3.0 degrees at ss_cold, and taking them off mg, ga, gb and gp another 0.4.
 
 - The flip error misses ±0.5 % on the extracted core. Most of what remains on f_t is the fringe of
   Cf's units to their neighbours.
-- The phase margin at ss_cold misses 60 degrees on the extracted core by about 1.2 degrees, and the
-  settling time misses 16 ns with the schematic OTA too. Most of the margin lost is the pair's and the
-  sinks' own strip capacitance on the fold nodes, which the schematic does not model.
+- The phase margin at ss_cold (62.1 degrees) and the settling (15.30 ns at ss_cold at worst) now
+  meet their rows on the extracted core, with the changes recorded in Integrator and OTA, under
+  Failures and open items. The pair's and the sinks' own strip capacitance on the fold nodes,
+  which the schematic does not model, still costs about 2 degrees at ss_cold.
