@@ -529,8 +529,8 @@ OTA_TRACKS = [
 OTA_TIES = {"sink_low": "vss", "bias_n": "vss", "sink_high": "vss", "pair": "tail", "booster_a": "vdd",
             "booster_b": "vdd", "cascode": "vss", "tail": "vdd", "fold_n": "vss", "fold_p": "vdd", "load_a": "vss", "top_a": "vdd",
             "top_b": "pb", "load_b": "vss", "booster_p": "vss", "load_p": "vdd", "mirror": "vdd"}
-# The extractor counts a dummy's whole diffusion net once more when its drain and source are one net, about
-# 35 fF on a fold node. Groups whose source is a signal node are drawn without end dummies.
+# The extractor counts a dummy's whole diffusion net once more when its drain and source are one net, some
+# 40 fF on a fold node. Groups whose source is a signal node are drawn without end dummies.
 OTA_BARE = {"cascode_a", "cascode_b", "top_a", "top_b"}
 OTA_PORTS = ["inp", "inn", "out", "ib", "vdd", "vss"]
 OTA_PITCH = 0.6

@@ -212,7 +212,7 @@ Results.
 - Extra junction on the fold nodes. Magic gave a dummy finger whose drain and source are one net
   the whole diffusion of that net once more, besides what each finger already carried. With the
   cascodes' dummies on fa and fb, each fold node had 62.6 um² of NMOS junction against 28.0 um²
-  drawn, about 35 fF more, and pb had 62 um² against 17 um². The cascodes xmca, xmcb, xm9 and
+  drawn, some 40 fF more, and pb had 62 um² against 17 um². The cascodes xmca, xmcb, xm9 and
   xm10 are drawn without dummies now, which moved the phase margin at ss_cold from 58.5 to 60.0
   degrees (ota_loop on the extracted core). The tail's lump stays: without the pair's dummies
   the margin moved by 0.01 degrees.
