@@ -245,6 +245,10 @@ settling at 11.95 to 13.03 ns and the current at 206.9 to 219.3 uA. The OTA offs
     needed, so the loads stay at 16/0.5 um (0.9 dB more at 0.80 V at ss_hot than 10/0.3 um).
   - Drawn as now: the Results table, 15.30 ns at ss_cold at worst and 62.1 degrees at ss_cold.
     The ss_cold step still carries a 0.6 % bump at 111 ns from the lower margin.
+  Across 8 mismatch samples at tt (`--samples 8`, run final_step_mismatch, extracted core) the
+  settling spreads over 14.05 to 15.67 ns, the flip gain error over 0.11 to 0.13 % and the OTA
+  offset over -1.7 to 3.7 mV (sigma 2.2 mV against 1.8 mV on the earlier schematic). The
+  smaller booster pair and the shorter mirror are the likely cause.
   The ota_loop deck at ss_cold with a .noise added gives 593 uV of output noise up to 10 GHz for
   the present OTA and 617 uV for the earlier booster and mirror without `xcf`, so the OTA's
   sampled noise did not grow.
