@@ -36,7 +36,7 @@ def convert(corner, vvp, vfd, folder, trim, aim, cases, tag):
 
 
 def main(name):
-    corner = bench.Corner()
+    corner = bench.Corner(merge_fingers=True)
     folder = corner.folder / "work"
     vvp = bench.build_sequencer(folder)
 

@@ -4,28 +4,32 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import measure, schedule
+from .netlist import merged_netlist
 from .spice import ROOT, SimulationError, corner_files, corner_value, run
 
 CLOCK_NS = 10.0
-# The channel powers up from zero, and the ramp's slope is within 0.1 % of its final value
-# 2 us later, so the clock and the start pulse wait 3 us.
-POWER_UP_NS = 3000.0
+# The channel powers up from zero. The start-up bench finds the ramp's slope and the OTA's current
+# settled 2 us after the supply edge, and the first slot of a conversion begins 2.2 us after it.
+POWER_UP_NS = 2000.0
 FIRST_EDGE_NS = POWER_UP_NS + 5.0
 START_NS = POWER_UP_NS + 208.0
 COLUMN_RESET_V = 0.85
-WORKERS = 6
+# ngspice runs that one bench keeps going at once
+WORKERS = int(os.environ.get("KAHCDS_WORKERS", "6"))
 
 
 class Corner:
     """What signoff states about the corner a command bench runs at."""
 
-    def __init__(self):
+    def __init__(self, merge_fingers=False):
         self.header, self.netlist = corner_files()
         self.vdd = corner_value("vdd")
         self.temp = corner_value("temp")
         self.vpix = corner_value("vpix")
         self.name = os.environ.get("SIGNOFF_CORNER", "")
         self.folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+        if merge_fingers:
+            self.netlist = merged_netlist(self.netlist, self.header, self.folder)
 
     def preamble(self, title):
         return "\n".join([
@@ -102,6 +106,7 @@ def conversion_deck(corner, vvp, vfd, vz, qsig, trim, stop_ns, title):
     code_bits = " ".join(f"v(code{bit})" for bit in range(10, -1, -1))
     return "\n".join([
         corner.preamble(title),
+        ".option klu",
         f".include {ROOT / 'circuits' / 'channel.sp'}",
         f".include {ROOT / 'benches' / 'pixel.sp'}",
         f'.model kahcds_sequencer d_cosim simulation="ivlng" sim_args=["{vvp}"]',
@@ -115,6 +120,7 @@ def conversion_deck(corner, vvp, vfd, vz, qsig, trim, stop_ns, title):
         "set num_threads=1",
         f"save col {code_bits} i(vsup) i(vpixsrc) i(iiref)",
         f"tran 0.5n {stop_ns}n 0 5n uic",
+        "rusage all",
         f"meas tran col_reset find v(col) at={times['reset_end'] - 1}n",
         (f"meas tran col_signal find v(col) at={times['transfer_end'] - 1}n"
          if stop_ns > times["transfer_end"] else "echo col_signal = 0"),
@@ -297,7 +303,7 @@ def trim_search(corner, folder, extra=None):
     for name, (deck, figures) in (extra or {}).items():
         decks[name] = deck
         expect[name] = figures
-    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+    with ThreadPoolExecutor(max_workers=min(len(decks), WORKERS)) as pool:
         futures = {name: pool.submit(run, deck, Path(folder) / name, name, expect[name])
                    for name, deck in decks.items()}
         results = {name: future.result() for name, future in futures.items()}
