@@ -212,7 +212,7 @@ conversion with the named error added.
      - serious
      - The ramp's DAC reference needs 18.7 us from power-up, so every conversion simulated 25 us
        of power-up, 89 % of the channel benches' time.
-     - A cascode bias from a stronger branch. The channel benches power up for 3 us.
+     - A cascode bias from a stronger branch. The channel benches power up for 2 us.
      - row ramp_start_up (startup deck at every corner); run times in the run notes
    * - F5
      - serious

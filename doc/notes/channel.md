@@ -74,16 +74,36 @@ again. The first conversion is the boundary case of `channel` when it lands in t
 conversion prints its code and fine count. The sequencer has no offset calibration yet, so the raw
 code is the output code.
 
-At tt with the drawn core the aim conversion read 1004 for a target of 1030, an offset of -9.6 LSB
-against the settled swing, and the boundary conversion aimed from it read 1034 (fine count 10),
-5.1 LSB off its swing (`signoff sim signoff/kahcds.toml channel --corner tt`, power 382 uW).
+At tt with the drawn core extracted, the aim conversion read 1008 for a target of 1030, 4.73 LSB
+below its settled swing, and the boundary conversion aimed from it read 1030 (fine count 6), 3.21 LSB
+below its swing, with a power of 379.78 uW (`signoff sim signoff/kahcds.toml channel --corner tt`,
+run C1 of the run notes).
+
+The first aim takes the column's swing per coulomb from the pixel alone with a 0.5 fC probe, which
+reads 1.8 % above the channel at tt. A scratch run of the same pixel deck at the aim's own charge
+(6.5 fC) came within 0.2 %. The channel reads 3 to 5 LSB below its swing at tt, which would still
+leave the first conversion below the boundary window, so the aim conversion stays.
+
+## Simulation
+
+The channel benches simulate the drawn core from its extraction with the parallel fingers merged.
+Fingers that share every net and every parameter become one device with m, and the merged device
+takes the mean junction areas and perimeters, which PSP scales back by m. The OTA drops from 225
+devices to 50 and the integrator network from 66 to 40. Copies made with m share one mismatch draw,
+so a corner whose header draws mismatch keeps the netlist as extracted. The conversion decks use
+KLU and power up for 2 us before the sequencer starts.
 
 ## Failures and fixes
 
-- With the drawn core extracted, one 6.2 us conversion (3 us of power-up) takes about 22 minutes of
-  one core at tt, against 8 minutes with the schematic core and the first ramp. The channel benches
-  therefore take two conversions in a row at each corner and dominate CI's time (run notes).
-
+- With the drawn core extracted, one 6.2 us conversion (3 us of power-up) took about 22 minutes of
+  one core at tt, against 8 minutes with the schematic core and the first ramp. Merged fingers, KLU
+  and 2 us of power-up bring the same conversion to 16 minutes (run notes). The channel benches
+  still take two conversions in a row at each corner and set CI's time.
+- Runs that differ only in their time steps leave the bench pixel's settled column 0.1 to 0.2 mV
+  apart after the transfer pulse (up to 0.86 LSB at tt), and the code follows the column. Every
+  other waveform agrees within microvolts up to the transfer. The transfer's charge comes from a
+  B source on the floating diffusion, integrated by the simulator. The cause is not isolated and
+  stays open.
 - d_cosim with Icarus stalled for good as soon as an output bit above bit 6 toggled in a 39-bit
   output vector, even with nothing else in the deck. A 32-bit vector and two vectors of 19 and
   20 bits ran normally. The sequencer's outputs now come in two vectors. Found with a sequencer-only

@@ -18,10 +18,41 @@ below include waiting for a core.
 | channel (trim search, aim conversion, boundary conversion) | about 60 min |
 | channel_tt (trim search, aim conversion, six conversions) | about 60 min |
 
-One conversion takes about 22 minutes of one core at tt with the drawn core extracted, against about
-8 minutes with the schematic core and 13 to 15 minutes for the first channel's 28 us transients.
-The extracted OTA is drawn finger by finger with its wiring capacitance, which roughly triples the
-matrix, so the shorter power-up did not bring CI under the 30 minutes it aims at. The two
-conversions in a row of the channel benches set the run's length. Aiming from a block figure in
-place of the aim conversion, or a channel bench that reuses one trim search for both channel rows,
-are the next places to save time.
+The two conversions in a row of the channel benches set the length of that run.
+
+## One conversion at tt
+
+We timed single conversions at tt with the drawn core extracted, the other blocks as schematics
+and trim 64. A1 and B1 are the aim and boundary conversions of `signoff sim signoff/kahcds.toml
+channel --corner tt` before the changes below. A2, A3 and B2 rerun their decks with the same
+charges (6.548 fC and 6.690 fC). Each is one ngspice run on one thread, on a machine shared with
+other runs (load average 5 to 12), so the times hold to about 10 %. A1 and A2 ran side by side.
+
+| Run | Netlist | Power-up | Solver | Time (s) | Points accepted / rejected | Matrix load (s) | Factor (s) | Code | Swing (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| A1 | as extracted | 3 us | Sparse | 1320 | 26778 / 7024 | 1165 | 90 | 1008 | 247.248 |
+| A2 | fingers merged | 3 us | Sparse | 1005 | 26757 / 6988 | 888 | 65 | 1007 | 247.038 |
+| A3 | fingers merged | 2 us | KLU | 965 | 26607 / 6994 | 879 | 34 | 1006 | 246.941 |
+| B1 | as extracted | 3 us | Sparse | 851 | 18488 / 3869 | 746 | 60 | 1030 | 252.248 |
+| B2 | fingers merged | 2 us | KLU | 770 | 18501 / 3862 | 687 | 25 | 1030 | 252.244 |
+
+The conversion decks now run as in A3 and B2, which saves 27 % against A1. B2 ran while the machine
+was busier than during B1, so its gain reads smaller.
+
+- Evaluating the transistors takes 88 to 91 % of the time. The extraction lists each finger as a
+  device of its own (225 in the OTA, 66 in the integrator network). Fingers that share every net
+  and every parameter are merged into one device with m, which PSP scales exactly, leaving 50 and
+  40. The drivers' 300 transistors are now the largest group.
+- KLU halves the factor time of Sparse 1.3, which ngspice picks by default here.
+- Time points fall where the channel switches. In A2 the 3 us of power-up took 813 of 26757 points
+  (3 %), the two integration slots 38 % and the RAMP slot 47 %, at 9.5 points per ns while the
+  comparator fires every period. After the trip the slot drops to 2.7 per ns (B1), so a
+  conversion that trips early costs about two thirds of one that trips late. Shortening the
+  power-up to 2 us saved 150 points (A2 against A3).
+- Every waveform of A2 and A3 agrees within a few microvolts up to the pixel's transfer pulse, so the
+  blocks have settled when the conversion starts 2.2 us after power-up. The bench pixel's transfer
+  then leaves the settled column 0.1 to 0.2 mV apart between runs that differ only in their time
+  steps (A1 to A2 0.21 mV, 0.86 LSB), and the code follows the column. From A2 to A3 the residue at
+  the start of RAMP moved 0.48 mV (0.49 ramp counts) for 0.40 LSB of swing, so the channel's own
+  response moved 0.09 LSB. B1 and B2 read the same code with swings 4 uV apart, and the power from
+  their supply charges is 379.78 uW in both.
