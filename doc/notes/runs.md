@@ -56,3 +56,20 @@ was busier than during B1, so its gain reads smaller.
   the start of RAMP moved 0.48 mV (0.49 ramp counts) for 0.40 LSB of swing, so the channel's own
   response moved 0.09 LSB. B1 and B2 read the same code with swings 4 uV apart, and the power from
   their supply charges is 379.78 uW in both.
+
+## Channel benches at tt
+
+C1 is `signoff sim signoff/kahcds.toml channel --corner tt` before the changes above, and T2 is
+`signoff sim signoff/kahcds.toml channel_tt --corner tt` after them, both with the drawn core
+extracted. T2 ran with KAHCDS_WORKERS=2, so it kept two ngspice runs going where it keeps six in
+CI. The load average was 4 to 6 during T2's cases.
+
+| Run | Pixel and trim search | Aim conversion | Cases | Whole bench |
+|---|---|---|---|---|
+| C1, channel | 2.5 min | 22.0 min (A1, code 1008) | boundary 14.2 min (B1, code 1030) | 38.8 min |
+| T2, channel_tt | 2.5 min | 15.8 min (code 1006) | six, two at a time, 10.4 to 16.6 min each, 42 min in all | 60.8 min |
+
+T2's aim conversion had A1's charge and read A3's code. Its boundary pair read 1031 and 1019
+(coarse counts 8 and 7) with no second aim, and code_error_lsb was 5.39. The bench took 97 minutes
+of CPU. The channel bench after the changes was not run whole, and its parts (A3 and B2) add up to
+about 31 minutes at tt. CI has not been rerun with these changes.
