@@ -137,6 +137,8 @@ The pair's well is tied to tail, xm10's to pb, and the others to vdd.
 | wiring_fF | 508 | 471 |
 
 The same run gives ota_settling_drawn 12.96 to 15.30 ns over the five corners (15.30 at ss_cold).
+Its spec check failed only on the row's pending entry, which was then removed, and
+`signoff run signoff/integrator.toml --only lock,spec` passes.
 
 The planted fault (one Cr unit typed as Cs_B) fails LVS with Cs_B at 375 fF and Cr at 125 fF.
 
