@@ -48,3 +48,25 @@ not measured there.
 None of these is a new failure mode. Each is the same miss as at the locked corners, one step
 further, so we keep them on the pending list under crossed_corners with these figures rather than
 as rows of a configuration of their own, and mend them with the OTA.
+
+## Second run, with the OTA brought under its rows
+
+We ran the same configuration again after the OTA's settling and margin were met on the extracted
+core (end dummies off the cascode groups, the faster PMOS cascode booster, the capacitor on `fr`,
+the 0.2 um mirror) and after its bias was made to start from zero. The startup bench now also
+powers up the OTA. `signoff run` of that configuration gave:
+
+| Row | Limit | ff_low_hot | ss_fast_passives | ff_slow_passives |
+|---|---|---|---|---|
+| ota_step.settle_ns | at most 16 ns | 12.49 to 15.86 over the three, 15.86 at ff_slow_passives | | |
+| ota_loop.pm_deg | at least 60 deg | | 60.48 | |
+| ota_loop.dc_gain_db | at least 66 dB | 61.43 | | |
+| ota_step.flip_error_pct | +-0.5 % | | | -4.51 (from -1.17) |
+| startup.ota_current_error_pct | at most 1 % | 0 | 0 | 0 |
+
+Every other row held as in the first run (reset-loop margin at least 100.5 deg, comparator margin at
+least 93.5 deg, column current 19.98 to 20.23 uA, ramp start-up at most 0.016 %, trim bits within
+0.063 step and monotonic). Settling and the transfer loop's margin now hold at the crossings, the
+margin with 0.5 deg to spare at ss with fast passives. What still fails there is what fails at the
+locked corners: the DC gain at hot corners (61.4 dB at ff_low_hot against 61.5 dB at ss_hot) and
+the flip error, whose offset goes to the offset calibration.
