@@ -58,10 +58,10 @@ powers up the OTA. `signoff run` of that configuration gave:
 
 | Row | Limit | ff_low_hot | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|
-| ota_step.settle_ns | at most 16 ns | 12.49 to 15.86 over the three, 15.86 at ff_slow_passives | | |
-| ota_loop.pm_deg | at least 60 deg | | 60.48 | |
-| ota_loop.dc_gain_db | at least 66 dB | 61.43 | | |
-| ota_step.flip_error_pct | +-0.5 % | | | -4.51 (from -1.17) |
+| ota_step.settle_ns | at most 16 ns | 13.16 | 12.49 | 15.86 |
+| ota_loop.pm_deg | at least 60 deg | 75.95 | 60.48 | 79.52 |
+| ota_loop.dc_gain_db | at least 66 dB | 61.43 | 66.45 | 64.16 |
+| ota_step.flip_error_pct | +-0.5 % | -4.03 | -1.17 | -4.51 |
 | startup.ota_current_error_pct | at most 1 % | 0 | 0 | 0 |
 
 Every other row held as in the first run (reset-loop margin at least 100.5 deg, comparator margin at
