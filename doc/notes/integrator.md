@@ -142,6 +142,16 @@ settling at 11.95 to 13.03 ns and the current at 206.9 to 219.3 uA. The OTA offs
 
 ## Failures and open items
 
+- Start-up at ss_cold. In the channel the OTA rested with bn at 0.14 V, fr at 0 V and 76 uA from the
+  supply, and the conversion read 0. The cascode xmb1c of the PMOS reference had its gate on bn, and
+  bn took its current from xmp2, a mirror of that same reference, so both could stay off. xmp2 now
+  mirrors bp (0.5/1 um against the 0.4/1 um diode, 2.2 uA as before), whose branch hangs on ib alone.
+  The startup bench powers the OTA up from the bias block and prints its supply current at 2 us
+  against 20 us (row ota_start_up): 15.4 uA at 20 us and 11 % apart before the change, 177.9 uA and
+  0 % after, at ss_cold on the schematic (`signoff sim signoff/kahcds.toml startup --corner ss_cold
+  --schematic`). The boundary conversion at ss_cold then read 1029, 0.31 LSB off (`signoff sim
+  signoff/kahcds.toml channel --corner ss_cold`, drawn core extracted, before the OTA's settling
+  changes).
 - Gain at the ends of the swing. The row is met at tt, ss_cold and ff_cold and missed at the hot
   corners, 62.3 dB at ss_hot (0.30 and 0.80 V) and 63.5 dB at ff_hot (0.30 V). At 0.30 V the sink
   and the NMOS cascode share 0.30 V, and at 85 C both sit near their vdsat, so the fold side's
