@@ -1,24 +1,30 @@
 # Run times
 
-These come from the clean-clone run of .ci/run on 8 cores, with the drawn core extracted in every
-bench. The whole run took 67 minutes. The integrator configuration (DRC, LVS, extraction, ota_step
-at five corners and the layout fault) took about 7 minutes, and the channel configuration's spec
-check 3723 s (62 minutes). In the channel configuration signoff keeps about eight simulations
-running at once, and the channel benches start several ngspice runs of their own, so the times
-below include waiting for a core.
+These come from the clean-clone run of .ci/run on 8 cores after the OTA's settling changes, with
+the drawn core extracted in every bench and the channel benches on merged fingers, KLU and 2 us of
+power-up. The whole run took 74.5 minutes (494 minutes of CPU). The integrator configuration took
+about 6 minutes and the channel configuration's spec check 4124 s (69 minutes), against 3723 s in
+the run before these changes. Each time below runs from the creation of the bench's run folder to
+its last file, so it includes waiting for a core. Signoff keeps about eight simulations running at
+once, and the channel benches start several ngspice runs of their own.
 
-| Bench | Time at each corner |
-|---|---|
-| ota_step on the extracted core | about 5 min (2 to 3 min alone) |
-| ota_loop, ota_reset, comparator, colsrc, startup | under 1 min |
-| noise | about 2 min |
-| span | about 4 min |
-| slots | about 6 min |
-| one channel conversion (3 us of power-up, then 3 us) | 12 to 30 min |
-| channel (trim search, aim conversion, boundary conversion) | about 60 min |
-| channel_tt (trim search, aim conversion, six conversions) | about 60 min |
+| Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| ota_step on the extracted core | 6 | 6 | 6 | 6 | 6 |
+| ota_step, each of 8 mismatch samples at tt | 5 to 9 | | | | |
+| ota_loop, ota_reset, colsrc, comparator, startup | at most 1 | at most 1 | at most 1 | at most 1 | at most 1 |
+| ramp, each of 8 mismatch samples at tt | 2 to 3 | | | | |
+| span | 4 | 6 | 6 | 6 | 6 |
+| slots | 3 | 3 | 3 | 5 | 5 |
+| sampling | 13 | 8 | 7 | 8 | 8 |
+| channel (trim search, aim conversion, boundary conversion) | 35 | 24 | 33 | 56 | 34 |
+| channel_tt (trim search, aim conversion, six conversions) | 45 | | | | |
 
-The two conversions in a row of the channel benches set the length of that run.
+Times are in minutes. The channel benches started 8 to 12 minutes into the spec check, once the
+first block benches had freed their cores, and channel at ff_cold, with its two conversions in a
+row, ended last. The cheaper conversion did not shorten the run, because its end is set by that one
+chain and by the cores that the block benches hold while it starts. Starting the channel benches
+first, or one conversion a bench, are the next places to save time.
 
 ## One conversion at tt
 
@@ -72,4 +78,4 @@ CI. The load average was 4 to 6 during T2's cases.
 T2's aim conversion had A1's charge and read A3's code. Its boundary pair read 1031 and 1019
 (coarse counts 8 and 7) with no second aim, and code_error_lsb was 5.39. The bench took 97 minutes
 of CPU. The channel bench after the changes was not run whole, and its parts (A3 and B2) add up to
-about 31 minutes at tt. CI has not been rerun with these changes.
+about 31 minutes at tt. The clean-clone run at the top of this note is the first CI run with them.
