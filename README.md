@@ -30,44 +30,47 @@ simulates it extracted, with the other blocks as schematics.
 
 ## Results
 
-Figures name their run. CI is `signoff run` of both configurations in the clean-clone run of
-.ci/run on this commit, with the drawn core extracted and the other blocks as schematics. S is
-`signoff sim signoff/kahcds.toml BENCH --corner C --schematic --samples 0`, the core as schematic
-with no wire loads, from the design runs in the integrator note. B is a `signoff sim` of the block
-bench during design, recorded in the block's note. Worst is the worst of the five corners.
+Every figure below comes from the clean-clone run of .ci/run on the last design commit, `signoff run`
+of both configurations at the five corners. The integrator core (`ota`, `integrator_network`) is the
+drawn layout extracted in every bench. The source column names what the figure depends on: the
+extracted core (with the other blocks as schematics) or the schematic of a block that is not drawn.
+Worst is the worst of the five corners, or of the 8 mismatch samples at tt where a row has them.
+The OTA's schematic figures before its last change are in the integrator note.
 
-| Row | Limit | Schematic tt | Schematic worst | Extracted core tt | Extracted core worst | Status |
-|---|---|---|---|---|---|---|
-| OTA settling to 0.05 % (ota_step) | 16 ns | 13.0 (S) | 15.1 ss_hot (S) | 15.45 (CI) | 18.78 ss_hot (CI) | pending |
-| Transfer-loop phase margin (ota_loop) | 60 deg | 75.7 (S) | 64.2 ss_cold (S) | 72.6 (CI) | 58.8 ss_cold (CI) | pending |
-| Reset-loop phase margin (ota_reset) | 60 deg | 103.3 (S) | 97.5 ff_cold (S) | 102.8 (CI) | 96.9 ff_cold (CI) | met |
-| OTA DC gain, worst of 0.30, 0.55, 0.80 V (ota_loop) | 66 dB | 67.1 (S) | 62.3 ss_hot (S) | 67.6 (CI) | 62.6 ss_hot (CI) | pending |
-| Flip error at w = -91 mV (ota_step) | 0.5 % | 1.65 (S) | 3.76 ss_cold (S) | -3.05 (CI) | -5.81 ff_hot (CI) | pending |
-| Flip gain error, two flips (ota_step) | 0.5 % | 0.45 (S) | 0.61 ff_hot (S) | 0.13 (CI) | 0.26 ff_hot (CI) | met |
-| OTA current with its bias (ota_step) | plan 110 uA | 209 (S) | 231 ff_hot (S) | 209 (CI) | | listed |
-| Conversion time (slots) | 3000 ns | | | 2980 (CI) | 2980 (CI) | met |
-| Least slot margin after settling (slots) | 0 ns | | | -2.6 (CI) | -4.35 ff_cold (CI) | pending |
-| Ramp span against one reference step, trimmed (span) | 0.39 % | | | 0.083 (CI) | 0.135 ss_cold (CI) | met |
-| Ramp span untrimmed, trim 64 (span) | reported | | | 0.083 (CI) | 9.16 ff_hot (CI) | reported |
-| Input-referred noise, estimate (noise) | 200 uV | | | 204.5 (CI) | 233.2 ff_hot (CI), ss_cold not measured | pending |
-| Ramp slope at 2 us against 20 us (startup) | 0.1 % | 0.016 (CI) | 0.016 ss_cold (CI) | | | met |
-| Ramp trim bits, 8 mismatch samples (ramp) | 0.5 step | 0.08 to 0.34 (CI) | | | | met |
-| Ramp trim least step, 8 mismatch samples (ramp) | above 0 | 0.46 to 0.92 (CI) | | | | met |
-| Input gain error, 20 um follower (sampling) | reported | 0.88 (CI) | 1.15 (CI) | | | reported |
-| Comparator trip, 8 mismatch samples (comparator) | reported | -6.5 to 9.2 mV (CI) | | | | reported |
-| Preamplifier auto-zero phase margin (comparator) | 60 deg | 94.6 (CI) | 91.2 ss_cold (CI) | | | met |
-| Flip gain error, 8 mismatch samples (ota_step) | 0.5 % | | | 0.11 to 0.14 (CI) | | met |
-| OTA offset, 8 mismatch samples (ota_step) | reported | | | -0.8 to 2.3 mV (CI) | | reported |
-| Column source current (colsrc) | 19 to 21 uA | 20.08 (CI) | 20.23 ff_hot (CI) | | | met |
-| Column source at col = 0.30 V (colsrc) | 19 uA | 19.99 (CI) | 19.94 ss_hot (CI) | | | met |
-| Channel power (channel) | 400 uW | | | 382.2 (CI) | | met |
-| Conversions across the range, reset level 30 mV off (channel_tt) | 16 LSB | | | 5.1 (CI) | | met |
-| One conversion near a coarse boundary (channel) | 8 LSB | | | 3.9, code 1031 (CI) | 11.1 ss_hot, ss_cold reads 0 (CI) | pending |
+| Row | Limit | tt | Worst | Source | Status |
+|---|---|---|---|---|---|
+| OTA settling to 0.05 % (ota_step) | 16 ns | 14.58 | 15.30 ss_cold | extracted core | met |
+| Transfer-loop phase margin (ota_loop) | 60 deg | 76.5 | 62.1 ss_cold | extracted core | met |
+| Reset-loop phase margin (ota_reset) | 60 deg | 103.7 | 98.1 ff_cold | extracted core | met |
+| OTA DC gain, worst of 0.30, 0.55, 0.80 V (ota_loop) | 66 dB | 67.2 | 61.5 ss_hot | extracted core | pending |
+| Flip error at w = -91 mV (ota_step) | 0.5 % | -2.69 | -5.67 ff_hot | extracted core | pending |
+| Flip gain error, two flips (ota_step) | 0.5 % | 0.12 | 0.26 ff_hot | extracted core | met |
+| Flip gain error, 8 mismatch samples (ota_step) | 0.5 % | 0.11 to 0.13 | | extracted core | met |
+| OTA offset, 8 mismatch samples (ota_step) | reported | -1.7 to 3.7 mV | | extracted core | reported |
+| OTA current with its bias (ota_step) | plan 110 uA | 207 | | extracted core | listed |
+| OTA current at 2 us against 20 us from power-up (startup) | 1 % | 0 | 0.0007 ff_hot | schematic | met |
+| Conversion time (slots) | 3000 ns | 2980 | 2980 | sequencer | met |
+| Least slot margin after settling (slots) | 0 ns | 4.58 | 0.157 ss_cold | extracted core | met |
+| Ramp span against one reference step, trimmed (span) | 0.39 % | 0.072 | 0.128 ss_cold | extracted core | met |
+| Ramp span untrimmed, trim 64 (span) | reported | 0.072 | 9.11 ff_hot | extracted core | reported |
+| Input-referred noise, estimate (noise) | 200 uV | 193.8 | 219.5 ff_hot | extracted core | pending |
+| Ramp slope at 2 us against 20 us (startup) | 0.1 % | 0.016 | 0.016 tt | schematic | met |
+| Ramp trim bits, 8 mismatch samples (ramp) | 0.5 step | 0.08 to 0.34 | | schematic | met |
+| Ramp trim least step, 8 mismatch samples (ramp) | above 0 | 0.46 to 0.92 | | schematic | met |
+| Input gain error, 20 um follower (sampling) | reported | 0.88 | 1.20 ss_hot | extracted core | reported |
+| Comparator trip, 8 mismatch samples (comparator) | reported | -6.5 to 9.2 mV | | schematic | reported |
+| Preamplifier auto-zero phase margin (comparator) | 60 deg | 94.6 | 91.2 ss_cold | schematic | met |
+| Column source current (colsrc) | 19 to 21 uA | 20.08 | 20.23 ff_hot | schematic | met |
+| Column source at col = 0.30 V (colsrc) | 19 uA | 19.99 | 19.94 ss_hot | schematic | met |
+| Channel power (channel) | 400 uW | 379.7 | | extracted core | met |
+| Conversions across the range, reset level 30 mV off (channel_tt) | 16 LSB | 5.97 | | extracted core | met |
+| One conversion near a coarse boundary (channel) | 8 LSB | 4.76, code 1030 | 12.9 ss_hot, code 1029 | extracted core | pending |
 
-At ss_cold the channel's OTA does not start within the benches'
-3 us of power-up (its cascode bias loop rests low), so the conversion there reads code 0; the
-operating-point benches do not see it. DRC and LVS pass on both drawn cells, and the planted layout
-fault (a Cr unit wired as Cs_B) fails LVS (CI). The crossed corners are in the crossed corners note.
+The boundary conversion read 0.3 to 1.4 LSB off at ss_cold, ff_cold and ff_hot. At ss_hot the
+channel's offset, from the flip and the OTA, puts it 12.9 LSB below the settled swing, which the
+offset calibration (D_off) is meant to remove. DRC and LVS pass on both drawn cells, the integrator
+configuration ends in SIGNOFF PASS, and the planted layout fault (a Cr unit wired as Cs_B) fails
+LVS. The crossed corners are in the crossed corners note.
 
 The model rows (DNL, missing codes, span across mismatch, model agreement), the sequencer's start-up
 calibration, bench, reset test and flow, and the 40 MHz stretch are not built yet. They stand in

@@ -136,7 +136,7 @@ Loops tried on gp before the one above (scratch runs, tt and ss_cold):
   of eight samples at tt could not reach the ideal slope even at t = 127. The 4/1 um pair with a
   1.5 uA tail keeps the offset spread at half that and gives 0.056 % at ss_hot.
 
-The channel benches can now power up for about 3 us instead of 25 us.
+The channel benches can now power up for 2 us instead of 25 us.
 
 ## Noise
 
