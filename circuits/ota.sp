@@ -10,7 +10,7 @@ xmb1c pd bn pdc vss sg13_lv_nmos w=5u l=0.3u as=1.45p ad=1.45p ps=10.58u pd=10.5
 xmpd pd pd vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.16p ad=1.16p ps=8.58u pd=8.58u                                        $ pmos reference, one 4 um finger of the tail
 xmb2 bp ib vss vss sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u                                          $ about 1.8 uA for the pmos cascode bias
 xmbp bp bp vdd vdd sg13_lv_pmos w=0.4u l=1u as=0.116p ad=0.116p ps=1.38u pd=1.38u                                      $ narrow diode, leaves the mirror 0.11 to 0.16 V of vsd
-xmp2 bn bp vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u                                     $ 2.2 uA for the nmos cascode bias, mirrored from bp: from pd, bn and xmb1c held each other off
+xmp2 bn bp vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.145p ad=0.145p ps=1.58u pd=1.58u                                     $ 2.2 uA for bn, from bp so that the bias starts from zero
 xmbn bn bn vss vss sg13_lv_nmos w=0.6u l=3u as=0.174p ad=0.174p ps=1.78u pd=1.78u                                      $ long diode, a vgs above the fold reference
 xmfx vdd bn fr vss sg13_lv_nmos w=0.8u l=1.2u as=0.232p ad=0.232p ps=2.18u pd=2.18u                                    $ follower, fold reference fr at 0.12 to 0.17 V
 xmfy fr ib vss vss sg13_lv_nmos w=2u l=1u as=0.58p ad=0.58p ps=4.58u pd=4.58u                                          $ about 1.8 uA for the follower

@@ -3,9 +3,10 @@ from pathlib import Path
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 JUNCTIONS = ("as", "ad", "ps", "pd")
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-            "p": 1e-12, "f": 1e-15, "a": 1e-18}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?$", re.IGNORECASE)
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+         "f": 1e-15, "a": 1e-18}
+# a unit may follow the scale letter, as in 1.6um
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$")
 
 
 class NetlistError(ValueError):
@@ -13,11 +14,10 @@ class NetlistError(ValueError):
 
 
 def spice_number(text):
-    match = NUMBER.match(text.strip())
+    match = NUMBER.match(text.strip().lower())
     if not match:
-        raise NetlistError(f"'{text}' is not a SPICE number")
-    scale = SUFFIXES[match.group(2).lower()] if match.group(2) else 1.0
-    return float(match.group(1)) * scale
+        raise NetlistError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
 
 
 def _logical_lines(text):
@@ -43,7 +43,7 @@ def _finger(line):
         params[key.lower()] = value
     if "m" in params or not all(key in params for key in JUNCTIONS):
         return None
-    if not all(NUMBER.match(value) for value in params.values()):
+    if not all(NUMBER.match(value.lower()) for value in params.values()):
         return None
     drain, gate, source, bulk = tokens[1:5]
     return tokens[0], drain, gate, source, bulk, tokens[5], params

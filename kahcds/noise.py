@@ -1,6 +1,7 @@
 import re
 from pathlib import Path
 
+from .netlist import NetlistError, spice_number
 from .spice import ROOT
 
 NOISE_SWEEP = "dec 20 10k 10g"
@@ -10,10 +11,6 @@ RAMP_TRIM = 64
 COLUMN_RESET_V = 0.85
 HELD_OHM = "1e12"
 
-SCALE = {"meg": 1e6, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9,
-         "t": 1e12}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*$")
-
 # integrator in orientation 1 holding its residue: Cf across the OTA by c1, every other
 # capacitor off the virtual ground
 # integrator just after the flip: Cf flipped, Cy between the virtual ground and vcm
@@ -21,17 +18,6 @@ FLIP_CONTROLS = {"c1": 1, "c0": 0, "c0o": 0, "tae": 0, "tbe": 0, "r1e": 0, "x1e"
                  "y0e": 0, "yc": 1, "yu": 0, "cre": 0, "cu": 0, "r0e": 1, "x0e": 1}
 HOLD_CONTROLS = {"c1": 1, "c0": 0, "c0o": 0, "tae": 0, "tbe": 0, "r1e": 0, "x1e": 0, "y1e": 0,
                  "cre": 0, "cu": 0, "r0e": 1, "x0e": 1, "y0e": 1, "yu": 0, "yc": 1}
-
-
-class NetlistError(ValueError):
-    pass
-
-
-def spice_number(text):
-    match = NUMBER.match(text.strip().lower())
-    if not match:
-        raise NetlistError(f"{text!r} is not a SPICE number")
-    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
 
 
 def instance_size(path, name):

@@ -30,8 +30,8 @@ simulates it extracted, with the other blocks as schematics.
 
 ## Results
 
-Every figure below comes from the clean-clone run of .ci/run on the last design commit, `signoff run`
-of both configurations at the five corners. The integrator core (`ota`, `integrator_network`) is the
+Every figure below comes from one run, the clean-clone .ci/run of commit 1ff2663 (74.5 minutes),
+that is `signoff run` of both configurations at the five corners. The integrator core (`ota`, `integrator_network`) is the
 drawn layout extracted in every bench. The source column names what the figure depends on: the
 extracted core (with the other blocks as schematics) or the schematic of a block that is not drawn.
 Worst is the worst of the five corners, or of the 8 mismatch samples at tt where a row has them.
@@ -48,7 +48,7 @@ The OTA's schematic figures before its last change are in the integrator note.
 | Flip gain error, 8 mismatch samples (ota_step) | 0.5 % | 0.11 to 0.13 | | extracted core | met |
 | OTA offset, 8 mismatch samples (ota_step) | reported | -1.7 to 3.7 mV | | extracted core | reported |
 | OTA current with its bias (ota_step) | plan 110 uA | 207 | | extracted core | listed |
-| OTA current at 2 us against 20 us from power-up (startup) | 1 % | 0 | 0.0007 ff_hot | schematic | met |
+| OTA current at 2 us against 20 us from power-up (startup) | 1 % | 0 | 0.0007 ff_hot | extracted core | met |
 | Conversion time (slots) | 3000 ns | 2980 | 2980 | sequencer | met |
 | Least slot margin after settling (slots) | 0 ns | 4.58 | 0.157 ss_cold | extracted core | met |
 | Ramp span against one reference step, trimmed (span) | 0.39 % | 0.072 | 0.128 ss_cold | extracted core | met |
