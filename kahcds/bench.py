@@ -109,7 +109,8 @@ def conversion_deck(corner, vvp, vfd, vz, qsig, trim, stop_ns, title):
         ".option klu",
         f".include {ROOT / 'circuits' / 'channel.sp'}",
         f".include {ROOT / 'benches' / 'pixel.sp'}",
-        f'.model kahcds_sequencer d_cosim simulation="ivlng" sim_args=["{vvp}"]',
+        # ngspice lowercases this line, so the logic is named from the case's run folder, one below it
+        f'.model kahcds_sequencer d_cosim simulation="ivlng" sim_args=["../{Path(vvp).name}"]',
         sources(corner, vz, trim),
         f"vvfd vfd 0 {vfd:.6f}",
         f"xpix col px_rst px_tx vpix vfd 0 pixel qsig={qsig:.6e}",

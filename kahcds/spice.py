@@ -8,6 +8,8 @@ ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 FAILURES = ("error", "simulation interrupted", "timestep too small", "no simulations run",
             "cannot recover", "singular matrix")
+# d_cosim only warns when it cannot load its logic, and the run goes on with the outputs held
+COSIM_FAILURES = ("unable to open input file", "mismatched xspice/co-simulator")
 
 
 class SimulationError(RuntimeError):
@@ -82,8 +84,9 @@ def _run(deck, folder, name, expect, timeout, loose):
     log = log_path.read_text(errors="replace")
     problems = [line for line in log.splitlines()
                 if not FIGURE.match(line)
-                and any(word in line.lower() for word in FAILURES)
-                and "warning" not in line.lower() and "osdi" not in line.lower()]
+                and (any(word in line.lower() for word in COSIM_FAILURES)
+                     or any(word in line.lower() for word in FAILURES)
+                     and "warning" not in line.lower() and "osdi" not in line.lower())]
     if result.returncode != 0 or problems:
         detail = problems[0] if problems else f"exit code {result.returncode}"
         raise SimulationError(f"{name}: {detail} (log in {folder / (name + '.log')})")

@@ -72,3 +72,20 @@ def test_other_failures_are_not_run_again(tmp_path, monkeypatch):
     with pytest.raises(SimulationError, match="singular"):
         spice.run(DIVIDER, tmp_path, "divider", ("tap_v",))
     assert calls == [True]
+
+
+def test_run_fails_when_the_cosimulated_logic_is_missing(tmp_path, init_dir):
+    deck = """logic missing
+v1 a 0 pulse(0 1.2 0 1n 1n 5n 10n)
+aad [ a ] [ ad ] adc
+.model adc adc_bridge(in_low=0.3 in_high=0.9)
+a1 [ ad ] [ o ] logic
+.model logic d_cosim simulation="ivlng" sim_args=["%s"]
+.control
+tran 1n 20n
+echo "done_v = 1"
+.endc
+.end
+""" % (tmp_path / "Logic" / "Sequencer.vvp")
+    with pytest.raises(SimulationError, match="(?i)unable to open"):
+        spice.run(deck, tmp_path / "run", "logic", ("done_v",))
