@@ -118,6 +118,11 @@ KLU and power up for 2 us before the sequencer starts.
 
 ## Failures and fixes
 
+- In a clone whose path had capitals, every channel bench read a zero swing. ngspice lowercases a
+  .model line, so d_cosim looked for the sequencer's vvp at a lowercased path, only warned that
+  it could not open it, and ran on with the logic's outputs held. The conversion decks now name
+  the vvp from their run folder, and a run fails on d_cosim's "Unable to open input file" and
+  "mismatched XSPICE/co-simulator" lines.
 - RAMP was 0.3 to 0.4 counts short on the drawn core. The slots bench read a Cx step of 3.3 to 3.4
   counts against the planned 2, so RAMP needed 132.3 counts at tt and 132.4 at ff_cold (margin
   -2.6 ns at tt, -4.35 ns at ff_cold). The bench then read the step at the end of the Cx slot, with
