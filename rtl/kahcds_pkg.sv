@@ -37,6 +37,14 @@ package kahcds_pkg;
   localparam int CY_END       = 10;
   localparam int CX2_AT       = 8;    // inside ALIGN, with the second reference step
 
+  // START-UP CALIBRATION
+  localparam int TRIM_BITS          = 7;
+  localparam int CAL_CX_STEPS       = 5;    // fixed charge before A and B, about 10 counts
+  localparam int CAL_RAMP_LEN       = 180;  // counts of the A and B ramps
+  localparam int CAL_PAIRS          = 16;   // A and B pairs for each trim bit
+  localparam int CAL_FINAL_PAIRS    = 64;   // pairs for each of t* and t* + 1
+  localparam int OFFSET_CONVERSIONS = 16;   // conversions without the transfer pulse for D_off
+
   // CONTROL WORD, ONE BIT A SWITCH GROUP
   typedef struct packed {
     logic sa;        // Cs_A on the column
