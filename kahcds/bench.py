@@ -70,9 +70,13 @@ def conversion_times(values=None):
     }
 
 
-def sources(corner, vz, trim):
-    """References, bias and clocks through real source impedances and edges."""
+def sources(corner, vz, trim, d_off=0):
+    """References, bias and clocks through real source impedances and edges. The sequencer takes
+    its trim and D_off from fixed levels and skips its start-up calibration."""
     bits = [(trim >> bit) & 1 for bit in range(7)]
+    if not -128 <= d_off <= 127:
+        raise ValueError(f"D_off {d_off} is outside -128...127")
+    offset_bits = [((d_off & 0xFF) >> bit) & 1 for bit in range(8)]
     lines = [
         "* SUPPLIES AND REFERENCES",
         "vsup vdd_src 0 {vdd}",
@@ -98,10 +102,13 @@ def sources(corner, vz, trim):
     ]
     for bit, level in enumerate(bits):
         lines.append(f"vtr{bit} tr{bit} 0 {'{vdd}' if level else '0'}")
+    lines.append("vtst tst 0 {vdd}")
+    for bit, level in enumerate(offset_bits):
+        lines.append(f"vdoff{bit} doff{bit} 0 {'{vdd}' if level else '0'}")
     return "\n".join(lines)
 
 
-def conversion_deck(corner, vvp, vfd, vz, qsig, trim, stop_ns, title):
+def conversion_deck(corner, vvp, vfd, vz, qsig, trim, stop_ns, title, d_off=0):
     times = conversion_times()
     code_bits = " ".join(f"v(code{bit})" for bit in range(10, -1, -1))
     return "\n".join([
@@ -111,10 +118,11 @@ def conversion_deck(corner, vvp, vfd, vz, qsig, trim, stop_ns, title):
         f".include {ROOT / 'benches' / 'pixel.sp'}",
         # ngspice lowercases this line, so the logic is named from the case's run folder, one below it
         f'.model kahcds_sequencer d_cosim simulation="ivlng" sim_args=["../{Path(vvp).name}"]',
-        sources(corner, vz, trim),
+        sources(corner, vz, trim, d_off),
         f"vvfd vfd 0 {vfd:.6f}",
         f"xpix col px_rst px_tx vpix vfd 0 pixel qsig={qsig:.6e}",
         "xch col vz vrefp vrefn vcm vu0 vramp iref clk rst_n start tr6 tr5 tr4 tr3 tr2 tr1 tr0",
+        "+ tst doff7 doff6 doff5 doff4 doff3 doff2 doff1 doff0",
         "+ px_rst px_tx code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done",
         "+ vdd 0 channel",
         ".control",

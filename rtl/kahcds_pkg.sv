@@ -45,6 +45,18 @@ package kahcds_pkg;
   localparam int CAL_FINAL_PAIRS    = 64;   // pairs for each of t* and t* + 1
   localparam int OFFSET_CONVERSIONS = 16;   // conversions without the transfer pulse for D_off
 
+  // calibration conversion: RESET, the extra Cx steps, one Cr step, the ramp
+  localparam int CAL_CX_STEP_LEN = 6;       // right plate 4 clk, left plate 4 clk one later, one idle
+  localparam int CAL_CX_LEN      = CX1_AT + (CAL_CX_STEPS + 1) * CAL_CX_STEP_LEN - RESET_LEN;
+  localparam int CAL_REF_LEN     = 2;
+  localparam int CAL_DONE_LEN    = 2;
+
+  localparam int CAL_CX_AT     = RESET_LEN;
+  localparam int CAL_REF_AT    = CAL_CX_AT + CAL_CX_LEN;
+  localparam int CAL_RAMP_AT   = CAL_REF_AT + CAL_REF_LEN;
+  localparam int CAL_DONE_AT   = CAL_RAMP_AT + CAL_RAMP_LEN;
+  localparam int CAL_TOTAL_LEN = CAL_DONE_AT + CAL_DONE_LEN;
+
   // CONTROL WORD, ONE BIT A SWITCH GROUP
   typedef struct packed {
     logic sa;        // Cs_A on the column

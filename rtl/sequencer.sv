@@ -7,31 +7,49 @@ module sequencer
   input  logic        rst_n,
   input  logic        start,
   input  logic        cmp_q,
+  input  logic        test_trim,      // load trim_in and doff_in, no start-up calibration
   input  logic [6:0]  trim_in,
+  input  logic [7:0]  doff_in,
   output ctrl_t       ctrl,
   output logic        cmp_clk,
   output logic        ramp_run,
   output logic [6:0]  trim,
   output logic [10:0] code,
-  output logic        done
+  output logic        done,
+  output logic        ready
 );
 
+  // START-UP PHASE
+  typedef enum logic [1:0] {BOOT, SEARCH, OFFSET, READY} phase_t;
+
+  phase_t phase;
+  logic   calibrating;
+  logic   offsetting;
+
+  assign calibrating = phase == SEARCH;
+  assign offsetting  = phase == OFFSET;
+  assign ready       = phase == READY;
+
   // SLOT COUNTER
+  // The calibration runs its conversions back to back; after it, start launches each one.
   logic       busy;
   logic [8:0] slot;
   logic       last_slot;
+  logic       launch;
+  logic       carry_on;
 
-  assign last_slot = (slot == 9'(TOTAL_LEN - 1));
+  assign last_slot = slot == (calibrating ? 9'(CAL_TOTAL_LEN - 1) : 9'(TOTAL_LEN - 1));
+  assign launch    = ready ? start : phase == BOOT && !test_trim;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       busy <= 1'b0;
       slot <= '0;
     end else if (!busy) begin
-      busy <= start;
+      busy <= launch;
       slot <= '0;
     end else begin
-      busy <= !last_slot;
+      busy <= !last_slot || carry_on;
       slot <= last_slot ? '0 : slot + 9'd1;
     end
 
@@ -137,16 +155,53 @@ module sequencer
     return s;
   endfunction
 
+  // calibration conversion: RESET as above, the extra Cx steps, Cr's step (B only), the ramp
+  function automatic slot_t cal_decode(int n, logic reference);
+    slot_t s;
+    int first;
+
+    s.ctrl        = idle_ctrl();
+    s.step        = STEP_NONE;
+    s.ramp_window = in_range(n, CAL_RAMP_AT, CAL_DONE_AT);
+
+    s.ctrl.px_rst   = in_range(n, 0, PX_RST_END);
+    s.ctrl.cr       = in_range(n, 0, CF_RST_END);
+    s.ctrl.c0o      = n >= CF_RST_END;
+    s.ctrl.ramp_rst = n < RAMP_RST_END || n >= CAL_DONE_AT;
+    s.ctrl.az       = n < AZ_END || n >= CAL_DONE_AT;
+    s.ctrl.yu       = n < CY_PRE_END;
+    s.ctrl.yc       = 1'b0;
+
+    for (int k = 0; k <= CAL_CX_STEPS; k++) begin
+      first = CX1_AT + k * CAL_CX_STEP_LEN;
+      if (in_range(n, first, first + 4))     s.ctrl.xt = 1'b1;
+      if (in_range(n, first + 1, first + 5)) s.ctrl.xp = 1'b1;
+    end
+
+    // Cr's right plate switches in A too, so A and B carry the same switch charge
+    s.ctrl.rt = in_range(n, CAL_REF_AT, CAL_RAMP_AT);
+    s.ctrl.rp = s.ctrl.rt && reference;
+    return s;
+  endfunction
+
   slot_t now;
   ctrl_t next_ctrl;
   step_t step;
   logic  ramp_window;
+  logic  reference;
 
-  assign now         = decode(int'(slot), decision);
-  assign next_ctrl   = busy ? now.ctrl : idle_ctrl();
-  always_comb
-    if (busy) step = now.step;
-    else      step = STEP_NONE;
+  assign now = calibrating ? cal_decode(int'(slot), reference) : decode(int'(slot), decision);
+
+  // the offset conversions see the reset level in both halves
+  ctrl_t slot_ctrl;
+
+  assign slot_ctrl = busy ? now.ctrl : idle_ctrl();
+  assign step      = step_t'(busy ? now.step : STEP_NONE);
+
+  always_comb begin
+    next_ctrl = slot_ctrl;
+    if (offsetting) next_ctrl.px_tx = 1'b0;
+  end
   assign ramp_window = busy && now.ramp_window;
 
   always_ff @(posedge clk or negedge rst_n)
@@ -163,9 +218,9 @@ module sequencer
       tripped  <= 1'b0;
       ramp_run <= 1'b0;
     end else begin
-      if (!busy) tripped <= 1'b0;
+      if (!busy || slot == '0) tripped <= 1'b0;
       else if (ramp_fire && decision) tripped <= 1'b1;
-      ramp_run <= busy && in_range(int'(slot), RAMP_AT, DONE_AT) && !(tripped || (ramp_fire && decision));
+      ramp_run <= ramp_window && !(tripped || (ramp_fire && decision));
     end
 
   // ramp_fire marks a period whose comparator result is read at its end
@@ -188,6 +243,7 @@ module sequencer
   // CODE COUNTER
   // One signed counter holds D; its clock runs only in periods that change it.
   logic signed [12:0] count;
+  logic signed [12:0] count_next;
   logic               count_enable;
   logic               count_clk;
   logic               clear;
@@ -195,29 +251,159 @@ module sequencer
   assign clear        = busy && slot == '0;
   assign count_enable = clear || step != STEP_NONE || fine_step;
 
+  always_comb
+    if (clear)                  count_next = '0;
+    else if (step == STEP_UP)   count_next = count + 13'sd128;
+    else if (step == STEP_DOWN) count_next = count - 13'sd128;
+    else if (fine_step)         count_next = count + 13'sd1;
+    else                        count_next = count;
+
   clock_gate count_gate (.clk(clk), .enable(count_enable), .gated_clk(count_clk));
 
   always_ff @(posedge count_clk or negedge rst_n)
-    if (!rst_n)                count <= '0;
-    else if (clear)            count <= '0;
-    else if (step == STEP_UP)   count <= count + 13'sd128;
-    else if (step == STEP_DOWN) count <= count - 13'sd128;
-    else                       count <= count + 13'sd1;
+    if (!rst_n) count <= '0;
+    else        count <= count_next;
+
+  // TRIM SEARCH AND OFFSET
+  // These registers change once a calibration conversion, so their clock is gated.
+  localparam int SUM_BITS        = 17;
+  localparam int OFFSET_SUM_BITS = 18;
+  localparam int OFFSET_SHIFT    = $clog2(OFFSET_CONVERSIONS);
+  localparam logic signed [SUM_BITS-1:0] BIT_TARGET   = SUM_BITS'(COARSE_STEP * CAL_PAIRS);
+  localparam logic signed [SUM_BITS-1:0] FINAL_TARGET = SUM_BITS'(COARSE_STEP * CAL_FINAL_PAIRS);
+
+  logic signed [7:0]                 d_off;
+  logic [TRIM_BITS-1:0]              kept;
+  logic [TRIM_BITS-1:0]              probe;       // bit on trial, zero in the final comparison
+  logic                              upper;       // final comparison at t* + 1
+  logic [5:0]                        pairs;
+  logic signed [SUM_BITS-1:0]        pair_sum;
+  logic signed [SUM_BITS-1:0]        lower_sum;
+  logic [3:0]                        offsets;
+  logic signed [OFFSET_SUM_BITS-1:0] offset_sum;
+
+  logic                              conversion_end;
+  logic signed [SUM_BITS-1:0]        sum;
+  logic                              pairs_done;
+  logic [TRIM_BITS-1:0]              kept_next;
+  logic                              lower_nearer;
+  logic signed [OFFSET_SUM_BITS-1:0] offset_total;
+  logic signed [OFFSET_SUM_BITS-1:0] offset_mean;
+  logic signed [7:0]                 offset_code;
+  logic                              test_load;
+  logic                              cal_enable;
+  logic                              cal_clk;
+
+  function automatic logic signed [SUM_BITS-1:0] distance(logic signed [SUM_BITS-1:0] a,
+                                                          logic signed [SUM_BITS-1:0] b);
+    return a >= b ? a - b : b - a;
+  endfunction
+
+  assign conversion_end = busy && last_slot;
+  assign sum            = pair_sum + SUM_BITS'(count);
+  assign pairs_done     = pairs == (probe != '0 ? 6'(CAL_PAIRS - 1) : 6'(CAL_FINAL_PAIRS - 1));
+  assign kept_next      = sum >= BIT_TARGET ? trim : kept;
+  assign lower_nearer   = distance(lower_sum, FINAL_TARGET) <= distance(sum, FINAL_TARGET);
+  assign offset_total   = offset_sum + OFFSET_SUM_BITS'(count);
+  assign offset_mean    = (offset_total + OFFSET_SUM_BITS'(OFFSET_CONVERSIONS / 2)) >>> OFFSET_SHIFT;
+  assign offset_code    = offset_mean > 127 ? 8'sd127 : offset_mean < -128 ? -8'sd128 : 8'(offset_mean);
+  assign carry_on       = calibrating || (offsetting && offsets != 4'(OFFSET_CONVERSIONS - 1));
+
+  assign test_load  = ready && test_trim && !busy && (trim != trim_in || d_off != doff_in);
+  assign cal_enable = phase == BOOT || (conversion_end && !ready) || test_load;
+
+  clock_gate cal_gate (.clk(clk), .enable(cal_enable), .gated_clk(cal_clk));
+
+  always_ff @(posedge cal_clk or negedge rst_n)
+    if (!rst_n) begin
+      phase      <= BOOT;
+      trim       <= '0;
+      d_off      <= '0;
+      kept       <= '0;
+      probe      <= '0;
+      upper      <= 1'b0;
+      reference  <= 1'b0;
+      pairs      <= '0;
+      pair_sum   <= '0;
+      lower_sum  <= '0;
+      offsets    <= '0;
+      offset_sum <= '0;
+    end else begin
+      case (phase)
+        BOOT:
+          if (test_trim) begin
+            phase <= READY;
+            trim  <= trim_in;
+            d_off <= doff_in;
+          end else begin
+            phase <= SEARCH;
+            trim  <= 7'h40;
+            probe <= 7'h40;
+          end
+
+        // A subtracts its count, B adds its own
+        SEARCH: begin
+          reference <= !reference;
+          if (!reference) begin
+            pair_sum <= pair_sum - SUM_BITS'(count);
+          end else if (!pairs_done) begin
+            pairs    <= pairs + 6'd1;
+            pair_sum <= sum;
+          end else begin
+            pairs    <= '0;
+            pair_sum <= '0;
+            if (probe != '0) begin
+              kept  <= kept_next;
+              probe <= probe >> 1;
+              if (!probe[0])                trim <= kept_next | (probe >> 1);
+              else                          trim <= kept_next;
+              if (probe[0] && &kept_next)   phase <= OFFSET;
+            end else if (!upper) begin
+              upper     <= 1'b1;
+              lower_sum <= sum;
+              trim      <= kept + 7'd1;
+            end else begin
+              if (lower_nearer) trim <= kept;
+              phase <= OFFSET;
+            end
+          end
+        end
+
+        OFFSET: begin
+          offsets    <= offsets + 4'd1;
+          offset_sum <= offset_total;
+          if (offsets == 4'(OFFSET_CONVERSIONS - 1)) begin
+            phase <= READY;
+            d_off <= offset_code;
+          end
+        end
+
+        READY: begin
+          trim  <= trim_in;
+          d_off <= doff_in;
+        end
+      endcase
+    end
 
   // OUTPUT CODE
+  // The code takes the counter's next value, so a trip at the last fire still counts.
+  logic signed [13:0] offset_free;
+  logic               code_enable;
+  logic               code_clk;
+
+  assign offset_free = 14'(count_next) - 14'(d_off);
+  assign code_enable = busy && ready && int'(slot) == DONE_AT;
+
+  clock_gate code_gate (.clk(clk), .enable(code_enable), .gated_clk(code_clk));
+
+  always_ff @(posedge code_clk or negedge rst_n)
+    if (!rst_n)                  code <= '0;
+    else if (offset_free < 0)    code <= '0;
+    else if (offset_free > 2047) code <= 11'd2047;
+    else                         code <= 11'(offset_free);
+
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      code <= '0;
-      done <= 1'b0;
-      trim <= '0;
-    end else begin
-      if (!busy) trim <= trim_in;
-      done <= busy && int'(slot) >= DONE_AT;
-      if (busy && int'(slot) == DONE_AT) begin
-        if (count < 0)          code <= '0;
-        else if (count > 2047)  code <= 11'd2047;
-        else                    code <= 11'(count);
-      end
-    end
+    if (!rst_n) done <= 1'b0;
+    else        done <= busy && ready && int'(slot) >= DONE_AT;
 
 endmodule

@@ -3,8 +3,8 @@
 module sequencer_cosim
   import kahcds_pkg::*;
 (
-  input  logic [10:0] din,      // trim[6:0], cmp_q, start, rst_n, clk
-  output logic [18:0] result,   // done, code[10:0], trim[6:0]
+  input  logic [19:0] din,      // doff_in[7:0], test_trim, trim_in[6:0], cmp_q, start, rst_n, clk
+  output logic [19:0] result,   // ready, done, code[10:0], trim[6:0]
   output logic [20:0] control   // ramp and comparator controls, then the switch groups
 );
 
@@ -16,13 +16,15 @@ module sequencer_cosim
   logic [6:0]  trim;
   logic [10:0] code;
   logic        done;
+  logic        ready;
 
   sequencer core (
     .clk(din[0]), .rst_n(din[1]), .start(din[2]), .cmp_q(din[3]), .trim_in(din[10:4]),
-    .ctrl, .cmp_clk, .ramp_run, .trim, .code, .done
+    .test_trim(din[11]), .doff_in(din[19:12]),
+    .ctrl, .cmp_clk, .ramp_run, .trim, .code, .done, .ready
   );
 
-  assign result  = {done, code, trim};
+  assign result  = {ready, done, code, trim};
   assign control = {ramp_run, cmp_clk, ctrl.px_tx, ctrl.px_rst, ctrl.ramp_rst, ctrl.az, ctrl.c1,
                     ctrl.c0o, ctrl.c0, ctrl.cr, ctrl.yu, ctrl.yc, ctrl.yt, ctrl.xp, ctrl.xt, ctrl.rp,
                     ctrl.rt, ctrl.tb, ctrl.sb, ctrl.ta, ctrl.sa};
