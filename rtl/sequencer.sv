@@ -158,7 +158,7 @@ module sequencer
   // calibration conversion: RESET as above, the extra Cx steps, Cr's step (B only), the ramp
   function automatic slot_t cal_decode(int n, logic reference);
     slot_t s;
-    int first;
+    int pos;
 
     s.ctrl        = idle_ctrl();
     s.step        = STEP_NONE;
@@ -172,10 +172,11 @@ module sequencer
     s.ctrl.yu       = n < CY_PRE_END;
     s.ctrl.yc       = 1'b0;
 
-    for (int k = 0; k <= CAL_CX_STEPS; k++) begin
-      first = CX1_AT + k * CAL_CX_STEP_LEN;
-      if (in_range(n, first, first + 4))     s.ctrl.xt = 1'b1;
-      if (in_range(n, first + 1, first + 5)) s.ctrl.xp = 1'b1;
+    // the first Cx step is RESET's own
+    if (in_range(n, CX1_AT, CX1_AT + (CAL_CX_STEPS + 1) * CAL_CX_STEP_LEN)) begin
+      pos       = (n - CX1_AT) % CAL_CX_STEP_LEN;
+      s.ctrl.xt = pos < 4;
+      s.ctrl.xp = in_range(pos, 1, 5);
     end
 
     // Cr's right plate switches in A too, so A and B carry the same switch charge
@@ -190,7 +191,13 @@ module sequencer
   logic  ramp_window;
   logic  reference;
 
-  assign now = calibrating ? cal_decode(int'(slot), reference) : decode(int'(slot), decision);
+  slot_t conversion_slot;
+  slot_t calibration_slot;
+
+  // Each decoder sees slot 0 while the other one runs, which saves simulation time.
+  assign conversion_slot  = decode(calibrating ? 0 : int'(slot), decision);
+  assign calibration_slot = cal_decode(calibrating ? int'(slot) : 0, reference);
+  assign now              = calibrating ? calibration_slot : conversion_slot;
 
   // the offset conversions see the reset level in both halves
   ctrl_t slot_ctrl;
