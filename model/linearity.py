@@ -25,7 +25,7 @@ class Linearity:
         return float(np.max(np.abs(self.inl)))
 
 
-def sweep(params, trim, d_off, per_code=32, delta=0.0):
+def sweep(params, trim, d_off, per_code=64, delta=0.0):
     """Codes of a slow ramp input over the whole range, evenly spaced in every LSB."""
     # Noise stays off and delta at 0 by default, so this is the static linearity.
     channel = Channel(params, trim, d_off)
@@ -45,7 +45,7 @@ def histogram(code, trim=0, d_off=0):
     return Linearity(trim, d_off, dnl, inl, missing)
 
 
-def linearity(params, trim=None, d_off=None, rng=None, per_code=32, delta=0.0):
+def linearity(params, trim=None, d_off=None, rng=None, per_code=64, delta=0.0):
     """Static linearity at the trim and D_off that calibrate() reaches, unless both are given."""
     if trim is None or d_off is None:
         # the search needs the channel's own noise to dither B - A, so it runs with the seed's noise

@@ -117,6 +117,14 @@ def test_span_error_opens_boundaries(span):
         assert result.missing == () and result.dnl.max() > 0.95
 
 
+def test_settling_error_acts_as_a_span_error():
+    params = ideal(settling_error=0.005)
+    result = linearity.linearity(params, 64, 0, per_code=64)
+    assert np.allclose(boundary_excess(result), -COARSE_STEP * 0.005 / 0.995, atol=0.05)
+    error = linearity.code_error(params, 64, 0, np.arange(10, 2000, 0.37) * LSB_V)
+    assert error.min() > -0.75 and error.max() < 1
+
+
 # CALIBRATION
 
 def feed(search, gap):
