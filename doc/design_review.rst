@@ -36,7 +36,8 @@ First review
        calibrations beyond the span limit.
      - Each bit is decided on the mean of 16 count differences B - A, and the result is rounded
        to the nearer code.
-     - model.span_error_pct and the sequencer bench, both pending (calibration logic not built)
+     - the sequencer bench (the RTL's search against the model's, trims within one code of
+       best_trim over 20 mismatch draws with noise); model.span_error_pct
    * - C2
      - serious
      - Calibrating the ramp's total drop leaves its start pedestal as a span error.
@@ -253,7 +254,7 @@ Review of the revised plan
        whenever t* ends in binary 00 or 11.
      - The last dropped trial is always t* + 1. Both means are kept and the code nearer 128 wins,
        on 64 pairs.
-     - pending (calibration_logic, sequencer_bench)
+     - the sequencer bench, with searches whose t* ends in 00 and in 11
    * - G2
      - serious
      - A trim law built from slopes at codes 0, 64 and 127 puts the model's code 32 1.2 steps off

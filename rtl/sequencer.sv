@@ -31,7 +31,7 @@ module sequencer
   assign ready       = phase == READY;
 
   // SLOT COUNTER
-  // The calibration runs its conversions back to back; after it, start launches each one.
+  // The calibration runs its conversions back to back. After it, start launches each one.
   logic       busy;
   logic [8:0] slot;
   logic       last_slot;
@@ -199,17 +199,17 @@ module sequencer
   assign calibration_slot = cal_decode(calibrating ? int'(slot) : 0, reference);
   assign now              = calibrating ? calibration_slot : conversion_slot;
 
-  // the offset conversions see the reset level in both halves
   ctrl_t slot_ctrl;
 
-  assign slot_ctrl = busy ? now.ctrl : idle_ctrl();
-  assign step      = step_t'(busy ? now.step : STEP_NONE);
+  assign slot_ctrl   = busy ? now.ctrl : idle_ctrl();
+  assign step        = step_t'(busy ? now.step : STEP_NONE);
+  assign ramp_window = busy && now.ramp_window;
 
+  // the offset conversions see the reset level in both halves
   always_comb begin
     next_ctrl = slot_ctrl;
     if (offsetting) next_ctrl.px_tx = 1'b0;
   end
-  assign ramp_window = busy && now.ramp_window;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) ctrl <= idle_ctrl();
