@@ -20,7 +20,10 @@ D - D_off saturated to 0 to 2047, ready is high and start launches conversions.
 
 With test_trim high at reset no calibration runs. trim and D_off follow trim_in and doff_in while
 the sequencer is idle, and ready rises one clock after reset. The transistor benches use this mode
-with fixed levels on the pins.
+with fixed levels on the pins (tst and doff7 to doff0 of the channel). The conversion's switch
+timing is unchanged. With trim 64 and D_off 0, `signoff sim signoff/kahcds.toml channel --corner tt`
+on the extracted core read 1006 for the aim conversion and 1030 (fine count 6) for the boundary
+conversion, code_error_lsb 4.757, as it did before the calibration was added.
 
 | Slot of a calibration conversion | clk | What happens |
 |---|---|---|
