@@ -10,6 +10,7 @@ FAILURES = ("error", "simulation interrupted", "timestep too small", "no simulat
             "cannot recover", "singular matrix")
 # d_cosim only warns when it cannot load its logic, and the run goes on with the outputs held
 COSIM_FAILURES = ("unable to open input file", "mismatched xspice/co-simulator")
+COSIM_LOGIC = re.compile(r'd_cosim\b.*?sim_args\s*=\s*\[\s*"([^"]+)"', re.IGNORECASE)
 
 
 class SimulationError(RuntimeError):
@@ -71,9 +72,21 @@ def run(deck, folder, name, expect=(), timeout=3600, loose=True):
     return _run(deck, folder, name, expect, timeout, False)
 
 
+def check_cosim_logic(deck, folder, name):
+    """Fail before the run when d_cosim's logic is not where ngspice will look for it.
+
+    ngspice lowercases the .model line, so the file must exist under the lowercased path, and
+    with its file missing a run can stall instead of stopping."""
+    for named in COSIM_LOGIC.findall(deck):
+        path = Path(named.lower())
+        if not (path if path.is_absolute() else Path(folder) / path).is_file():
+            raise SimulationError(f"{name}: unable to open input file {named}, read by ngspice as {named.lower()}")
+
+
 def _run(deck, folder, name, expect, timeout, loose):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    check_cosim_logic(deck, folder, name)
     deck_path = folder / f"{name}.sp"
     deck_path.write_text(deck)
     write_init(folder, loose)

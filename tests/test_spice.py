@@ -89,3 +89,16 @@ echo "done_v = 1"
 """ % (tmp_path / "Logic" / "Sequencer.vvp")
     with pytest.raises(SimulationError, match="(?i)unable to open"):
         spice.run(deck, tmp_path / "run", "logic", ("done_v",))
+
+
+def test_run_fails_when_ngspice_would_lowercase_the_logic_path(tmp_path, init_dir):
+    logic = tmp_path / "Logic" / "Sequencer.vvp"
+    logic.parent.mkdir()
+    logic.write_text("placeholder\n")
+    deck = """logic lowercased
+a1 [ ad ] [ o ] logic
+.model logic d_cosim simulation="ivlng" sim_args=["%s"]
+.end
+""" % logic
+    with pytest.raises(SimulationError, match="read by ngspice as"):
+        spice.run(deck, tmp_path / "run", "logic", ())
