@@ -155,10 +155,24 @@ module sequencer
     return s;
   endfunction
 
+  // Cx switch pattern of a calibration conversion, one bit a slot, RESET's own step first
+  localparam int CX_SLOTS = CAL_REF_AT;
+
+  function automatic logic [CX_SLOTS-1:0] cx_pattern(int lead);
+    logic [CX_SLOTS-1:0] pattern;
+    pattern = '0;
+    for (int k = 0; k <= CAL_CX_STEPS; k++)
+      for (int t = lead; t < lead + 4; t++)
+        pattern[CX1_AT + k * CAL_CX_STEP_LEN + t] = 1'b1;
+    return pattern;
+  endfunction
+
+  localparam logic [CX_SLOTS-1:0] CX_RIGHT = cx_pattern(0);
+  localparam logic [CX_SLOTS-1:0] CX_LEFT  = cx_pattern(1);
+
   // calibration conversion: RESET as above, the extra Cx steps, Cr's step (B only), the ramp
   function automatic slot_t cal_decode(int n, logic reference);
     slot_t s;
-    int pos;
 
     s.ctrl        = idle_ctrl();
     s.step        = STEP_NONE;
@@ -172,11 +186,9 @@ module sequencer
     s.ctrl.yu       = n < CY_PRE_END;
     s.ctrl.yc       = 1'b0;
 
-    // the first Cx step is RESET's own
-    if (in_range(n, CX1_AT, CX1_AT + (CAL_CX_STEPS + 1) * CAL_CX_STEP_LEN)) begin
-      pos       = (n - CX1_AT) % CAL_CX_STEP_LEN;
-      s.ctrl.xt = pos < 4;
-      s.ctrl.xp = in_range(pos, 1, 5);
+    if (n < CX_SLOTS) begin
+      s.ctrl.xt = CX_RIGHT[n];
+      s.ctrl.xp = CX_LEFT[n];
     end
 
     // Cr's right plate switches in A too, so A and B carry the same switch charge
@@ -191,13 +203,10 @@ module sequencer
   logic  ramp_window;
   logic  reference;
 
-  slot_t conversion_slot;
-  slot_t calibration_slot;
-
-  // Each decoder sees slot 0 while the other one runs, which saves simulation time.
-  assign conversion_slot  = decode(calibrating ? 0 : int'(slot), decision);
-  assign calibration_slot = cal_decode(calibrating ? int'(slot) : 0, reference);
-  assign now              = calibrating ? calibration_slot : conversion_slot;
+  // A process, not an assign, so that Icarus evaluates only the decoder in use.
+  always @*
+    if (calibrating) now = cal_decode(int'(slot), reference);
+    else             now = decode(int'(slot), decision);
 
   ctrl_t slot_ctrl;
 
