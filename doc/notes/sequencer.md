@@ -29,7 +29,7 @@ conversion, code_error_lsb 4.757, as it did before the calibration was added.
 |---|---|---|
 | RESET | 12 | as in a conversion: Cf reset, Cy precharge, auto-zero released at 9, first Cx step from 10 |
 | CAL_CX | 34 | five Cx steps, one every 6 clk (right plate 4 clk, left plate 4 clk one later, one idle) |
-| CAL_REF | 2 | Cr's right plate on vg; left plate on vrefp in B only |
+| CAL_REF | 2 | Cr's right plate on vg, its left plate on vrefp in B only |
 | CAL_RAMP | 180 | comparator clocked each period until it trips |
 | CAL_DONE | 2 | auto-zero and ramp reset, then the counts are taken |
 | total | 230 | 2.30 us |
@@ -44,7 +44,7 @@ are in the package's START-UP CALIBRATION section.
 | trim_in[6:0] | in | trim in test mode |
 | doff_in[7:0] | in | D_off in test mode, two's complement |
 | trim[6:0] | out | the trim register, which drives the ramp (the trial during the search) |
-| ready | out | calibration finished; start is ignored before |
+| ready | out | high once the calibration has finished, start is ignored before it |
 
 | Register | Bits | Job |
 |---|---|---|
@@ -101,7 +101,7 @@ fires from the model and raises cmp_q with one timer. It checks:
   conversions as above at trim 70 and D_off 3
 - 20 mismatch draws with noise on (bit weights within half a step, gR across trims 4 to 123,
   comparator trip and flip offset 2 mV rms), reporting each calibrated trim against
-  model.calibration.best_trim; a draw more than one code away is listed as a miss
+  model.calibration.best_trim, and a draw more than one code away is listed as a miss
 
 Any other difference is a failure. In the run of `signoff sim signoff/kahcds.toml sequencer
 --corner tt` (RTL against the model's typical parameters) all checks held, 19 of the 20 draws
