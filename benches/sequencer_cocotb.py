@@ -123,7 +123,7 @@ class Follower:
         return int(self.dut.events.value)
 
     async def run(self):
-        # Every watched bit moves on a clock edge; 1 ns later all of them have settled.
+        # Each watched bit moves on a clock edge, so 1 ns later all of them have settled.
         before = self.snapshot()
         while True:
             await ValueChange(self.dut.events)
@@ -206,7 +206,7 @@ class Follower:
 
 
 class SearchCheck:
-    """The model's search fed with the counts the follower answered; the sequencer's trials must match."""
+    """The model's search, fed with the counts that the follower answered. The sequencer's trials must match it."""
 
     def __init__(self, log):
         self.log = log
@@ -283,8 +283,8 @@ async def restart(dut, test_trim=0, trim_in=0, doff_in=0):
 
 
 async def calibrate(dut, params, log, rng=None, stray_start=False):
-    """Start-up calibration from reset, checked against the model's search. Returns trim, D_off and
-    the check (None, None, check when ready never rose)."""
+    """Start-up calibration from reset, checked against the model's search. Returns trim, D_off, the
+    check and the follower, with None for trim and D_off when ready does not rise."""
     follower = Follower(dut, params, log, rng)
     check = SearchCheck(log)
     follower.listeners.append(check)
@@ -313,7 +313,7 @@ async def calibrate(dut, params, log, rng=None, stray_start=False):
 
 
 async def convert(dut, follower, v_reset, v_signal):
-    """One conversion after ready; returns the code and the follower's record of it."""
+    """One conversion after ready. Returns the code and the follower's record of it."""
     follower.v_reset = v_reset
     follower.v_signal = v_signal
     await FallingEdge(dut.clk)
@@ -355,7 +355,7 @@ async def check_conversions(dut, follower, params, trim, d_off, log):
     follower.rng = None
     follower.channels = {}
     model = Channel(params, trim, d_off=d_off)
-    # name: (raw code, reset level misplacement); the boundary pair straddles the coarse step at 1024
+    # name: (raw code, reset level misplacement), the boundary pair across the coarse step at 1024
     cases = {
         "bottom": (3 + d_off, 0.0), "top": (2044 + d_off, 0.0),
         "below_boundary": (1024 - 5, 0.0), "above_boundary": (1024 + 5, 0.0),
@@ -400,8 +400,8 @@ def typical():
 
 
 def with_reference_step(params, t_star):
-    """The typical parameters with gR set so that the noise-free search ends at t_star; the case
-    whose final trim differs from t* comes first."""
+    """The typical parameters with gR set so that the noise-free search ends at t_star. A gR whose
+    final trim differs from t* is preferred."""
     found = []
     for fraction in np.linspace(-0.006, 0.006, 49):
         slope = Channel(params, t_star).slope()
@@ -536,7 +536,7 @@ async def test_known_offset(dut):
 
 @cocotb.test()
 async def test_mismatch(dut):
-    """Calibration across mismatch draws with noise on; the trims found against best_trim."""
+    """Calibration across mismatch draws with noise on, and the trims found against best_trim."""
     log = Log("mismatch")
     start_clock(dut)
     base = typical()

@@ -106,7 +106,9 @@ fires from the model and raises cmp_q with one timer. It checks:
 Any other difference is a failure. In the run of `signoff sim signoff/kahcds.toml sequencer
 --corner tt` (RTL against the model's typical parameters) all checks held, 19 of the 20 draws
 reached best_trim and one ended a code above it, the span errors lay within -0.114 to +0.215 %,
-and the bench took 200 s.
+and the bench took 200 s. With the planted search fault (a bit kept only when its sum exceeds
+2048) applied to a copy of the tree, the same bench counted 2894 failures, mostly trial trims that
+left the model's search.
 
 The bench does not check the switch timing inside a slot beyond the order of events, the analog
 settling of the calibration slots, or a calibration on transistors. It does not
