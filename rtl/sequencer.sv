@@ -282,46 +282,49 @@ module sequencer
 
   // TRIM SEARCH AND OFFSET
   // These registers change once a calibration conversion, so their clock is gated.
-  localparam int SUM_BITS        = 17;
-  localparam int OFFSET_SUM_BITS = 18;
-  localparam int OFFSET_SHIFT    = $clog2(OFFSET_CONVERSIONS);
+  localparam int SUM_BITS     = 18;
+  localparam int OFFSET_SHIFT = $clog2(OFFSET_CONVERSIONS);
   localparam logic signed [SUM_BITS-1:0] BIT_TARGET   = SUM_BITS'(COARSE_STEP * CAL_PAIRS);
   localparam logic signed [SUM_BITS-1:0] FINAL_TARGET = SUM_BITS'(COARSE_STEP * CAL_FINAL_PAIRS);
+  localparam logic signed [SUM_BITS-1:0] ROUNDING     = SUM_BITS'(OFFSET_CONVERSIONS / 2);
 
-  logic signed [7:0]                 d_off;
-  logic [TRIM_BITS-1:0]              kept;
-  logic [TRIM_BITS-1:0]              probe;       // bit on trial, zero in the final comparison
-  logic                              upper;       // final comparison at t* + 1
-  logic [5:0]                        pairs;
-  logic signed [SUM_BITS-1:0]        pair_sum;
-  logic signed [SUM_BITS-1:0]        lower_sum;
-  logic [3:0]                        offsets;
-  logic signed [OFFSET_SUM_BITS-1:0] offset_sum;
+  logic signed [7:0]          d_off;
+  logic [TRIM_BITS-1:0]       kept;
+  logic [TRIM_BITS-1:0]       probe;         // bit on trial, zero in the final comparison
+  logic                       upper;         // final comparison at t* + 1
+  logic [5:0]                 pairs;
+  logic [3:0]                 offsets;
+  logic signed [SUM_BITS-1:0] accumulator;   // B - A in the search, raw counts for D_off
+  logic signed [SUM_BITS-1:0] lower_sum;
 
-  logic                              conversion_end;
-  logic signed [SUM_BITS-1:0]        sum;
-  logic                              pairs_done;
-  logic [TRIM_BITS-1:0]              kept_next;
-  logic                              lower_nearer;
-  logic signed [OFFSET_SUM_BITS-1:0] offset_total;
-  logic signed [OFFSET_SUM_BITS-1:0] offset_mean;
-  logic signed [7:0]                 offset_code;
-  logic                              test_load;
-  logic                              cal_enable;
-  logic                              cal_clk;
+  logic                       conversion_end;
+  logic                       negate;
+  logic signed [SUM_BITS-1:0] sum;
+  logic                       pairs_done;
+  logic [TRIM_BITS-1:0]       kept_next;
+  logic signed [SUM_BITS-1:0] difference;
+  logic signed [SUM_BITS-1:0] excess;
+  logic                       lower_nearer;
+  logic signed [SUM_BITS-1:0] offset_mean;
+  logic signed [7:0]          offset_code;
+  logic                       test_load;
+  logic                       cal_enable;
+  logic                       cal_clk;
 
-  function automatic logic signed [SUM_BITS-1:0] distance(logic signed [SUM_BITS-1:0] a,
-                                                          logic signed [SUM_BITS-1:0] b);
-    return a >= b ? a - b : b - a;
-  endfunction
-
+  // A's count is subtracted, B's and each offset conversion's added
   assign conversion_end = busy && last_slot;
-  assign sum            = pair_sum + SUM_BITS'(count);
+  assign negate         = calibrating && !reference;
+  assign sum            = accumulator + (SUM_BITS'(count) ^ {SUM_BITS{negate}}) + SUM_BITS'(negate);
   assign pairs_done     = pairs == (probe != '0 ? 6'(CAL_PAIRS - 1) : 6'(CAL_FINAL_PAIRS - 1));
   assign kept_next      = sum >= BIT_TARGET ? trim : kept;
-  assign lower_nearer   = distance(lower_sum, FINAL_TARGET) <= distance(sum, FINAL_TARGET);
-  assign offset_total   = offset_sum + OFFSET_SUM_BITS'(count);
-  assign offset_mean    = (offset_total + OFFSET_SUM_BITS'(OFFSET_CONVERSIONS / 2)) >>> OFFSET_SHIFT;
+
+  // |L - T| <= |S - T| holds exactly when (L - S)(L + S - 2T) <= 0
+  assign difference     = lower_sum - sum;
+  assign excess         = lower_sum + sum - 2 * FINAL_TARGET;
+  assign lower_nearer   = difference == '0 || excess == '0 || difference[SUM_BITS-1] != excess[SUM_BITS-1];
+
+  // the offset measurement starts from ROUNDING, so the shift rounds the mean
+  assign offset_mean    = sum >>> OFFSET_SHIFT;
   assign offset_code    = offset_mean > 127 ? 8'sd127 : offset_mean < -128 ? -8'sd128 : 8'(offset_mean);
   assign carry_on       = calibrating || (offsetting && offsets != 4'(OFFSET_CONVERSIONS - 1));
 
@@ -332,18 +335,17 @@ module sequencer
 
   always_ff @(posedge cal_clk or negedge rst_n)
     if (!rst_n) begin
-      phase      <= BOOT;
-      trim       <= '0;
-      d_off      <= '0;
-      kept       <= '0;
-      probe      <= '0;
-      upper      <= 1'b0;
-      reference  <= 1'b0;
-      pairs      <= '0;
-      pair_sum   <= '0;
-      lower_sum  <= '0;
-      offsets    <= '0;
-      offset_sum <= '0;
+      phase       <= BOOT;
+      trim        <= '0;
+      d_off       <= '0;
+      kept        <= '0;
+      probe       <= '0;
+      upper       <= 1'b0;
+      reference   <= 1'b0;
+      pairs       <= '0;
+      offsets     <= '0;
+      accumulator <= '0;
+      lower_sum   <= '0;
     end else begin
       case (phase)
         BOOT:
@@ -357,37 +359,40 @@ module sequencer
             probe <= 7'h40;
           end
 
-        // A subtracts its count, B adds its own
         SEARCH: begin
           reference <= !reference;
           if (!reference) begin
-            pair_sum <= pair_sum - SUM_BITS'(count);
+            accumulator <= sum;
           end else if (!pairs_done) begin
-            pairs    <= pairs + 6'd1;
-            pair_sum <= sum;
+            pairs       <= pairs + 6'd1;
+            accumulator <= sum;
           end else begin
-            pairs    <= '0;
-            pair_sum <= '0;
+            pairs       <= '0;
+            accumulator <= '0;
             if (probe != '0) begin
               kept  <= kept_next;
               probe <= probe >> 1;
-              if (!probe[0])                trim <= kept_next | (probe >> 1);
-              else                          trim <= kept_next;
-              if (probe[0] && &kept_next)   phase <= OFFSET;
+              if (!probe[0]) trim <= kept_next | (probe >> 1);
+              else           trim <= kept_next;
+              if (probe[0] && &kept_next) begin
+                phase       <= OFFSET;
+                accumulator <= ROUNDING;
+              end
             end else if (!upper) begin
               upper     <= 1'b1;
               lower_sum <= sum;
               trim      <= kept + 7'd1;
             end else begin
               if (lower_nearer) trim <= kept;
-              phase <= OFFSET;
+              phase       <= OFFSET;
+              accumulator <= ROUNDING;
             end
           end
         end
 
         OFFSET: begin
-          offsets    <= offsets + 4'd1;
-          offset_sum <= offset_total;
+          offsets     <= offsets + 4'd1;
+          accumulator <= sum;
           if (offsets == 4'(OFFSET_CONVERSIONS - 1)) begin
             phase <= READY;
             d_off <= offset_code;

@@ -55,14 +55,18 @@ are in the package's START-UP CALIBRATION section.
 | upper | 1 | final comparison at t* + 1 |
 | reference | 1 | B of a pair |
 | pairs | 6 | pairs run at the trial |
-| pair_sum, lower_sum | 17 each | sum of B - A, and t*'s sum in the final comparison |
-| offsets, offset_sum | 4, 18 | offset conversions run, sum of their raw counts |
+| accumulator | 18 | sum of B - A at a trial, then 8 plus the sum of the offset conversions' raw counts |
+| lower_sum | 18 | t*'s sum in the final comparison |
+| offsets | 4 | offset conversions run |
 | d_off | 8 | D_off, signed |
 
 These registers change once a calibration conversion, so they share one latch-based clock gate,
-and the code register has a gate of its own. The code counter keeps its gate and still holds D in
-the calibration. The conversion's code now takes the counter's next value, so a fire that is still
-low at the 132nd count adds its count before the code is latched.
+and the code register has a gate of its own. The search and the offset measurement share the
+accumulator and its adder, and the nearer of the two final sums L and S to the target T is found
+from the signs of L - S and L + S - 2T, whose product is at most zero when L lies no farther
+from T than S. The code counter keeps its gate and still holds D in the calibration. The
+conversion's code now takes the counter's next value, so a fire that is still low at the 132nd
+count adds its count before the code is latched.
 
 ## Run times
 
