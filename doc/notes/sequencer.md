@@ -110,7 +110,7 @@ fires from the model and raises cmp_q with one timer. It checks:
 Any other difference is a failure. In the run of `signoff sim signoff/kahcds.toml sequencer
 --corner tt` (RTL against the model's typical parameters) all checks held, 19 of the 20 draws
 reached best_trim and one ended a code above it, the span errors lay within -0.114 to +0.215 %,
-and the bench took 200 s. With the planted search fault (a bit kept only when its sum exceeds
+and the bench took 224 s. With the planted search fault (a bit kept only when its sum exceeds
 2048) applied to a copy of the tree, the same bench counted 2894 failures, mostly trial trims that
 left the model's search.
 
@@ -134,3 +134,11 @@ code of the bench moved.
   would need dither.
 - The 64 pairs at t* and t* + 1 make the calibration 1.15 ms, against the 0.6 ms that the plan
   states for the search and the offset.
+- The calibration takes the sequencer from 490 to 1807 standard cells in the stock flow, and the
+  flow's power at its default activity from 340 to 766 uW at the slow corner (521 to 1180 uW at
+  the fast one). The figures come from benches/flow.py on the sequencer before the calibration and
+  from `signoff sim signoff/kahcds.toml flow --corner tt` after it, where the flow's rows hold (no
+  violations, hold slack 0.075 ns, setup slack 0 from the clock gates' latches). A first version
+  with separate sums for the search and the offset and two absolute differences for the final
+  comparison gave 2053 cells and 947 uW. The default activity toggles registers that are gated in
+  use, but both figures lie far above the 100 uW that the plan gives the logic, which is open.
