@@ -23,7 +23,8 @@ the sequencer is idle, and ready rises one clock after reset. The transistor ben
 with fixed levels on the pins (tst and doff7 to doff0 of the channel). The conversion's switch
 timing is unchanged. With trim 64 and D_off 0, `signoff sim signoff/kahcds.toml channel --corner tt`
 on the extracted core read 1006 for the aim conversion and 1030 (fine count 6) for the boundary
-conversion, code_error_lsb 4.757, as it did before the calibration was added.
+conversion, code_error_lsb 4.757, as it did before the calibration was added, both with the first
+version of the calibration and with the one described here.
 
 | Slot of a calibration conversion | clk | What happens |
 |---|---|---|
