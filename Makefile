@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl convert layout layout-png test pytest signoff clean
+.PHONY: all rtl convert layout layout-png datasheet test pytest signoff clean
 
 all: rtl layout
 
@@ -18,6 +18,12 @@ layout:
 
 layout-png: layout
 	$(PYTHON_EXE) layout/integrator.py --png doc/integrator_layout.png
+
+# the datasheet's curves, from a signoff run of signoff/kahcds.toml
+RUN ?= build/signoff/kahcds
+
+datasheet: layout-png
+	$(PYTHON) doc/plots.py $(RUN)
 
 # one transistor conversion at tt, trim found on transistors first
 convert: rtl layout
