@@ -15,35 +15,15 @@ RESIDUE_GAIN = 4.0
 RAMP_NS = 1320.0
 COLUMN_F = 2e-12
 WHITE_HZ = 1e6
-# plate nets of each capacitor of the integrator network
-CAPACITORS = {"cs": ("sa_r", "sa_l"), "cr": ("r_r", "r_l"), "cf": ("f_t", "f_b"), "cy": ("y_r", "y_l")}
 # at most two ngspice runs at a time on the shared machine
 WORKERS = 2
 
 
-def spectrum(path):
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[0] < 2 or data.shape[1] < 2:
-        raise spice.SimulationError(f"{path} holds no spectrum")
-    return data[:, 0], data[:, -1]
-
-
 def run_all(corner, folder):
-    # the cells as signoff simulates them, so the units of a drawn network are the extracted ones
-    sizes = {name: noise.capacitor_units(corner.netlist, "integrator_network", plates)
-             for name, plates in CAPACITORS.items()}
-    sizes["cc"] = [noise.instance_size(spice.ROOT / "circuits" / "comparator.sp", "xcca")]
+    sizes = noise.capacitor_sizes(corner)
     results = {"capacitors": spice.run(noise.capacitor_deck(corner, sizes), folder / "capacitors",
                                        "capacitors", tuple(f"{name}_f" for name in sizes))}
-    caps = results["capacitors"]
-    decks = {
-        "transfer": (noise.ota_sampled_deck(corner, caps["cr_f"] / caps["cs_f"]), ("charge_total",)),
-        "flip": (noise.flip_deck(corner, caps["cy_f"] / caps["cs_f"]), ("flip_total",)),
-        "hold": (noise.ota_hold_deck(corner), ("hold_total",)),
-        "comparator": (noise.comparator_deck(corner), ("rppd_ohm", "rppd_density", "preamp_common_v")),
-        "ramp": (noise.ramp_deck(corner), ("ramp_current_a", "ramp_capacitance_f")),
-        "column": (noise.column_deck(corner), ("column_v", "column_s", "follower_gm_s", "vfd_reset")),
-    }
+    decks = noise.noise_decks(corner, results["capacitors"])
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {name: pool.submit(spice.run, deck, folder / name, name, expect)
                    for name, (deck, expect) in decks.items()}
@@ -77,18 +57,17 @@ def main():
 
     # OTA SAMPLED AT THE END OF EACH TRANSFER
     # The charge output is already the voltage on Cs that carries the charge of Cs and Cr.
-    frequency, density = spectrum(folder / "transfer" / "charge_noise.txt")
-    charge_rms = measure.integrated_rms(frequency, density)
+    sampled = noise.sampled_noise(folder, results["comparator"], corner.temp)
+    charge_rms = sampled["charge_rms"]
     terms["ota_sampled"] = measure.transfer_input_rms(charge_rms, cs, 0.0, SAMPLES) * 1e6
     terms["align_ota"] = charge_rms * math.sqrt(2) / (SAMPLES / 2) * 1e6
 
     # FLIP
-    frequency, density = spectrum(folder / "flip" / "flip_noise.txt")
-    flip_rms = measure.integrated_rms(frequency, density)
+    flip_rms = sampled["flip_rms"]
     terms["flip"] = flip_rms / (SAMPLES / 2) * 1e6
     notes.append(f"Cy leaves the virtual ground after the flip with {flip_rms * 1e6:.1f} uV rms as volts on Cs, "
                  "switch and OTA noise from 10 kHz to 10 GHz, sampled once")
-    frequency, density = spectrum(folder / "transfer" / "vg_noise.txt")
+    frequency, density = noise.spectrum(folder / "transfer" / "vg_noise.txt")
     vg_rms = measure.integrated_rms(frequency, density)
     vg_below = measure.integrated_rms(frequency[frequency <= 1e9], density[frequency <= 1e9])
     notes.append(f"charge of Cs and Cr in the transfer {charge_rms * 1e6:.1f} uV rms on Cs from 10 kHz to 10 GHz")
@@ -99,36 +78,22 @@ def main():
                  "counts only the sampling phase")
 
     # COMPARATOR DECISION
-    gain_frequency, gain = spectrum(folder / "comparator" / "preamp_gain.txt")
-    frequency, density = spectrum(folder / "comparator" / "preamp_noise.txt")
-    if not np.allclose(gain_frequency, frequency, rtol=1e-6):
-        raise spice.SimulationError("preamplifier gain and noise are on different frequencies")
-    preamp_out = measure.integrated_rms(frequency, density)
-    terms["comparator_decision"] = preamp_out / gain[0] * 1e6 / RESIDUE_GAIN
-    notes.append(f"preamplifier gain {gain[0]:.2f} from u and {preamp_out * 1e3:.3f} mV rms at its "
-                 "output in the decision state from 10 kHz to 10 GHz")
+    terms["comparator_decision"] = sampled["preamp_rms"] / sampled["preamp_gain"] * 1e6 / RESIDUE_GAIN
+    notes.append(f"preamplifier gain {sampled['preamp_gain']:.2f} from u and {sampled['preamp_rms'] * 1e3:.3f} mV "
+                 "rms at its output in the decision state from 10 kHz to 10 GHz")
     notes.append("the preamplifier's gates are biased for .noise by a copy of the comparator with "
                  "noiseless 1 TOhm resistors in place of its auto-zero switches")
-    cmp = results["comparator"]
-    kt = measure.BOLTZMANN * (corner.temp + 273.15)
-    rppd_ratio = cmp["rppd_density"] ** 2 / (4 * kt * cmp["rppd_ohm"])
-    if not 0.8 < rppd_ratio < 1.25:
-        raise spice.SimulationError(f"rppd gives {rppd_ratio:.2f} times 4kTR in .noise")
-    notes.append(f"the kit's rppd gives {rppd_ratio:.3f} times 4kTR in .noise")
+    notes.append(f"the kit's rppd gives {sampled['rppd_ratio']:.3f} times 4kTR in .noise")
 
     # OTA HOLD SEEN BY THE COMPARATOR
-    hold_frequency, hold_density = spectrum(folder / "hold" / "hold_noise.txt")
-    if not np.allclose(hold_frequency, frequency, rtol=1e-6):
-        raise spice.SimulationError("hold noise and preamplifier gain are on different frequencies")
-    hold_rms = measure.integrated_rms(hold_frequency, hold_density, gain)
-    terms["ota_hold"] = hold_rms * 1e6 / RESIDUE_GAIN
-    notes.append(f"integrator hold noise {hold_rms * 1e6:.1f} uV rms at u through the preamplifier's response")
+    terms["ota_hold"] = sampled["hold_rms"] * 1e6 / RESIDUE_GAIN
+    notes.append(f"integrator hold noise {sampled['hold_rms'] * 1e6:.1f} uV rms at u through the preamplifier's response")
 
     # RAMP CURRENT
     # The reference loop's bandwidth sits near 1 MHz, so the spectrum is not white there; the term
     # takes the whole spectrum through the ramp's own window, sin(pi f T)/(pi f).
     ramp = results["ramp"]
-    frequency, density = spectrum(folder / "ramp" / "ramp_noise.txt")
+    frequency, density = noise.spectrum(folder / "ramp" / "ramp_noise.txt")
     ramp_density = measure.density_at(frequency, density, WHITE_HZ)
     white = measure.ramp_trip_rms(ramp_density, RAMP_NS * 1e-9, ramp["ramp_capacitance_f"])
     windowed = (RAMP_NS * 1e-9 / ramp["ramp_capacitance_f"]
@@ -140,7 +105,7 @@ def main():
 
     # COLUMN SOURCE
     column = results["column"]
-    frequency, density = spectrum(folder / "column" / "column_noise.txt")
+    frequency, density = noise.spectrum(folder / "column" / "column_noise.txt")
     column_density = measure.density_at(frequency, density, WHITE_HZ)
     column_rms = measure.column_rms(column_density, column["column_s"], COLUMN_F)
     terms["column_source"] = column_rms * math.sqrt(SAMPLES) / (SAMPLES / 2) * 1e6

@@ -191,9 +191,12 @@ def pixel_levels(corner, folder):
 
 
 def run_parallel(decks, folder, expect):
+    """Figures of each deck by name; expect is one tuple for every deck or a tuple by name.
+    Decks start in their order, so the longest go first."""
     folder = Path(folder)
+    wanted = expect if isinstance(expect, dict) else {name: expect for name in decks}
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {name: pool.submit(run, deck, folder / name, name, expect)
+        futures = {name: pool.submit(run, deck, folder / name, name, wanted[name])
                    for name, deck in decks.items()}
         return {name: future.result() for name, future in futures.items()}
 
@@ -242,10 +245,12 @@ def reference_lines(extra=()):
 
 
 def reference_step_deck(corner):
-    """The integrator, through its drivers, takes one reference step after reset."""
+    """The integrator, through its drivers, takes one reference step after reset and then one
+    Cx step as the schedule makes it, right plate first."""
     levels = {name: 0 for name in LOGIC_INPUTS.split()}
     levels.update(lsa=1, lsb=1, lyc=1, lcr=1, lc0=1, laz=1, lrr=1, lt6=1)
-    edges = {"lcr": [60], "lc0o": [70], "laz": [80], "lrt": [100, 120], "lrp": [100, 120]}
+    edges = {"lcr": [60], "lc0o": [70], "laz": [80], "lrt": [100, 120], "lrp": [100, 120],
+             "lxt": [140, 180], "lxp": [150, 190]}
     lines = [corner.preamble("kahcds reference step"),
              "vsup vdd 0 {vdd}"]
     lines += reference_lines((("vz", 0.35), ("col", 0.60)))
@@ -257,11 +262,16 @@ def reference_step_deck(corner):
         ".control",
         "set num_threads=1",
         "save out",
-        "tran 0.05n 140n",
+        "tran 0.05n 220n",
         "meas tran out_before find v(out) at=99n",
         "meas tran out_after find v(out) at=119.5n",
+        # the Cx step as the ramp reads it, once x_l is back on vrefn
+        "meas tran cx_before find v(out) at=139n",
+        "meas tran cx_after find v(out) at=219n",
         "let step = out_before - out_after",
+        "let cx = cx_before - cx_after",
         "echo reference_step_v = $&step",
+        "echo cx_step_v = $&cx",
         ".endc",
         ".end",
     ]
@@ -269,7 +279,9 @@ def reference_step_deck(corner):
 
 
 def ramp_slope_deck(corner, codes):
-    """One ramp with its own bias for each trim code, loaded by a comparator."""
+    """One ramp with its own bias for each trim code, loaded by a comparator. The pedestal is
+    the ramp's fall below its level at the auto-zero release, on the straight ramp taken back
+    to the run edge, where the first decision falls."""
     lines = [corner.preamble("kahcds ramp slopes"), "vsup vdd 0 {vdd}",
              "vvramp vramp_src 0 0.85", "rvramp vramp_src vramp 50", "cvramp vramp 0 20p",
              "vu0 u0 0 0.55",
@@ -286,10 +298,13 @@ def ramp_slope_deck(corner, codes):
               "save " + " ".join(f"ramp{index}" for index in range(len(codes))),
               "tran 0.1n 1400n"]
     for index, code in enumerate(codes):
-        lines += [f"meas tran first{index} find v(ramp{index}) at=110n",
+        lines += [f"meas tran zero{index} find v(ramp{index}) at=60n",
+                  f"meas tran first{index} find v(ramp{index}) at=110n",
                   f"meas tran last{index} find v(ramp{index}) at=1390n",
                   f"let slope{index} = (first{index} - last{index}) / 128",
-                  f"echo slope_{code} = $&slope{index}"]
+                  f"let pedestal{index} = zero{index} - first{index} - slope{index}",
+                  f"echo slope_{code} = $&slope{index}",
+                  f"echo pedestal_{code} = $&pedestal{index}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -205,3 +205,33 @@ def column_rms(current_density, conductance, capacitance):
     if current_density < 0 or conductance <= 0 or capacitance <= 0:
         raise MeasurementError("density must not be negative, conductance and capacitance positive")
     return float(current_density / conductance * np.sqrt(conductance / (4 * capacitance)))
+
+
+REFERENCE_SPAN_V = 0.5
+
+
+def input_gain(u_change, column_level, transfers, reference_step):
+    """Input step of one transfer per 0.5 V of settled column level, against one reference step,
+    from the change of u over the same transfers at two column levels (1 when ideal)."""
+    if len(u_change) != 2 or len(column_level) != 2:
+        raise MeasurementError("input gain needs u's change and the column level at two levels")
+    if not np.all(np.isfinite([*u_change, *column_level, reference_step])):
+        raise MeasurementError("input gain figures must be finite")
+    if transfers <= 0 or reference_step <= 0:
+        raise MeasurementError("transfers and the reference step must be positive")
+    swing = column_level[0] - column_level[1]
+    if abs(swing) < 1e-3:
+        raise MeasurementError(f"column levels {column_level[0]:.4f} and {column_level[1]:.4f} V are too close")
+    per_transfer = (u_change[0] - u_change[1]) / swing / transfers
+    return float(per_transfer * REFERENCE_SPAN_V / reference_step)
+
+
+def missing_fraction(time, value, before, at, end):
+    """Fraction of a step, from its level at before to its level at end, still missing at at."""
+    time, value = _series(time, value)
+    if not time[0] <= before < at < end <= time[-1]:
+        raise MeasurementError("before, at and end must lie inside the series, in that order")
+    initial, now, final = np.interp([before, at, end], time, value)
+    if final == initial:
+        raise MeasurementError("the step has no height")
+    return float((final - now) / (final - initial))

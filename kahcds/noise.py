@@ -1,8 +1,11 @@
 import re
 from pathlib import Path
 
+import numpy as np
+
+from . import measure
 from .netlist import NetlistError, spice_number
-from .spice import ROOT
+from .spice import ROOT, SimulationError
 
 NOISE_SWEEP = "dec 20 10k 10g"
 CURRENT_SWEEP = "dec 20 10k 100meg"
@@ -10,6 +13,8 @@ RAMP_HOLD_V = 0.78
 RAMP_TRIM = 64
 COLUMN_RESET_V = 0.85
 HELD_OHM = "1e12"
+# plate nets of each capacitor of the integrator network
+CAPACITORS = {"cs": ("sa_r", "sa_l"), "cr": ("r_r", "r_l"), "cf": ("f_t", "f_b"), "cy": ("y_r", "y_l")}
 
 # integrator in orientation 1 holding its residue: Cf across the OTA by c1, every other
 # capacitor off the virtual ground
@@ -290,3 +295,63 @@ def column_deck(corner):
         "setplot noise1",
         "wrdata column_noise.txt onoise_spectrum",
     )
+
+
+# DECK SET
+
+def capacitor_sizes(corner):
+    """Units of the network's capacitors as signoff simulates the cell, so the drawn network gives
+    its extracted units, and the comparator's Cc."""
+    sizes = {name: capacitor_units(corner.netlist, "integrator_network", plates)
+             for name, plates in CAPACITORS.items()}
+    sizes["cc"] = [instance_size(ROOT / "circuits" / "comparator.sp", "xcca")]
+    return sizes
+
+
+def noise_decks(corner, capacitors, names=None):
+    """The .noise decks by name, with the figures each must print, once the capacitor deck has
+    given the capacitances (name_f)."""
+    decks = {
+        "transfer": (lambda: ota_sampled_deck(corner, capacitors["cr_f"] / capacitors["cs_f"]), ("charge_total",)),
+        "flip": (lambda: flip_deck(corner, capacitors["cy_f"] / capacitors["cs_f"]), ("flip_total",)),
+        "hold": (lambda: ota_hold_deck(corner), ("hold_total",)),
+        "comparator": (lambda: comparator_deck(corner), ("rppd_ohm", "rppd_density", "preamp_common_v")),
+        "ramp": (lambda: ramp_deck(corner), ("ramp_current_a", "ramp_capacitance_f")),
+        "column": (lambda: column_deck(corner), ("column_v", "column_s", "follower_gm_s", "vfd_reset")),
+    }
+    return {name: (build(), expect) for name, (build, expect) in decks.items()
+            if names is None or name in names}
+
+
+def spectrum(path):
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] < 2:
+        raise SimulationError(f"{path} holds no spectrum")
+    return data[:, 0], data[:, -1]
+
+
+def sampled_noise(folder, comparator, temperature_c):
+    """Rms figures that the decks in folder wrote, in volts: charge_rms (Cs and Cr in the
+    transfer, as volts on Cs), flip_rms (Cy leaving after the flip, as volts on Cs), preamp_rms
+    and preamp_gain (preamplifier output noise and its gain from u), hold_rms (the integrator
+    holding, at u through the preamplifier's response), and the kit's rppd against 4kTR."""
+    folder = Path(folder)
+    figures = {"charge_rms": measure.integrated_rms(*spectrum(folder / "transfer" / "charge_noise.txt")),
+               "flip_rms": measure.integrated_rms(*spectrum(folder / "flip" / "flip_noise.txt"))}
+
+    gain_frequency, gain = spectrum(folder / "comparator" / "preamp_gain.txt")
+    frequency, density = spectrum(folder / "comparator" / "preamp_noise.txt")
+    if not np.allclose(gain_frequency, frequency, rtol=1e-6):
+        raise SimulationError("preamplifier gain and noise are on different frequencies")
+    figures["preamp_rms"] = measure.integrated_rms(frequency, density)
+    figures["preamp_gain"] = float(gain[0])
+    kt = measure.BOLTZMANN * (temperature_c + 273.15)
+    figures["rppd_ratio"] = comparator["rppd_density"] ** 2 / (4 * kt * comparator["rppd_ohm"])
+    if not 0.8 < figures["rppd_ratio"] < 1.25:
+        raise SimulationError(f"rppd gives {figures['rppd_ratio']:.2f} times 4kTR in .noise")
+
+    hold_frequency, hold_density = spectrum(folder / "hold" / "hold_noise.txt")
+    if not np.allclose(hold_frequency, frequency, rtol=1e-6):
+        raise SimulationError("hold noise and preamplifier gain are on different frequencies")
+    figures["hold_rms"] = measure.integrated_rms(hold_frequency, hold_density, gain)
+    return figures

@@ -196,3 +196,54 @@ def test_slot_margin_is_least_left_in_either_order():
 def test_slot_margin_needs_every_slot():
     with pytest.raises(MeasurementError):
         measure.slot_margin({"a": 20.0, "b": 120.0}, {"a": 16.0})
+
+
+# INPUT GAIN AND MISSING FRACTION
+
+def test_input_gain_of_an_ideal_transfer():
+    # g = 1/4: u moves 0.25 V per V of column in each transfer, and gR is 0.125 V
+    transfers = 4
+    u_change = (0.25 * 0.45 * transfers, 0.25 * 0.30 * transfers)
+    assert measure.input_gain(u_change, (0.80, 0.65), transfers, 0.125) == pytest.approx(1.0)
+
+
+def test_input_gain_tells_a_small_input_capacitor():
+    u_change = (0.99 * 0.25 * 0.45 * 6 - 0.5, 0.99 * 0.25 * 0.30 * 6 - 0.5)
+    assert measure.input_gain(u_change, (0.80, 0.65), 6, 0.125) == pytest.approx(0.99, rel=1e-9)
+    assert measure.input_gain(u_change, (0.80, 0.65), 6, 0.0625) == pytest.approx(1.98, rel=1e-9)
+
+
+@pytest.mark.parametrize("u_change, levels, transfers, step", [
+    ((0.1, 0.05), (0.8, 0.8), 4, 0.125),
+    ((0.1, 0.05), (0.8, 0.65), 0, 0.125),
+    ((0.1, 0.05), (0.8, 0.65), 4, -0.125),
+    ((0.1, float("nan")), (0.8, 0.65), 4, 0.125),
+    ((0.1,), (0.8, 0.65), 4, 0.125),
+])
+def test_input_gain_rejects_garbled_figures(u_change, levels, transfers, step):
+    with pytest.raises(MeasurementError):
+        measure.input_gain(u_change, levels, transfers, step)
+
+
+def test_missing_fraction_of_one_pole_falling_step():
+    tau = 2e-9
+    time, value = exponential_step(tau)
+    fraction = measure.missing_fraction(time, 0.55 - value, 9e-9, 26e-9, 59e-9)
+    assert fraction == pytest.approx(math.exp(-16e-9 / tau), rel=1e-3)
+    assert measure.missing_fraction(time, value, 9e-9, 26e-9, 59e-9) == pytest.approx(fraction)
+
+
+def test_missing_fraction_of_an_overshoot_is_negative():
+    time = np.linspace(0, 60e-9, 601)
+    value = np.where(time < 10e-9, 0.55, 0.425 - 0.001 * np.exp(-(time - 10e-9) / 5e-9))
+    assert measure.missing_fraction(time, value, 9e-9, 26e-9, 59e-9) < 0
+
+
+def test_missing_fraction_rejects_garbled_input():
+    time, value = exponential_step(2e-9)
+    with pytest.raises(MeasurementError):
+        measure.missing_fraction(time, value, 30e-9, 26e-9, 59e-9)
+    with pytest.raises(MeasurementError):
+        measure.missing_fraction(time, np.zeros_like(time), 9e-9, 26e-9, 59e-9)
+    with pytest.raises(MeasurementError):
+        measure.missing_fraction(time[::-1], value, 9e-9, 26e-9, 59e-9)
