@@ -2,10 +2,14 @@
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from kahcds import bench, measure  # noqa: E402
+from kahcds import bench, blocks, measure  # noqa: E402
 from kahcds.aim import COARSE, Aim, fine_count, in_window  # noqa: E402
+from model import calibration, parameters  # noqa: E402
+from model.channel import Channel  # noqa: E402
 
 # name: (target code, reset level misplacement in V)
 CASES = {
@@ -19,71 +23,92 @@ CASES = {
         "top_low_reset": (2030, -0.030),
     },
 }
-AIM_CODE = 1024 + 6
+AIM_ROUNDS = 3
 
 
-def convert(corner, vvp, vfd, folder, trim, aim, cases, tag):
-    """One conversion for each case, name to (code, delta); returns figures, code, charge and vz
-    by case."""
+def model_code(model, v_reset, v_signal, vz):
+    _, code = model.convert(np.array([v_reset]), np.array([v_signal]), vz)
+    return int(code[0])
+
+
+def aim_with_model(aim, model, code, delta):
+    """Charge and vz whose conversion the model reads as code, through the aim's column swing."""
+    vz = aim.vz(delta)
+    offset = aim.offset
+    for _ in range(AIM_ROUNDS):
+        swing = (code - offset) / measure.CODES_PER_VOLT
+        offset = model_code(model, aim.column_reset, aim.column_reset - swing, vz) - measure.CODES_PER_VOLT * swing
+    return (code - offset) / measure.CODES_PER_VOLT / aim.swing_per_coulomb, vz
+
+
+def convert(corner, vvp, vfd, folder, trim, d_off, plan, tag):
+    """One conversion for each case, name to (charge, vz); returns figures, code, charge and vz by case."""
     times = bench.conversion_times()
-    plan = {case: (aim.charge(code), aim.vz(delta)) for case, (code, delta) in cases.items()}
     decks = {f"{case}{tag}": bench.conversion_deck(corner, vvp, vfd, vz, charge, trim, times["end"],
-                                                   f"kahcds conversion {case}")
+                                                   f"kahcds conversion {case}", d_off=d_off)
              for case, (charge, vz) in plan.items()}
     results = bench.run_parallel(decks, folder, ("col_reset", "col_signal", "supply_charge"))
     return {case: (results[f"{case}{tag}"], bench.code_of(results[f"{case}{tag}"], corner.vdd), *plan[case])
-            for case in cases}
+            for case in plan}
 
 
 def main(name):
     corner = bench.Corner(merge_fingers=True)
     folder = corner.folder / "work"
     vvp = bench.build_sequencer(folder)
-
     vfd, pixel_swing_per_coulomb = bench.pixel_levels(corner, folder)
-    trim, step, _, _ = bench.trim_search(corner, folder)
+
+    # MODEL AT THIS CORNER
+    # The block decks run here too, since benches share no results, and the sequencer's
+    # calibration on the model gives the trim and D_off that the conversions load.
+    seed = blocks.seed()
+    values, _ = blocks.parameters(corner, folder / "blocks", seed)
+    path = corner.folder / blocks.PARAMETER_FILE
+    blocks.write_parameters(values, path)
+    params = parameters.load(path)
+    trim, d_off = calibration.calibrate(params, np.random.default_rng(seed))
+    model = Channel(params, trim, d_off)
     print(f"trim = {trim}")
-    print(f"reference_step_mv = {step * 1e3:.4f}")
+    print(f"d_off = {d_off}")
+    print(f"reference_step_mv = {params.reference_step_v * 1e3:.4f}")
     print(f"note: diffusion reset to {vfd:.4f} V for a column reset level of {bench.COLUMN_RESET_V} V")
 
     # AIM
-    # A first conversion gives the channel's offset and the column's swing with the input
-    # capacitors on it; the cases are aimed with both, and a boundary case that misses its
-    # window is aimed once more.
+    # The model aims every case. A boundary case that misses its window is aimed again from
+    # its own conversion, which gives the channel's offset and the column's swing.
     aim = Aim(bench.COLUMN_RESET_V, pixel_swing_per_coulomb)
-    first = convert(corner, vvp, vfd, folder, trim, aim, {"aim": (AIM_CODE, 0.0)}, "")["aim"]
-    figures, code, charge, _ = first
-    aim.learn(charge, figures, code)
-    print(f"note: aim conversion read {code} ({code // COARSE} coarse, {fine_count(code)} fine), channel offset "
-          f"{aim.offset:+.2f} LSB against the settled swing")
-
+    plan = {case: aim_with_model(aim, model, code, delta) for case, (code, delta) in CASES[name].items()}
     results = {}
-    if name == "channel" and in_window("boundary_above", code):
-        results["boundary_above"] = first
-    pending = {case: CASES[name][case] for case in CASES[name] if case not in results}
     for attempt in range(2):
-        if not pending:
+        results.update(convert(corner, vvp, vfd, folder, trim, d_off, plan, f"_{attempt}"))
+        missed = [case for case in plan if not in_window(case, results[case][1])]
+        if not missed:
             break
-        results.update(convert(corner, vvp, vfd, folder, trim, aim, pending, f"_{attempt}"))
-        missed = [case for case in pending if not in_window(case, results[case][1])]
-        if missed:
-            figures, code, charge, _ = results[missed[0]]
-            aim.learn(charge, figures, code)
-        pending = {case: CASES[name][case] for case in missed}
-    if pending:
-        sys.exit(f"channel bench: {', '.join(pending)} missed its window after two aims")
+        figures, code, charge, _ = results[missed[0]]
+        aim.learn(charge, figures, code)
+        print(f"note: {missed[0]} read {code} ({code // COARSE} coarse, {fine_count(code)} fine), channel offset "
+              f"{aim.offset:+.2f} LSB against the settled swing")
+        plan = {case: (aim.charge(CASES[name][case][0]), aim.vz(CASES[name][case][1])) for case in missed}
+    else:
+        sys.exit(f"channel bench: {', '.join(missed)} missed its window after two aims")
 
     # CODES
     errors = {}
+    disagreements = {}
     for case, (figures, code, charge, vz) in results.items():
         swing = figures["col_reset"] - figures["col_signal"]
         errors[case] = measure.code_error_lsb(code, swing)
+        expected = model_code(model, figures["col_reset"], figures["col_signal"], vz)
+        disagreements[case] = code - expected
         misplaced = figures["col_reset"] - vz - 0.5
         print(f"code_{case} = {code}")
         print(f"fine_{case} = {fine_count(code)}")
+        print(f"model_code_{case} = {expected}")
         print(f"note: {case} reset level {misplaced * 1e3:+.1f} mV from vz + 0.5 V, swing {swing * 1e3:.3f} mV, "
-              f"code {code} ({code // COARSE} coarse, {fine_count(code)} fine), error {errors[case]:+.2f} LSB")
+              f"code {code} ({code // COARSE} coarse, {fine_count(code)} fine), error {errors[case]:+.2f} LSB, "
+              f"model {expected}")
     print(f"code_error_lsb = {abs(measure.worst(errors.values())):.3f}")
+    print(f"model_error_lsb = {abs(measure.worst(disagreements.values())):.3f}")
 
     if name == "channel":
         figures = results["boundary_above"][0]

@@ -245,12 +245,14 @@ def reference_lines(extra=()):
 
 
 def reference_step_deck(corner):
-    """The integrator, through its drivers, takes one reference step after reset and then one
-    Cx step as the schedule makes it, right plate first."""
+    """The integrator, through its drivers, takes an idle Cr transfer, a subtracting one and then
+    one Cx step as the schedule makes it, right plate first. Each is read in the phi1 after it,
+    where the comparator and the ramp read u. Cr's right plate switches in every transfer and
+    carries its switch charge into both kinds, so the reference step is the difference of the two."""
     levels = {name: 0 for name in LOGIC_INPUTS.split()}
     levels.update(lsa=1, lsb=1, lyc=1, lcr=1, lc0=1, laz=1, lrr=1, lt6=1)
-    edges = {"lcr": [60], "lc0o": [70], "laz": [80], "lrt": [100, 120], "lrp": [100, 120],
-             "lxt": [140, 180], "lxp": [150, 190]}
+    edges = {"lcr": [60], "lc0o": [70], "laz": [80], "lrt": [100, 120, 140, 160], "lrp": [140, 160],
+             "lxt": [180, 220], "lxp": [190, 230]}
     lines = [corner.preamble("kahcds reference step"),
              "vsup vdd 0 {vdd}"]
     lines += reference_lines((("vz", 0.35), ("col", 0.60)))
@@ -262,14 +264,16 @@ def reference_step_deck(corner):
         ".control",
         "set num_threads=1",
         "save out",
-        "tran 0.05n 220n",
-        "meas tran out_before find v(out) at=99n",
-        "meas tran out_after find v(out) at=119.5n",
+        "tran 0.05n 260n",
+        "meas tran idle_before find v(out) at=99n",
+        "meas tran idle_after find v(out) at=139n",
+        "meas tran out_after find v(out) at=179n",
         # the Cx step as the ramp reads it, once x_l is back on vrefn
-        "meas tran cx_before find v(out) at=139n",
-        "meas tran cx_after find v(out) at=219n",
-        "let step = out_before - out_after",
-        "let cx = cx_before - cx_after",
+        "meas tran cx_after find v(out) at=259n",
+        "let idle = idle_before - idle_after",
+        "let step = idle_after - out_after - idle",
+        "let cx = out_after - cx_after",
+        "echo idle_step_v = $&idle",
         "echo reference_step_v = $&step",
         "echo cx_step_v = $&cx",
         ".endc",
@@ -296,7 +300,8 @@ def ramp_slope_deck(corner, codes):
                   f"xcmp{index} u0 ramp{index} clk az q{index} qb{index} ibc{index} vdd 0 comparator"]
     lines += [".control", "set num_threads=1",
               "save " + " ".join(f"ramp{index}" for index in range(len(codes))),
-              "tran 0.1n 1400n"]
+              # the ramps run straight, so a 1 ns step reads their slopes as well as 0.1 ns did
+              "tran 1n 1400n"]
     for index, code in enumerate(codes):
         lines += [f"meas tran zero{index} find v(ramp{index}) at=60n",
                   f"meas tran first{index} find v(ramp{index}) at=110n",

@@ -19,6 +19,7 @@ TRANSFER_SETTLED_NS = 148.0
 # a trip this far from zero is the comparator deck's mark that it found none
 TRIP_LIMIT_MV = 50.0
 NOISE_DECKS = ("transfer", "flip", "hold", "comparator")
+PARAMETER_FILE = "model_parameters.json"
 
 
 # SAMPLING ON THE COLUMN
@@ -34,6 +35,7 @@ MEASURED_FROM = 4
 SETTLE_NS = 250.0
 # reference steps in cycles 2 to 10; three in four keep u inside its range at both levels
 DECISIONS = (1, 1, 0, 1, 1, 1, 0, 1, 1)
+PHI1_READ_NS = 19.0
 MODEL_CYCLES = 8
 MODEL_FOLLOWER = "20u"
 
@@ -89,8 +91,9 @@ def sampling_deck(corner, column, title, cycles=SAMPLING_CYCLES):
         "save out col",
         f"tran 0.5n {end + SETTLE_NS}n",
         "wrdata sampling.txt v(out) v(col)",
-        f"meas tran u_from find v(out) at={cycle_start(MEASURED_FROM + 1) - 1}n",
-        f"meas tran u_to find v(out) at={end - 1}n",
+        # u is read in phi1, where the comparator reads it, after the right plates have left vg
+        f"meas tran u_from find v(out) at={cycle_start(MEASURED_FROM + 1) + PHI1_READ_NS}n",
+        f"meas tran u_to find v(out) at={end + PHI1_READ_NS}n",
         f"meas tran col_level find v(col) at={end + SETTLE_NS - 1}n",
         "let u_change = u_to - u_from",
         "echo u_change = $&u_change",
@@ -217,6 +220,10 @@ def parameters(corner, folder, seed):
     time, keep = np.unique(data[:, 0], return_index=True)
     settling = measure.missing_fraction(time, data[keep, 1], TRANSFER_BEFORE_NS * 1e-9,
                                         (TRANSFER_START_NS + PHI2_OTA_NS) * 1e-9, TRANSFER_SETTLED_NS * 1e-9)
+    if settling < 0:
+        # the model takes no overshoot; one this small is settled
+        notes.append(f"the transfer overshoots by {-settling * 100:.4f} % of its step at the end of phi2, taken as 0")
+        settling = 0.0
 
     # INPUT GAIN
     high, low = results["sampling_high"], results["sampling_low"]
@@ -279,6 +286,24 @@ def seed():
     if not value.isdigit():
         raise SimulationError(f"SIGNOFF_SEED is {value!r}, not an integer")
     return int(value)
+
+
+def describe(values):
+    """Block figures in the units the notes use."""
+    step = values["reference_step_v"]
+    slopes = values["ramp_slope_v"]
+    return [
+        f"reference step {step * 1e3:.3f} mV, Cx step {values['cx_step_v'] * 1e3:.3f} mV "
+        f"({values['cx_step_v'] / step * 128:.2f} counts)",
+        f"ramp slope {', '.join(f'{slope * 1e6:.3f}' for slope in slopes)} uV a count at trims "
+        f"{', '.join(map(str, RAMP_CODES))}, span at trim 0 {100 * (128 * slopes[0] / step - 1):+.2f} % "
+        f"against the reference step, pedestal {values['ramp_pedestal_v'] * 1e3:.3f} mV",
+        f"OTA DC gain {values['ota_dc_gain_db']:.2f} dB, flip gain error {values['flip_gain_error'] * 100:+.4f} %, "
+        f"flip offset {values['flip_offset_v'] * 1e3:+.3f} mV, settling error {values['settling_error']:.2e}",
+        f"input gain {values['input_gain']:.5f}, comparator trip {values['comparator_trip_v'] * 1e3:+.3f} mV",
+        f"noise at u: decision {values['comparator_noise_v'] * 1e6:.1f} uV, transfer "
+        f"{values['transfer_noise_v'] * 1e6:.1f} uV, reset {values['reset_noise_v'] * 1e6:.1f} uV",
+    ]
 
 
 def write_parameters(values, path):
