@@ -23,7 +23,9 @@ CASES = {
         "top_low_reset": (2030, -0.030),
     },
 }
-AIM_ROUNDS = 3
+# model swings tried for each case, points per LSB up to the span
+SWING_POINTS = 16
+SWING_SPAN_V = 0.6
 
 
 def model_code(model, v_reset, v_signal, vz):
@@ -31,14 +33,34 @@ def model_code(model, v_reset, v_signal, vz):
     return int(code[0])
 
 
-def aim_with_model(aim, model, code, delta):
-    """Charge and vz whose conversion the model reads as code, through the aim's column swing."""
+def model_swing(aim, model, code, delta):
+    """Settled column swing at the middle of the code's bin on the model, and the case's vz."""
     vz = aim.vz(delta)
-    offset = aim.offset
-    for _ in range(AIM_ROUNDS):
-        swing = (code - offset) / measure.CODES_PER_VOLT
-        offset = model_code(model, aim.column_reset, aim.column_reset - swing, vz) - measure.CODES_PER_VOLT * swing
-    return (code - offset) / measure.CODES_PER_VOLT / aim.swing_per_coulomb, vz
+    swings = np.arange(1, int(SWING_SPAN_V * measure.CODES_PER_VOLT * SWING_POINTS)) / (
+        measure.CODES_PER_VOLT * SWING_POINTS)
+    _, codes = model.convert(np.full(swings.size, aim.column_reset), aim.column_reset - swings, vz)
+    inside = swings[codes == code]
+    if inside.size == 0:
+        raise measure.MeasurementError(f"the model reads no swing as code {code}")
+    return float(inside.mean()), vz
+
+
+def aim_with_model(corner, vfd, folder, aim, model, cases):
+    """Charge and vz of each case, name to (code, delta), from the model's swing. The pixel then
+    runs alone at each case's charge, since the 0.5 fC probe of its levels reads the swing per
+    coulomb about 2 % high at tt, and the charge is scaled to the swing wanted."""
+    swings = {case: model_swing(aim, model, code, delta) for case, (code, delta) in cases.items()}
+    charges = {case: swing / aim.swing_per_coulomb for case, (swing, _) in swings.items()}
+    decks = {f"pixel_{case}": bench.pixel_deck(corner, vfd, charge, f"kahcds pixel {case}")
+             for case, charge in charges.items()}
+    levels = bench.run_parallel(decks, folder, ("col_reset", "col_signal"))
+    plan = {}
+    for case, (swing, vz) in swings.items():
+        found = levels[f"pixel_{case}"]["col_reset"] - levels[f"pixel_{case}"]["col_signal"]
+        if found <= 0:
+            raise measure.MeasurementError(f"the pixel swung {found:g} V for {charges[case]:g} C")
+        plan[case] = (charges[case] * swing / found, vz)
+    return plan
 
 
 def convert(corner, vvp, vfd, folder, trim, d_off, plan, tag):
@@ -77,7 +99,7 @@ def main(name):
     # The model aims every case. A boundary case that misses its window is aimed again from
     # its own conversion, which gives the channel's offset and the column's swing.
     aim = Aim(bench.COLUMN_RESET_V, pixel_swing_per_coulomb)
-    plan = {case: aim_with_model(aim, model, code, delta) for case, (code, delta) in CASES[name].items()}
+    plan = aim_with_model(corner, vfd, folder, aim, model, CASES[name])
     results = {}
     for attempt in range(2):
         results.update(convert(corner, vvp, vfd, folder, trim, d_off, plan, f"_{attempt}"))

@@ -1,0 +1,108 @@
+# Block benches for the model
+
+The model takes its parameters from short block decks run at the corner and seed that signoff gives
+a command bench, with the drawn core extracted and the other blocks as schematics. `kahcds/blocks.py`
+builds the decks and runs them side by side, at most KAHCDS_WORKERS at once (6 in CI). The decks
+that others depend on (the capacitors and the pixel's levels) run first, and the rest start longest
+first. The model bench writes the figures as `model_parameters.json` in its run folder, and the
+channel bench runs the same decks for itself, since benches share no results. A deck that fails, or
+a figure that cannot be read, stops the bench.
+
+## Decks
+
+| Deck | Circuit | Reads | Parameters |
+|---|---|---|---|
+| reference_step | integrator through its drivers, with comparator and ramp | an idle Cr transfer, a subtracting one and a Cx step, each read in the phi1 after it | reference_step_v, cx_step_v |
+| ramp_slopes | eight ramps, each with its own bias and a comparator on it | the fall from 110 to 1390 ns over 128 counts at trims 0, 1, 2, 4, 8, 16, 32 and 64, and the level at the auto-zero release | ramp_slope_v, ramp_pedestal_v |
+| ota_step | the ota_step deck bench | flip gain and offset from two flips, and the step still missing 16 ns into the transfer | flip_gain_error, flip_offset_v, settling_error |
+| ota_loop | the ota_loop deck bench | open-loop DC gain at 0.30, 0.55 and 0.80 V, the least kept | ota_dc_gain_db |
+| comparator_trip | the comparator deck bench | trip of the ramp test after auto-zero (trip_v = -trip_mv) | comparator_trip_v |
+| pixel_levels, sampling_high, sampling_low | the bench pixel with its 20 um follower on the column source, integrator, drivers, comparator and ramp | u over transfers 5 to 8 of 8 cycles at column levels 0.80 and 0.65 V, read in phi1 | input_gain |
+| capacitors, transfer, flip, hold, comparator | the .noise decks of the noise bench | capacitances, and the sampled noise of the transfer, the flip, the hold and the preamplifier | comparator_noise_v, transfer_noise_v, reset_noise_v |
+
+The deck benches (ota_step, ota_loop, comparator) are read from their files under `benches/`, with
+the corner's header and cells in place of their own includes, so a change to one reaches the model.
+The sampling decks are those of the sampling bench with 8 cycles in place of 10.
+
+The reference step is read in phi1, where the comparator and the ramp read u, as the difference
+between a subtracting Cr transfer and an idle one. Cr's right plate switches in both, so the
+difference is what one decision moves, and it is also what the calibration's B - A measures. The
+input gain is the change of u per transfer against the settled column, over 0.5 V, divided by that
+reference step, so it holds Cs/Cr and the column's recovery after each kick. The first transfers of
+a half see no kick of their own capacitor, so over 16 transfers the channel's gain error is about
+14/16 of the figure.
+
+The ramp pedestal is the ramp's level at the auto-zero release less the straight ramp taken back to
+the run edge, where the first decision falls. It is negative at tt because the ramp leaves its start
+about one count late. It is the same at every trim within 1 uV, and the model takes trim 64's.
+
+The noise terms come from the noise bench's .noise decks run here, referred to u once an event:
+
+- comparator_noise_v: the preamplifier's output noise over its gain, with the integrator's hold
+  noise through the preamplifier's response in quadrature.
+- transfer_noise_v: kT(Cs + Cr)/Cf^2 of the sampling phase, with the OTA's sampled charge noise of
+  Cs and Cr times Cs/Cf.
+- reset_noise_v: Cy's precharge kT Cy/Cf^2, the comparator's auto-zero 2kT/Cc, and the charge Cy
+  takes when it leaves after the flip, once a conversion.
+
+The ramp's current noise and the column source's noise are not model parameters and stay in the
+noise bench alone.
+
+The settling error is 1.5e-4 at tt and enters the model on top of steps that are read after the
+transfer has ended, so it is counted twice there, which moves no code.
+
+## Figures at tt
+
+Run M2 is `signoff sim signoff/kahcds.toml model --corner tt --samples 0` with KAHCDS_WORKERS=2,
+the drawn core extracted and the other blocks as schematics. All figures below are from M2, at seed 0
+(the nominal run, which draws no mismatch).
+
+| Parameter | Value |
+|---|---|
+| reference_step_v | 125.169 mV |
+| cx_step_v | 2.051 mV (2.10 counts) |
+| ramp_slope_v | 793.548, 796.599, 799.648, 805.751, 817.958, 842.363, 891.191, 988.881 uV |
+| ramp_pedestal_v | -0.752 mV |
+| ota_dc_gain_db | 67.21 |
+| flip_gain_error | +0.121 % |
+| flip_offset_v | -2.571 mV |
+| input_gain | 0.99169 |
+| comparator_trip_v | -0.337 mV |
+| comparator_noise_v | 272.0 uV |
+| transfer_noise_v | 101.0 uV |
+| reset_noise_v | 275.9 uV |
+| settling_error | 1.46e-4 |
+
+On the model, from the same run: trim 61, D_off 4, DNL 0.288 LSB, INL 0.451 LSB, no missing codes,
+span error 0.18 % (the model's best trim is 60 at -0.13 %), and input noise of 5.28, 2.85, 1.76 and
+1.12 electrons at 4, 8, 16 and 32 cycles a half.
+
+## Run times
+
+Times of M2's decks at tt, from each run folder's creation to its log's last write, with two decks at
+a time on a machine shared with other runs.
+
+| Deck | Minutes |
+|---|---|
+| ota_step | 4.6 |
+| sampling_low, sampling_high, reference_step | 1.9 to 2.0 each |
+| ramp_slopes | 1.2 |
+| comparator_trip, ota_loop, the .noise decks, capacitors, pixel_levels | under 0.4 each |
+
+The whole bench took 6.8 minutes with two workers and about 13 minutes of one core. With six
+workers its wall time is set by ota_step, about 5 minutes.
+
+## Problems met
+
+- The reference step read at the end of phi2 was 126.67 mV at tt, 1.2 % above the 125.17 mV that a
+  decision moves u in phi1. When Cr's right plate leaves the virtual ground, u rises by 1.3 to
+  2.6 mV, and an idle transfer moves u by its own -0.16 mV, which every transfer carries whatever
+  the decision. With the phi2 reading the input gain came out 0.979, 2.1 % low. The deck now reads both kinds of transfer in phi1 and takes their difference. The span
+  bench and the old trim search used the phi2 reading, so their trims and span errors from before
+  this change are about 1.2 % off, and the span bench's figures need a new run.
+- The sampling deck read u 1 ns before the end of phi2. It now reads u 19 ns into phi1, which
+  moves the input slope by 0.13 % at tt. The sampling bench shares the deck, and the sampling note's
+  figures are from before this change.
+- The ramp deck ran 8.9 minutes with a 0.1 ns step and 1.2 minutes with 1 ns. The slopes agree
+  within 7 nV a count (0.2 % of one trim step of 3.05 uV), since the ramps run straight between the
+  two readings.
