@@ -19,7 +19,7 @@ layout:
 layout-png: layout
 	$(PYTHON_EXE) layout/integrator.py --png doc/integrator_layout.png
 
-# one transistor conversion at tt, trim found on transistors first
+# one transistor conversion at tt, trim and D_off from the calibration on the model
 convert: rtl layout
 	signoff sim signoff/kahcds.toml channel --corner tt
 

@@ -98,19 +98,22 @@ def main(name):
     # AIM
     # The model aims every case. A boundary case that misses its window is aimed again from
     # its own conversion, which gives the channel's offset and the column's swing.
+    # Targets are raw codes, whose fine count places a case against a coarse boundary, and the
+    # output code is the raw code less D_off.
+    targets = {case: (code - d_off, delta) for case, (code, delta) in CASES[name].items()}
     aim = Aim(bench.COLUMN_RESET_V, pixel_swing_per_coulomb)
-    plan = aim_with_model(corner, vfd, folder, aim, model, CASES[name])
+    plan = aim_with_model(corner, vfd, folder, aim, model, targets)
     results = {}
     for attempt in range(2):
         results.update(convert(corner, vvp, vfd, folder, trim, d_off, plan, f"_{attempt}"))
-        missed = [case for case in plan if not in_window(case, results[case][1])]
+        missed = [case for case in plan if not in_window(case, results[case][1] + d_off)]
         if not missed:
             break
         figures, code, charge, _ = results[missed[0]]
         aim.learn(charge, figures, code)
-        print(f"note: {missed[0]} read {code} ({code // COARSE} coarse, {fine_count(code)} fine), channel offset "
+        print(f"note: {missed[0]} read raw code {code + d_off} ({fine_count(code + d_off)} fine), channel offset "
               f"{aim.offset:+.2f} LSB against the settled swing")
-        plan = {case: (aim.charge(CASES[name][case][0]), aim.vz(CASES[name][case][1])) for case in missed}
+        plan = {case: (aim.charge(targets[case][0]), aim.vz(targets[case][1])) for case in missed}
     else:
         sys.exit(f"channel bench: {', '.join(missed)} missed its window after two aims")
 
@@ -123,11 +126,13 @@ def main(name):
         expected = model_code(model, figures["col_reset"], figures["col_signal"], vz)
         disagreements[case] = code - expected
         misplaced = figures["col_reset"] - vz - 0.5
+        raw = code + d_off
         print(f"code_{case} = {code}")
-        print(f"fine_{case} = {fine_count(code)}")
+        print(f"raw_{case} = {raw}")
+        print(f"fine_{case} = {fine_count(raw)}")
         print(f"model_code_{case} = {expected}")
         print(f"note: {case} reset level {misplaced * 1e3:+.1f} mV from vz + 0.5 V, swing {swing * 1e3:.3f} mV, "
-              f"code {code} ({code // COARSE} coarse, {fine_count(code)} fine), error {errors[case]:+.2f} LSB, "
+              f"code {code}, raw {raw} ({raw // COARSE} coarse, {fine_count(raw)} fine), error {errors[case]:+.2f} LSB, "
               f"model {expected}")
     print(f"code_error_lsb = {abs(measure.worst(errors.values())):.3f}")
     print(f"model_error_lsb = {abs(measure.worst(disagreements.values())):.3f}")

@@ -89,7 +89,7 @@ The drawn core is written to `build/layout/` from its script, and its picture is
     make layout
     make layout-png
 
-One transistor conversion at tt, with the ramp trim found on transistors first, prints its code:
+One transistor conversion at tt, with the trim and D_off that the calibration reaches on the model at tt, prints its code:
 
     make convert
 

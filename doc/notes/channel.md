@@ -87,15 +87,20 @@ the column's settling is open work for the architecture.
 
 ## Aim of the channel benches
 
-A conversion is aimed by its raw code, not by the settled swing alone. After the trim search, one
-conversion aimed at code 1030 gives the channel's offset against the settled swing, the column's
-reset level with the input capacitors on it and the column's swing per coulomb. The cases are then
-aimed with these three figures. The boundary case must read a fine count (raw code modulo 128) of 2
-to 10 in coarse count 8, and in channel_tt the boundary pair must read coarse counts 8 and 7. A case
-that misses its window is aimed once more from its own conversion, and the bench fails if it misses
-again. The first conversion is the boundary case of `channel` when it lands in the window. Every
-conversion prints its code and fine count. The sequencer has no offset calibration yet, so the raw
-code is the output code.
+A conversion is aimed by its raw code, not by the settled swing alone. The channel benches first run
+the model's block decks at their corner and seed, and the sequencer's calibration on the model gives
+the trim and D_off, which the conversions load through the sequencer's test input. The model then
+gives each case the settled swing at the middle of its code, and the pixel runs alone at the charge
+for that swing to correct its swing per coulomb. The boundary case must read a fine count (raw code
+modulo 128) of 2 to 10 in coarse count 8, and in channel_tt the boundary pair must read coarse
+counts 8 and 7. A case that misses its window is aimed once more from its own conversion (the
+channel's offset against the settled swing, the column's reset level with the input capacitors on
+it and the column's swing per coulomb), and the bench fails if it misses again. Every conversion
+prints its code, its fine count and the model's code for the same column levels and vz, and
+model_error_lsb is the worst difference.
+
+The runs below are from before the model aimed the cases, with a first conversion aimed at code 1030
+giving the three figures above.
 
 At tt with the drawn core extracted, the aim conversion read 1008 for a target of 1030, 4.73 LSB
 below its settled swing, and the boundary conversion aimed from it read 1030 (fine count 6), 3.21 LSB
