@@ -53,8 +53,8 @@ transfer has ended, so it is counted twice there, which moves no code.
 
 ## Figures at tt
 
-Run M2 is `signoff sim signoff/kahcds.toml model --corner tt --samples 0` with KAHCDS_WORKERS=2,
-the drawn core extracted and the other blocks as schematics. All figures below are from M2, at seed 0
+Run M3 is `signoff sim signoff/kahcds.toml model --corner tt --samples 0` with KAHCDS_WORKERS=2,
+the drawn core extracted and the other blocks as schematics. All figures below are from M3, at seed 0
 (the nominal run, which draws no mismatch).
 
 | Parameter | Value |
@@ -73,24 +73,36 @@ the drawn core extracted and the other blocks as schematics. All figures below a
 | reset_noise_v | 275.9 uV |
 | settling_error | 1.46e-4 |
 
-On the model, from the same run: trim 61, D_off 4, DNL 0.288 LSB, INL 0.451 LSB, no missing codes,
+On the model, from the same run: trim 61, D_off 4, DNL 0.288 LSB, INL 0.437 LSB, no missing codes,
 span error 0.18 % (the model's best trim is 60 at -0.13 %), and input noise of 5.28, 2.85, 1.76 and
-1.12 electrons at 4, 8, 16 and 32 cycles a half.
+1.12 electrons at 4, 8, 16 and 32 cycles a half. The channel bench's own block decks (run C2 of the
+channel note, fingers merged) gave the same trim and D_off and a reference step of 125.170 mV.
 
 ## Run times
 
-Times of M2's decks at tt, from each run folder's creation to its log's last write, with two decks at
-a time on a machine shared with other runs.
+Times of M3's decks, from each deck's file to its log's last write, with two decks at a time on a
+machine shared with other runs.
 
-| Deck | Minutes |
+| Deck | Seconds |
 |---|---|
-| ota_step | 4.6 |
-| sampling_low, sampling_high, reference_step | 1.9 to 2.0 each |
-| ramp_slopes | 1.2 |
-| comparator_trip, ota_loop, the .noise decks, capacitors, pixel_levels | under 0.4 each |
+| ota_step | 254 |
+| sampling_high, sampling_low | 116, 90 |
+| reference_step | 109 |
+| ramp_slopes | 77 |
+| comparator_trip, ota_loop | 23, 11 |
+| transfer, flip, hold, comparator, capacitors, pixel_levels | 1 to 5 each |
 
-The whole bench took 6.8 minutes with two workers and about 13 minutes of one core. With six
-workers its wall time is set by ota_step, about 5 minutes.
+The whole bench took 6.3 minutes with two workers and about 12 minutes of one core. With six
+workers its wall time is set by ota_step, a little over 4 minutes.
+
+## Planted fault
+
+`tests/faults/integrator_cr_unit.patch` draws one of Cr's two unit cells as a dummy, so the drawn Cr
+and the reference step are half their size. The trim cannot slow the ramp that far, so the
+calibration ends at trim 0 with the span 62 % above the reference step, and the row dnl fails at
+every corner. Run F1 is the model bench at tt on a patched copy of the tree after `make layout`
+(`signoff sim signoff/kahcds.toml model --corner tt --samples 0`, one ngspice run at a time). It
+read trim 0, D_off 127 (saturated), DNL 330 LSB, 1396 missing codes and a span error of 62.3 %.
 
 ## Problems met
 

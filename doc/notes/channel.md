@@ -99,6 +99,13 @@ it and the column's swing per coulomb), and the bench fails if it misses again. 
 prints its code, its fine count and the model's code for the same column levels and vz, and
 model_error_lsb is the worst difference.
 
+Run C2 (`signoff sim signoff/kahcds.toml channel --corner tt --samples 0`, drawn core extracted,
+two ngspice runs at a time) reached trim 61 and D_off 4 on the model. The boundary conversion read
+1022 (raw 1026, fine count 2), and the model read 1022 for the same column levels and vz, so
+model_error_lsb was 0. The code was 8.64 LSB below the settled swing of 251.622 mV, and the power
+was 379.66 uW. The bench took 11.5 minutes, 4 of them for the block decks and 7.3 for the
+conversion, which trips early.
+
 The runs below are from before the model aimed the cases, with a first conversion aimed at code 1030
 giving the three figures above.
 
@@ -191,3 +198,9 @@ KLU and power up for 2 us before the sequencer starts.
 - In the same run the benches' power figure was lost, because ngspice prints an integral with its
   limits after the value and the figure parser takes only bare `name = value` lines. The deck now
   echoes the two charges on lines of their own.
+- With D_off subtracted, the boundary conversion at tt reads 8.64 LSB below its settled swing
+  against the row's 8 (run C2). D_off takes out the channel's +4 counts at zero input, which had
+  hidden part of a gain error at mid-scale. The input gain is 0.9917 at tt (block benches note),
+  8.5 LSB at code 1030. Most of it is the column sitting below its own level after each kick (the
+  sampling note), and the rest, about 0.15 %, is Cs against Cr as the decks read them. The model
+  reads the same code. Nothing calibrates the gain, and the row stays open at tt.
