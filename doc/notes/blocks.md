@@ -46,7 +46,9 @@ The noise terms come from the noise bench's .noise decks run here, referred to u
   takes when it leaves after the flip, once a conversion.
 
 The ramp's current noise and the column source's noise are not model parameters and stay in the
-noise bench alone.
+noise bench alone. The noise bench builds its decks and reads their spectra through the same
+functions, and its run at tt after that change (`signoff sim signoff/kahcds.toml noise --corner tt
+--samples 0`, run N1) gave 193.83 uV, as before.
 
 The settling error is 1.5e-4 at tt and enters the model on top of steps that are read after the
 transfer has ended, so it is counted twice there, which moves no code.

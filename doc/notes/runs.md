@@ -79,3 +79,12 @@ T2's aim conversion had A1's charge and read A3's code. Its boundary pair read 1
 (coarse counts 8 and 7) with no second aim, and code_error_lsb was 5.39. The bench took 97 minutes
 of CPU. The channel bench after the changes was not run whole, and its parts (A3 and B2) add up to
 about 31 minutes at tt. The clean-clone run at the top of this note is the first CI run with them.
+
+
+## Benches on the model
+
+The model bench runs thirteen short block decks and the model. At tt with two ngspice runs at a time
+it took 6.3 minutes (run M3 of the block benches note), of which ota_step took 4.2, so with six it
+is set by ota_step. The channel bench now runs the same block decks in place of the trim search and
+one conversion aimed by the model. Run C2 of the channel note took 11.5 minutes at tt with two runs
+at a time, 4 for the block decks and 7.3 for the conversion, whose fine count of 2 trips early.
