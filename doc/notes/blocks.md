@@ -28,9 +28,9 @@ The reference step is read in phi1, where the comparator and the ramp read u, as
 between a subtracting Cr transfer and an idle one. Cr's right plate switches in both, so the
 difference is what one decision moves, and it is also what the calibration's B - A measures. The
 input gain is the change of u per transfer against the settled column, over 0.5 V, divided by that
-reference step, so it holds Cs/Cr and the column's recovery after each kick. The first transfers of
-a half see no kick of their own capacitor, so over 16 transfers the channel's gain error is about
-14/16 of the figure.
+reference step, so it holds Cs/Cr and the column's recovery after each kick. The first two transfers
+of a half see no kick of their own capacitor, while the model applies the figure to all 16, which
+can put its codes about 1 LSB low at mid-scale.
 
 The ramp pedestal is the ramp's level at the auto-zero release less the straight ramp taken back to
 the run edge, where the first decision falls. It is negative at tt because the ramp leaves its start
@@ -100,9 +100,9 @@ workers its wall time is set by ota_step, a little over 4 minutes.
 ## Planted fault
 
 `tests/faults/integrator_cr_unit.patch` draws one of Cr's two unit cells as a dummy, so the drawn Cr
-and the reference step are half their size. The trim cannot slow the ramp that far, so the
-calibration ends at trim 0 with the span 62 % above the reference step, and the row dnl fails at
-every corner. Run F1 is the model bench at tt on a patched copy of the tree after `make layout`
+and the reference step are half their size. The trim's 20 % cannot slow the ramp that far at any
+corner, so the calibration ends at trim 0 with the span far above the reference step and the row
+dnl fails. Run F1 is the model bench at tt on a patched copy of the tree after `make layout`
 (`signoff sim signoff/kahcds.toml model --corner tt --samples 0`, one ngspice run at a time). It
 read trim 0, D_off 127 (saturated), DNL 330 LSB, 1396 missing codes and a span error of 62.3 %.
 
