@@ -108,6 +108,11 @@ read trim 0, D_off 127 (saturated), DNL 330 LSB, 1396 missing codes and a span e
 
 ## Problems met
 
+- The channel_tt run T3 (channel note) finds the model's input gain about 0.9 % low and its
+  offset 4 counts high against the transistors, from codes near 10 and 2020. Near mid-scale the
+  two errors cancel, which is where the channel bench's single case sits. The short sampling run,
+  the flip offset and the ramp pedestal are the figures to check first. Open.
+
 - The reference step read at the end of phi2 was 126.67 mV at tt, 1.2 % above the 125.17 mV that a
   decision moves u in phi1. When Cr's right plate leaves the virtual ground, u rises by 1.3 to
   2.6 mV, and an idle transfer moves u by its own -0.16 mV, which every transfer carries whatever

@@ -106,6 +106,19 @@ model_error_lsb was 0. The code was 8.64 LSB below the settled swing of 251.622 
 was 379.66 uW. The bench took 11.5 minutes, 4 of them for the block decks and 7.3 for the
 conversion, which trips early.
 
+Run T3 (`signoff sim signoff/kahcds.toml channel_tt --corner tt --samples 0`, the same settings)
+reached the same trim and D_off. Every case landed in its window at the first aim, and
+code_error_lsb was 8.899. The model agreed near mid-scale and not at the ends.
+
+| Case | Code | Raw code | Model | Code against the settled swing (LSB) |
+|---|---|---|---|---|
+| boundary_above | 1022 | 1026 | 1021 | -7.65 |
+| boundary_below | 1011 | 1015 | 1011 | -8.90 |
+| low_high_reset | 8 | 12 | 12 | -3.84 |
+| low_low_reset | 7 | 11 | 11 | -3.83 |
+| top_high_reset | 2022 | 2026 | 2008 | |
+| top_low_reset | 2021 | 2025 | 2007 | |
+
 The runs below are from before the model aimed the cases, with a first conversion aimed at code 1030
 giving the three figures above.
 
@@ -204,3 +217,9 @@ KLU and power up for 2 us before the sequencer starts.
   8.5 LSB at code 1030. Most of it is the column sitting below its own level after each kick (the
   sampling note), and the rest, about 0.15 %, is Cs against Cr as the decks read them. The model
   reads the same code. Nothing calibrates the gain, and the row stays open at tt.
+- In run T3 the model read 4 LSB above the transistors near code 10 and 14 LSB below them near code
+  2020, while it agreed within 1 LSB near mid-scale. The transistors read their raw code within
+  0.2 LSB of the settled swing near zero, so the model's D_off of 4 is not the transistors' offset,
+  and their gain is about 0.9 % above the model's input gain of 0.9917. The short sampling run that
+  gives the input gain and the offsets of the flip and the ramp's pedestal are the suspects. This is
+  open, and model_error_lsb of channel_tt is 14.
