@@ -116,8 +116,8 @@ code_error_lsb was 8.899. The model agreed near mid-scale and not at the ends.
 | boundary_below | 1011 | 1015 | 1011 | -8.90 |
 | low_high_reset | 8 | 12 | 12 | -3.84 |
 | low_low_reset | 7 | 11 | 11 | -3.83 |
-| top_high_reset | 2022 | 2026 | 2008 | |
-| top_low_reset | 2021 | 2025 | 2007 | |
+| top_high_reset | 2022 | 2026 | 2008 | -3.88 |
+| top_low_reset | 2021 | 2025 | 2007 | -3.12 |
 
 The runs below are from before the model aimed the cases, with a first conversion aimed at code 1030
 giving the three figures above.
@@ -218,8 +218,9 @@ KLU and power up for 2 us before the sequencer starts.
   sampling note), and the rest, about 0.15 %, is Cs against Cr as the decks read them. The model
   reads the same code. Nothing calibrates the gain, and the row stays open at tt.
 - In run T3 the model read 4 LSB above the transistors near code 10 and 14 LSB below them near code
-  2020, while it agreed within 1 LSB near mid-scale. The transistors read their raw code within
-  0.2 LSB of the settled swing near zero, so the model's D_off of 4 is not the transistors' offset,
-  and their gain is about 0.9 % above the model's input gain of 0.9917. The short sampling run that
+  2020, while it agreed within 1 LSB near mid-scale. The transistors' raw code lies within 0.9 LSB
+  of the settled swing near both ends and 3.6 to 4.9 LSB below it near mid-scale, so their offset
+  is near 0 rather than the model's D_off of 4, and their gain is near 1 rather than the model's
+  input gain of 0.9917. The short sampling run that
   gives the input gain and the offsets of the flip and the ramp's pedestal are the suspects. This is
   open, and model_error_lsb of channel_tt is 14.
