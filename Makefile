@@ -25,7 +25,7 @@ RUN ?= build/signoff/kahcds
 datasheet: layout-png
 	$(PYTHON) doc/plots.py $(RUN)
 
-# one transistor conversion at tt, trim found on transistors first
+# one transistor conversion at tt, trim and D_off from the calibration on the model
 convert: rtl layout
 	signoff sim signoff/kahcds.toml channel --corner tt
 

@@ -87,15 +87,40 @@ the column's settling is open work for the architecture.
 
 ## Aim of the channel benches
 
-A conversion is aimed by its raw code, not by the settled swing alone. After the trim search, one
-conversion aimed at code 1030 gives the channel's offset against the settled swing, the column's
-reset level with the input capacitors on it and the column's swing per coulomb. The cases are then
-aimed with these three figures. The boundary case must read a fine count (raw code modulo 128) of 2
-to 10 in coarse count 8, and in channel_tt the boundary pair must read coarse counts 8 and 7. A case
-that misses its window is aimed once more from its own conversion, and the bench fails if it misses
-again. The first conversion is the boundary case of `channel` when it lands in the window. Every
-conversion prints its code and fine count. The sequencer has no offset calibration yet, so the raw
-code is the output code.
+A conversion is aimed by its raw code, not by the settled swing alone. The channel benches first run
+the model's block decks at their corner and seed, and the sequencer's calibration on the model gives
+the trim and D_off, which the conversions load through the sequencer's test input. The model then
+gives each case the settled swing at the middle of its code, and the pixel runs alone at the charge
+for that swing to correct its swing per coulomb. The boundary case must read a fine count (raw code
+modulo 128) of 2 to 10 in coarse count 8, and in channel_tt the boundary pair must read coarse
+counts 8 and 7. A case that misses its window is aimed once more from its own conversion (the
+channel's offset against the settled swing, the column's reset level with the input capacitors on
+it and the column's swing per coulomb), and the bench fails if it misses again. Every conversion
+prints its code, its fine count and the model's code for the same column levels and vz, and
+model_error_lsb is the worst difference.
+
+Run C2 (`signoff sim signoff/kahcds.toml channel --corner tt --samples 0`, drawn core extracted,
+two ngspice runs at a time) reached trim 61 and D_off 4 on the model. The boundary conversion read
+1022 (raw 1026, fine count 2), and the model read 1022 for the same column levels and vz, so
+model_error_lsb was 0. The code was 8.64 LSB below the settled swing of 251.622 mV, and the power
+was 379.66 uW. The bench took 11.5 minutes, 4 of them for the block decks and 7.3 for the
+conversion, which trips early.
+
+Run T3 (`signoff sim signoff/kahcds.toml channel_tt --corner tt --samples 0`, the same settings)
+reached the same trim and D_off. Every case landed in its window at the first aim, and
+code_error_lsb was 8.899. The model agreed near mid-scale and not at the ends.
+
+| Case | Code | Raw code | Model | Code against the settled swing (LSB) |
+|---|---|---|---|---|
+| boundary_above | 1022 | 1026 | 1021 | -7.65 |
+| boundary_below | 1011 | 1015 | 1011 | -8.90 |
+| low_high_reset | 8 | 12 | 12 | -3.84 |
+| low_low_reset | 7 | 11 | 11 | -3.83 |
+| top_high_reset | 2022 | 2026 | 2008 | -3.88 |
+| top_low_reset | 2021 | 2025 | 2007 | -3.12 |
+
+The runs below are from before the model aimed the cases, with a first conversion aimed at code 1030
+giving the three figures above.
 
 At tt with the drawn core extracted, the aim conversion read 1008 for a target of 1030, 4.73 LSB
 below its settled swing, and the boundary conversion aimed from it read 1030 (fine count 6), 3.21 LSB
@@ -186,3 +211,16 @@ KLU and power up for 2 us before the sequencer starts.
 - In the same run the benches' power figure was lost, because ngspice prints an integral with its
   limits after the value and the figure parser takes only bare `name = value` lines. The deck now
   echoes the two charges on lines of their own.
+- With D_off subtracted, the boundary conversion at tt reads 8.64 LSB below its settled swing
+  against the row's 8 (run C2). D_off takes out the channel's +4 counts at zero input, which had
+  hidden part of a gain error at mid-scale. The input gain is 0.9917 at tt (block benches note),
+  8.5 LSB at code 1030. Most of it is the column sitting below its own level after each kick (the
+  sampling note), and the rest, about 0.15 %, is Cs against Cr as the decks read them. The model
+  reads the same code. Nothing calibrates the gain, and the row stays open at tt.
+- In run T3 the model read 4 LSB above the transistors near code 10 and 14 LSB below them near code
+  2020, while it agreed within 1 LSB near mid-scale. The transistors' raw code lies within 0.9 LSB
+  of the settled swing near both ends and 3.6 to 4.9 LSB below it near mid-scale, so their offset
+  is near 0 rather than the model's D_off of 4, and their gain is near 1 rather than the model's
+  input gain of 0.9917. The short sampling run that
+  gives the input gain and the offsets of the flip and the ramp's pedestal are the suspects. This is
+  open, and model_error_lsb of channel_tt is 14.
