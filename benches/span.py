@@ -2,9 +2,12 @@
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from kahcds import bench, measure, spice  # noqa: E402
+from kahcds import bench, blocks, measure, spice  # noqa: E402
+from model import calibration, parameters  # noqa: E402
 
 UNTRIMMED = 64
 
@@ -12,7 +15,17 @@ UNTRIMMED = 64
 def main():
     corner = bench.Corner()
     folder = corner.folder / "work"
-    trim, step, _, _ = bench.trim_search(corner, folder)
+    seed = blocks.seed()
+
+    # TRIM FROM THE CALIBRATION ON THE MODEL
+    values, _ = blocks.parameters(corner, folder, seed)
+    path = corner.folder / blocks.PARAMETER_FILE
+    blocks.write_parameters(values, path)
+    params = parameters.load(path)
+    trim, _ = calibration.calibrate(params, np.random.default_rng(seed))
+
+    # SPAN ON TRANSISTORS
+    step = params.reference_step_v
     codes = (trim, UNTRIMMED) if trim != UNTRIMMED else (trim,)
     expect = tuple(f"slope_{code}" for code in codes)
     slopes = spice.run(bench.ramp_slope_deck(corner, codes), folder / "ramp_trimmed", "ramp_trimmed", expect)
@@ -20,6 +33,8 @@ def main():
     print(f"reference_step_mv = {step * 1e3:.4f}")
     print(f"error_pct = {abs(measure.span_error_pct(slopes[f'slope_{trim}'], step)):.4f}")
     print(f"raw_error_pct = {abs(measure.span_error_pct(slopes[f'slope_{UNTRIMMED}'], step)):.4f}")
+    print(f"note: model span error at the trim {calibration.span_error_pct(params, trim):+.4f} %, "
+          f"best trim on the model {calibration.best_trim(params)}")
 
 
 if __name__ == "__main__":

@@ -322,26 +322,6 @@ def ramp_slope_deck(corner, codes):
     return "\n".join(lines) + "\n"
 
 
-def trim_search(corner, folder, extra=None):
-    """Trim code that matches the ramp's 128-count span to one reference step. Decks in extra,
-    name to (deck, expected figures), run beside the search, and their figures come back as the
-    last item, by name."""
-    decks = {"reference_step": reference_step_deck(corner),
-             "ramp_slopes": ramp_slope_deck(corner, (0, 127))}
-    expect = {"reference_step": ("reference_step_v",), "ramp_slopes": ("slope_0", "slope_127")}
-    for name, (deck, figures) in (extra or {}).items():
-        decks[name] = deck
-        expect[name] = figures
-    with ThreadPoolExecutor(max_workers=min(len(decks), WORKERS)) as pool:
-        futures = {name: pool.submit(run, deck, Path(folder) / name, name, expect[name])
-                   for name, deck in decks.items()}
-        results = {name: future.result() for name, future in futures.items()}
-    step = results["reference_step"]["reference_step_v"]
-    slopes = results["ramp_slopes"]
-    trim = measure.trim_for_span(slopes["slope_0"], slopes["slope_127"], step)
-    return trim, step, slopes, {name: results[name] for name in extra or {}}
-
-
 TIMING_EDGES = {
     "px_rst": [40], "lcr": [40], "lc0o": [40, 400], "lyu": [80], "laz": [90], "lsa": [100, 140],
     "lta": [120, 140], "lrt": [120, 140, 500, 520], "lrp": [500, 520],

@@ -69,16 +69,6 @@ def span_error_pct(ramp_slope, reference_step):
     return float(100.0 * (COARSE_COUNTS * ramp_slope - reference_step) / reference_step)
 
 
-def trim_for_span(slope_low, slope_high, reference_step, codes=128):
-    """Trim code whose ramp spans one reference step, for a slope linear in the code
-    between slope_low (code 0) and slope_high (last code)."""
-    if slope_high == slope_low:
-        raise MeasurementError("ramp slope does not move with the trim")
-    target = reference_step / COARSE_COUNTS
-    code = (target - slope_low) / (slope_high - slope_low) * (codes - 1)
-    return int(np.clip(np.rint(code), 0, codes - 1))
-
-
 def code_error_lsb(code, swing):
     """Output code against 4096 codes per volt of the settled pixel swing."""
     if not 0 <= code <= 2047:

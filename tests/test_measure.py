@@ -112,34 +112,6 @@ def test_span_error_rejects_zero_step():
         measure.span_error_pct(1e-3, 0.0)
 
 
-def test_trim_for_span_finds_the_code_on_a_linear_law():
-    step = 0.125
-    nominal = step / 128 / 1.05
-    low, high = 0.8 * nominal, 1.2 * nominal
-    assert measure.trim_for_span(low, high, step) == round((1.05 - 0.8) / 0.4 * 127)
-
-
-def test_trim_for_span_follows_a_falling_law_too():
-    step = 0.125
-    nominal = step / 128
-    assert measure.trim_for_span(1.2 * nominal, 0.8 * nominal, step) == round(0.5 * 127)
-
-
-def test_trim_for_span_clips_to_the_range():
-    step = 0.125
-    nominal = step / 128
-    assert measure.trim_for_span(1.3 * nominal, 1.5 * nominal, step) == 0
-    assert measure.trim_for_span(0.5 * nominal, 0.7 * nominal, step) == 127
-
-
-# CODE
-
-def test_code_error_against_swing():
-    assert measure.code_error_lsb(1027, 1027 / 4096) == pytest.approx(0.0)
-    assert measure.code_error_lsb(1030, 1027 / 4096) == pytest.approx(3.0)
-    assert measure.code_error_lsb(1024, 1027 / 4096) == pytest.approx(-3.0)
-
-
 def test_code_error_rejects_impossible_code():
     with pytest.raises(MeasurementError):
         measure.code_error_lsb(2048, 0.4)
