@@ -291,33 +291,37 @@ def reference_step_deck(corner):
 
 
 def ramp_slope_deck(corner, codes):
-    """One ramp with its own bias for each trim code, loaded by a comparator. The pedestal is
-    the ramp's fall below its level at the auto-zero release, on the straight ramp taken back
-    to the run edge, where the first decision falls."""
+    """One ramp with its bias, loaded by a comparator, run once for each trim code. The pedestal is
+    the ramp's fall below its level at the auto-zero release, on the straight ramp taken back to
+    the run edge, where the first decision falls."""
+    # One instance for every code, since a mismatch sample keeps its draw across alterparam and
+    # reset; a ramp for each code would give each bit another circuit's mismatch.
     lines = [corner.preamble("kahcds ramp slopes"), "vsup vdd 0 {vdd}",
              "vvramp vramp_src 0 0.85", "rvramp vramp_src vramp 50", "cvramp vramp 0 20p",
              "vu0 u0 0 0.55",
              logic_pwl("rst", [50], 1), logic_pwl("run", [100]),
-             logic_pwl("az", [60], 1), "vclk clk 0 0"]
-    for index, code in enumerate(codes):
-        bits = " ".join("vdd" if (code >> bit) & 1 else "0" for bit in range(6, -1, -1))
-        lines += [f"iiref{index} vdd iref{index} 5u", f"riref{index} vdd iref{index} 20meg",
-                  f"xbias{index} iref{index} ibo{index} ibc{index} ibr{index} vbn{index} vbc{index} vdd 0 bias",
-                  f"xload{index} ibo{index} ibo{index} 0 0 sg13_lv_nmos w=2u l=1u",
-                  f"xramp{index} ramp{index} vramp rst run {bits} ibr{index} vdd 0 ramp",
-                  f"xcmp{index} u0 ramp{index} clk az q{index} qb{index} ibc{index} vdd 0 comparator"]
-    lines += [".control", "set num_threads=1",
-              "save " + " ".join(f"ramp{index}" for index in range(len(codes))),
-              # the ramps run straight, so a 1 ns step reads their slopes as well as 0.1 ns did
-              "tran 1n 1400n"]
-    for index, code in enumerate(codes):
-        lines += [f"meas tran zero{index} find v(ramp{index}) at=60n",
-                  f"meas tran first{index} find v(ramp{index}) at=110n",
-                  f"meas tran last{index} find v(ramp{index}) at=1390n",
-                  f"let slope{index} = (first{index} - last{index}) / 128",
-                  f"let pedestal{index} = zero{index} - first{index} - slope{index}",
-                  f"echo slope_{code} = $&slope{index}",
-                  f"echo pedestal_{code} = $&pedestal{index}"]
+             logic_pwl("az", [60], 1), "vclk clk 0 0",
+             f".param code={codes[0]}"]
+    for bit in range(7):
+        lines.append(f"vt{bit} t{bit} 0 {{vdd*(floor(code/{1 << bit})-2*floor(code/{2 << bit}))}}")
+    lines += ["iiref vdd iref 5u", "riref vdd iref 20meg",
+              "xbias iref ibo ibc ibr vbn vbc vdd 0 bias",
+              "xload ibo ibo 0 0 sg13_lv_nmos w=2u l=1u",
+              "xramp ramp vramp rst run t6 t5 t4 t3 t2 t1 t0 ibr vdd 0 ramp",
+              "xcmp u0 ramp clk az q qb ibc vdd 0 comparator",
+              ".control", "set num_threads=1", "save ramp"]
+    for code in codes:
+        lines += [f"alterparam code={code}",
+                  "reset",
+                  # the ramp runs straight, so a 1 ns step reads its slope as well as 0.1 ns did
+                  "tran 1n 1400n",
+                  "meas tran zero find v(ramp) at=60n",
+                  "meas tran first find v(ramp) at=110n",
+                  "meas tran last find v(ramp) at=1390n",
+                  "let slope = (first - last) / 128",
+                  "let pedestal = zero - first - slope",
+                  f"echo slope_{code} = $&slope",
+                  f"echo pedestal_{code} = $&pedestal"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
