@@ -5,7 +5,7 @@ The plan of the channel was reviewed before any circuit existed. The reviewers w
 through it by hand and reported only faults they could show. The first review (A1 to C5) was folded into
 the plan before design started. A second reading of the corrected plan found five more cases (D1 to D5),
 which were checked against the circuits and logic of the first transistor channel. Building that
-channel showed one more (E1).
+channel showed one more (E1), and building the model and the calibration showed four (H1 to H4).
 
 Severity is serious where the case breaks a limit of the specification, and minor otherwise. "Covered by"
 names the bench, row or test that shows the case, or the pending row under which it waits for its part.
@@ -56,7 +56,8 @@ First review
        flip's gain error turns into a 1.3 LSB toggle.
      - The same Cx step follows the auto-zero. Cf's top plate moves to the virtual ground at the
        flip.
-     - ota_step.flip_error_pct (printed); the model's noise with the flip error is pending
+     - ota_step.flip_error_pct (printed); the model carries the flip's gain error in every conversion
+       and in its noise against cycle count (model bench), and no test isolates the toggle
    * - A5
      - serious
      - One input capacitor kicks the 2 pF column by 56 mV and 14 mV remain at its sampling
@@ -85,7 +86,8 @@ First review
      - Flops at 100 MHz and wide mid-rail switch drivers push the channel past 400 uW.
      - The code counter and the comparator's RAMP clock are gated, and run at 100 MHz only when
        they count.
-     - channel.power_uw at tt; the flow's power report is pending
+     - channel.power_uw at tt; the sequencer's power from the stock flow's report (flow bench), far
+       above the logic's share and pending as logic_power
    * - C4
      - serious
      - The OTA's sampled noise and its hold noise in RAMP were left out of the budget.
@@ -95,7 +97,8 @@ First review
      - serious
      - Integrator leak at 66 dB of gain adds up to 0.2 LSB of DNL at the boundaries.
      - DC gain of 72 dB over the residue range.
-     - ota_loop.dc_gain_db (printed, 51 dB at tt, short of the plan); model DNL pending
+     - row ota_dc_gain (pending at the hot corners); model.dnl_lsb at every corner, with the
+       measured gain in the model
 
 Second review
 -------------
@@ -124,28 +127,31 @@ Second review
        that, leaving missing codes.
      - Cr's right plate switches in every transfer phase, idle ALIGN steps included. Only its left
        plate follows the decision.
-     - channel_tt boundary pair; the model's offset terms are pending
+     - channel_tt boundary pair; the model's flip offset, comparator trip and ramp pedestal from
+       the block benches; D_off
    * - D3
      - serious
      - The flip turns the OTA offset into 2 Vos at the residue, and the comparator's latch offset
        adds to it, so dark inputs clip at code 0.
      - A start-up offset measurement without the transfer pulse, subtracted from D before
        saturation, belongs to the calibration logic.
-     - pending (offset calibration not built); channel_tt low_high_reset and low_low_reset show
-       the offset at tt
+     - the sequencer bench (D_off against the model's, and a known flip offset removed); the
+       channel benches subtract the D_off that the model's calibration reaches
    * - D4
      - serious
      - Comparator offset clips the calibration counts A and B at the ends of a 132-count ramp and
        biases the trim toward a wrong slope.
      - Calibration takes about 10 counts of fixed charge before both A and B, and the ramp and
        counter run to about 180 counts in calibration.
-     - pending (calibration logic not built)
+     - the sequencer bench (calibration conversions of 5 Cx steps and a 180-count ramp, checked
+       against the model's search pair by pair)
    * - D5
      - serious
      - A higher trim code makes the ramp faster and B - A smaller, so a search that keeps a bit
        while the mean is at most 128 walks to the wrong end of the range.
      - The search keeps a bit while the mean of B - A is at least 128.
-     - pending (calibration logic not built); the ramp bench shows the slope rising with the code
+     - the sequencer bench, and the planted fault that keeps a bit only above 2048 (caught); the
+       ramp bench shows the slope rising with the code
 
 Found in the first transistor channel
 -------------------------------------
@@ -192,7 +198,8 @@ conversion with the named error added.
      - The OTA's DC gain of 48 to 53 dB leaks 0.5/A of w each cycle, worth 0.49 LSB of DNL at
        50 dB and codes up to 8 LSB low near full scale. At tt the conversions read 4 to 9 LSB low.
      - Gain-boosted NMOS cascodes, 66 dB at the least over an output of 0.30 to 0.80 V.
-     - row ota_dc_gain (ota_loop at every corner, at the output's worst level); model DNL pending
+     - row ota_dc_gain (ota_loop at every corner, at the output's worst level); model.dnl_lsb at
+       every corner
    * - F2
      - serious
      - The OTA step at ss_cold has a 0.2 mV tail with a 5 ns time constant and settles in 21 ns,
@@ -219,7 +226,7 @@ conversion with the named error added.
      - serious
      - convert misses at four corners, from the leak of F1 and an offset of 3 to 5 LSB.
      - F1 and F3 first, then D_off from the start-up offset measurement.
-     - row convert at every corner; D_off pending with the calibration logic
+     - row convert at every corner, with the model's D_off subtracted
    * - F6
      - serious
      - The boundary pair of channel_tt read 1011 and 1017 and crossed no coarse boundary, because
@@ -227,7 +234,7 @@ conversion with the named error added.
      - A first conversion gives the channel's offset and the column's swing, and the cases are
        aimed with both. The convert case must read a fine count of 2 to 10 and the pair's coarse
        counts must differ, or the bench aims once more and then fails.
-     - channel and channel_tt print each case's code and fine count
+     - channel and channel_tt aim each case with the model and print its raw code and fine count
    * - F7
      - minor
      - The bench pixel's 20 um follower is far from a real pixel. A 1 um follower on 1.6 fF gives the
@@ -260,7 +267,8 @@ Review of the revised plan
      - A trim law built from slopes at codes 0, 64 and 127 puts the model's code 32 1.2 steps off
        the transistors' for a DAC within the half-step rule.
      - The slope at code 0 and at each single bit, and the law built from the bit weights.
-     - rows ramp_trim_bits and ramp_trim_monotonic (ramp, across mismatch); the model is pending
+     - rows ramp_trim_bits and ramp_trim_monotonic (ramp, across mismatch); the model bench builds
+       the law from eight ramps (code 0 and each bit)
    * - G3
      - serious
      - Cy precharged from VU0 makes the flip invert about VU0, so the Cf reset noise appears twice
@@ -280,3 +288,48 @@ Review of the revised plan
        sampling instant is a gain.
      - The slots bench keeps its slot list, and the input gain is a figure of its own.
      - row input_gain (sampling)
+
+Found with the model and the calibration
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - H1
+     - serious
+     - The reference step read at the end of phi2 was 126.67 mV at tt, 1.2 % above the 125.17 mV
+       that one decision moves u in phi1, where the comparator and the ramp read it. A trim set
+       from it is about four steps off.
+     - The block deck reads an idle and a subtracting Cr transfer in phi1 and takes their
+       difference, which is what B - A measures.
+     - span.error_pct at every corner on the model's trim; model.span_error_pct
+   * - H2
+     - minor
+     - Without noise B - A is the same whole count in every pair, so the search resolves only
+       about 2.5 trim steps and a noise-free channel ends two codes above its best trim.
+     - None yet. The search relies on the comparator's own noise to dither B - A (0.27 mV at u at
+       tt from the block benches); a quieter comparator would need a dither of its own.
+     - the sequencer bench's mismatch draws (with noise); the model's tests
+   * - H3
+     - serious
+     - With the model's D_off subtracted the boundary conversion at tt reads 8.6 LSB below its
+       settled swing. The transistors' raw codes lie within 0.9 LSB of the swing near both ends
+       and 3.6 to 4.9 LSB below it near mid-scale, while the model, with its input gain of 0.9917
+       and D_off of 4, agrees near mid-scale and misses by 4 and 14 LSB near the ends.
+     - None yet. The short sampling run behind the input gain, the flip offset and the ramp's
+       pedestal are the suspects.
+     - rows convert and model_agreement (pending); channel_tt prints model_error_lsb
+   * - H4
+     - serious
+     - The sequencer with its calibration takes 1807 cells, and the stock flow reports 766 uW at
+       the slow corner at its default activity, against 100 uW for the logic.
+     - None yet. The calibration registers and the code register are clock-gated; the slot
+       counter and the control word still run at 100 MHz in every conversion.
+     - the flow bench's power figures; pending row logic_power
+

@@ -78,28 +78,41 @@ calibration, bench, reset test and flow, and the 40 MHz stretch are not built ye
 
 ## Use
 
-The tools the project needs are ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Python 3
-with numpy, scipy and pytest, KLayout's Python module (`$PYTHON_EXE`), and `signoff`, the sign-off
-command of this machine. A configuration is signed off only when the last line of `signoff run`
-reads SIGNOFF PASS. SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`,
-which CI prints.
+The tools the project needs are ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, the stock
+OpenROAD flow (OpenROAD-flow-scripts under `$FLOW_HOME`, with Yosys and OpenROAD), Python 3 with
+numpy, scipy, pytest, cocotb and matplotlib, KLayout's Python module (`$PYTHON_EXE`), and `signoff`,
+the sign-off command of this machine. A configuration is signed off only when the last line of
+`signoff run` reads SIGNOFF PASS. SIGNOFF OPEN means that every failing item is on the list in
+`signoff/pending`, which CI prints.
 
 The drawn core is written to `build/layout/` from its script, and its picture is made from the GDS:
 
     make layout
     make layout-png
 
-One transistor conversion at tt, with the trim and D_off that the calibration reaches on the model at tt, prints its code:
+One transistor conversion at tt, with the trim and D_off that the calibration reaches on the model
+at tt, prints its code:
 
     make convert
+
+The model prints its figures for a parameter file, such as the one the model bench writes into its
+run folder or the typical set in `tests/cases`:
+
+    python3 -m model tests/cases/model_typical.json
+
+The datasheet's curves are drawn from a signoff run of the channel configuration (by default the
+last one in `build/signoff/kahcds`):
+
+    make datasheet RUN=build/signoff/kahcds
 
 The tests (pytest, then `signoff run` on every configuration in `signoff/`):
 
     make test
 
 `signoff/kahcds.toml` holds every row of the channel at the five corners, with the drawn core
-extracted. `signoff/integrator.toml` judges the drawn core alone: DRC, LVS, the extracted netlist,
-the settling row and the planted layout fault.
+extracted, the model bench, the sequencer's cocotb bench, its reset test and its stock-flow run.
+`signoff/integrator.toml` judges the drawn core alone: DRC, LVS, the extracted netlist, the
+settling row and the planted layout fault.
 
 ## Contents
 
@@ -108,8 +121,10 @@ the settling row and the planted layout fault.
 | circuits | one SPICE subcircuit a block, and the channel top level |
 | layout | the KLayout script of the drawn integrator core |
 | rtl | the sequencer and its d_cosim wrapper |
-| benches | ngspice decks and command benches, the bench pixel |
+| model | the behavioural model of the channel and its start-up calibration |
+| flow | the sequencer's settings for the stock OpenROAD flow |
+| benches | ngspice decks, command benches, the bench pixel, the sequencer's cocotb bench and reset test |
 | kahcds | measurement code and deck builders used by the benches |
 | signoff | the locked limits, the configurations and the pending list |
-| doc | the design review table, design notes and the layout picture |
+| doc | the datasheet with its curves and their generator, the design review table, design notes |
 | tests | pytest tests, test cases and planted faults |

@@ -125,3 +125,11 @@ read trim 0, D_off 127 (saturated), DNL 330 LSB, 1396 missing codes and a span e
 - The ramp deck ran 8.9 minutes with a 0.1 ns step and 1.2 minutes with 1 ns. The slopes agree
   within 7 nV a count (0.2 % of one trim step of 3.05 uV), since the ramps run straight between the
   two readings.
+- The ramp deck drew one ramp with its own bias for each trim code. Without mismatch that is the
+  same circuit eight times, but a mismatch sample gives each instance its own draw, so the bit
+  weights came from eight different ramps. In the first clean-clone run of the model bench, sample 1
+  read slopes of 724, 783, 871, 736, 709, 812, 882 and 879 uV a count at trims 0 to 64 (not
+  monotonic), and the calibration on them ended at trim 92 with a DNL of 1.73 LSB; sample 2 ended
+  at trim 127 with a span error of 51 %. The deck now runs one ramp and changes its trim between
+  runs (alterparam and reset keep the sample's draw). Rerun by hand on sample 1's netlists, the same
+  ramp read 724.0, 726.9, 729.6, 735.5, 746.7, 769.1, 814.4 and 906.3 uV a count.
