@@ -224,3 +224,11 @@ KLU and power up for 2 us before the sequencer starts.
   input gain of 0.9917. The short sampling run that
   gives the input gain and the offsets of the flip and the ramp's pedestal are the suspects. This is
   open, and model_error_lsb of channel_tt is 14.
+- The first clean-clone run with the calibration logic (drawn core extracted, the model's trim and
+  D_off at each corner) read the boundary conversion 8.64 LSB below its settled swing at tt, 3.32
+  at ss_cold, 17.09 at ss_hot, 7.77 at ff_cold and 7.42 at ff_hot, and the model's code for the
+  same input 0, 14, 4, 3 and 1 LSB away from the transistors' (channel bench). At ss_cold and ss_hot
+  the first conversion, aimed with the model at fine count 2, read raw codes 1017 and 1037, so the
+  bench aimed once more from the conversion itself. The model's figures at ss_cold are the first
+  to trace (its input gain and flip offset there), and model_agreement is pending with this one
+  attempt.
