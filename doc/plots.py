@@ -68,7 +68,10 @@ def noise_against_cycles(params, label):
     electrons = [row[2] for row in rows]
     figure, axis = plt.subplots(figsize=FIGURE)
     axis.loglog(cycles, electrons, "o-")
+    axis.minorticks_off()
     axis.set_xticks(cycles, [str(count) for count in cycles])
+    marks = [mark for mark in (0.5, 1, 2, 5, 10, 20) if min(electrons) / 1.5 <= mark <= max(electrons) * 1.5]
+    axis.set_yticks(marks, [f"{mark:g}" for mark in marks])
     axis.set_xlabel("cycles in each half")
     axis.set_ylabel("input noise (e- rms at 100 uV/e-)")
     axis.set_title(f"Noise against cycle count, model at {label}", fontsize=9)

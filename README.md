@@ -30,12 +30,15 @@ simulates it extracted, with the other blocks as schematics.
 
 ## Results
 
-Every figure below comes from one run, the clean-clone .ci/run of commit 1ff2663 (74.5 minutes),
-that is `signoff run` of both configurations at the five corners. The integrator core (`ota`, `integrator_network`) is the
-drawn layout extracted in every bench. The source column names what the figure depends on: the
-extracted core (with the other blocks as schematics) or the schematic of a block that is not drawn.
-Worst is the worst of the five corners, or of the 8 mismatch samples at tt where a row has them.
-The OTA's schematic figures before its last change are in the integrator note.
+Every transistor figure below comes from one run, the clean-clone .ci/run of commit e52865a (the
+first with the model, the calibration logic and the flow), that is `signoff run` of both
+configurations at the five corners. The integrator core (`ota`, `integrator_network`) is the drawn
+layout extracted in every bench, and the source column names what the figure depends on. The model
+rows come from the model bench, which runs the model on parameters that its block decks measure on
+transistors at the same corner. Its eight mismatch samples were rerun after a fix to the ramp deck
+(`signoff sim signoff/kahcds.toml model --corner tt --samples 8` on commit d8a73cd, see the block
+benches note), since that run's samples drew each trim bit from another ramp. Worst is the worst
+of the five corners, or of the 8 mismatch samples at tt where a row has them.
 
 | Row | Limit | tt | Worst | Source | Status |
 |---|---|---|---|---|---|
@@ -46,35 +49,48 @@ The OTA's schematic figures before its last change are in the integrator note.
 | Flip error at w = -91 mV (ota_step) | 0.5 % | -2.69 | -5.67 ff_hot | extracted core | pending |
 | Flip gain error, two flips (ota_step) | 0.5 % | 0.12 | 0.26 ff_hot | extracted core | met |
 | Flip gain error, 8 mismatch samples (ota_step) | 0.5 % | 0.11 to 0.13 | | extracted core | met |
-| OTA offset, 8 mismatch samples (ota_step) | reported | -1.7 to 3.7 mV | | extracted core | reported |
-| OTA current with its bias (ota_step) | plan 110 uA | 207 | | extracted core | listed |
 | OTA current at 2 us against 20 us from power-up (startup) | 1 % | 0 | 0.0007 ff_hot | extracted core | met |
 | Conversion time (slots) | 3000 ns | 2980 | 2980 | sequencer | met |
 | Least slot margin after settling (slots) | 0 ns | 4.58 | 0.157 ss_cold | extracted core | met |
-| Ramp span against one reference step, trimmed (span) | 0.39 % | 0.072 | 0.128 ss_cold | extracted core | met |
-| Ramp span untrimmed, trim 64 (span) | reported | 0.072 | 9.11 ff_hot | extracted core | reported |
+| Ramp span against one reference step at the model's trim (span) | 0.39 % | 0.193 | 0.193 tt | extracted core | met |
+| Ramp span untrimmed, trim 64 (span) | reported | 1.13 | 10.94 ff_hot | extracted core | reported |
 | Input-referred noise, estimate (noise) | 200 uV | 193.8 | 219.5 ff_hot | extracted core | pending |
 | Ramp slope at 2 us against 20 us (startup) | 0.1 % | 0.016 | 0.016 tt | schematic | met |
 | Ramp trim bits, 8 mismatch samples (ramp) | 0.5 step | 0.08 to 0.34 | | schematic | met |
 | Ramp trim least step, 8 mismatch samples (ramp) | above 0 | 0.46 to 0.92 | | schematic | met |
-| Input gain error, 20 um follower (sampling) | reported | 0.88 | 1.20 ss_hot | extracted core | reported |
+| Input gain error, 20 um follower (sampling) | reported | 0.88 | 1.25 ss_hot | extracted core | reported |
 | Comparator trip, 8 mismatch samples (comparator) | reported | -6.5 to 9.2 mV | | schematic | reported |
 | Preamplifier auto-zero phase margin (comparator) | 60 deg | 94.6 | 91.2 ss_cold | schematic | met |
 | Column source current (colsrc) | 19 to 21 uA | 20.08 | 20.23 ff_hot | schematic | met |
 | Column source at col = 0.30 V (colsrc) | 19 uA | 19.99 | 19.94 ss_hot | schematic | met |
-| Channel power (channel) | 400 uW | 379.7 | | extracted core | met |
-| Conversions across the range, reset level 30 mV off (channel_tt) | 16 LSB | 5.97 | | extracted core | met |
-| One conversion near a coarse boundary (channel) | 8 LSB | 4.76, code 1030 | 12.9 ss_hot, code 1029 | extracted core | pending |
+| Channel power, transistors (channel) | 400 uW | 379.7 | | extracted core | met |
+| Sequencer power, stock flow at its default activity (flow) | plan 100 uW | | 766 slow, 1180 fast | flow report | listed |
+| Conversions across the range, reset level 30 mV off (channel_tt) | 16 LSB | 8.90 | | extracted core | met |
+| One conversion near a coarse boundary (channel) | 8 LSB | 8.64 | 17.09 ss_hot | extracted core | pending |
+| Transistor code against the model's (channel) | 2 LSB | 0 | 14 ss_cold | extracted core and model | pending |
+| Histogram DNL after calibration (model) | 0.5 LSB | 0.29 | 0.29 tt | model | met |
+| Missing codes after calibration (model) | 0 | 0 | 0 | model | met |
+| Span after calibration, 8 mismatch samples (model) | 0.39 % | 0.004 to 0.23 | | model | met |
+| Sequencer against the model (sequencer) | 0 failures | 0 | | RTL in Icarus | met |
+| Outputs unknown after reset (reset) | 0 | 0 | | RTL in Icarus | met |
+| Routing and antenna violations (flow) | 0 | 0 | | stock flow | met |
+| Worst setup and hold slack, slow and fast, 5 % derate (flow) | 0 ns | 0.000, 0.075 | | stock flow | met |
 
-The boundary conversion read 0.3 to 1.4 LSB off at ss_cold, ff_cold and ff_hot. At ss_hot the
-channel's offset, from the flip and the OTA, puts it 12.9 LSB below the settled swing, which the
-offset calibration (D_off) is meant to remove. DRC and LVS pass on both drawn cells, the integrator
-configuration ends in SIGNOFF PASS, and the planted layout fault (a Cr unit wired as Cs_B) fails
-LVS. The crossed corners are in the crossed corners note.
+The channel benches load the trim and D_off that the calibration reaches on the model at their
+corner, as the sequencer's test input allows. With D_off subtracted the boundary conversion reads
+3.3 to 8.6 LSB below its settled swing at four corners and 17.1 LSB at ss_hot, and the model's code
+for the same input misses the transistors' by up to 14 LSB at ss_cold. The transistors' raw codes
+lie near their settled swing at both ends of the range and 4 to 5 LSB below it near mid-scale, which
+neither D_off nor the model follows; this is open in the channel note. The setup slack of 0 is a
+clock gate's latch borrowing time. The sequencer's power at the flow's default activity is far above
+the plan's 100 uW for the logic and is listed. DRC and LVS pass on both drawn cells, the integrator
+configuration ends in SIGNOFF PASS, and the four planted faults (a column source slip, a Cr unit
+wired as Cs_B in the layout, a Cr unit left out of the layout, a trim search that keeps a bit only
+above 2048) are caught. The crossed corners are in the crossed corners note, and the datasheet
+(`doc/datasheet.md`) gives the figures at every corner.
 
-The model rows (DNL, missing codes, span across mismatch, model agreement), the sequencer's start-up
-calibration, bench, reset test and flow, and the 40 MHz stretch are not built yet. They stand in
-`signoff/pending` with every row above that is not met, each with its best figure and its reason.
+The rows that are not met stand in `signoff/pending`, each with its best figure and its reason,
+with the 40 MHz stretch, which is not built.
 
 ## Use
 
