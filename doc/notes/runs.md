@@ -88,3 +88,12 @@ it took 6.3 minutes (run M3 of the block benches note), of which ota_step took 4
 is set by ota_step. The channel bench now runs the same block decks in place of the trim search and
 one conversion aimed by the model. Run C2 of the channel note took 11.5 minutes at tt with two runs
 at a time, 4 for the block decks and 7.3 for the conversion, whose fine count of 2 trips early.
+
+## First run with the model and the calibration logic
+
+The clean-clone .ci/run of e52865a took 111 minutes on 8 cores: the integrator configuration about
+6 minutes, the channel configuration's spec check 5591 s and its three faults 772 s (the Cr unit
+fault reruns the model bench at five corners). Signoff ran about eight benches at once and each
+command bench up to six ngspice runs of its own, so the load average stood near 30 for most of the
+spec check. The model bench, the span bench and both channel benches each run the model's 13 block
+decks, which is the largest share added by this change.
