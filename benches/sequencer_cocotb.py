@@ -14,19 +14,11 @@ from cocotb.triggers import (ClockCycles, FallingEdge, RisingEdge, SimTimeoutErr
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from kahcds import schedule  # noqa: E402
 from model import calibration, parameters  # noqa: E402
-from model.channel import Channel  # noqa: E402
+from model.calibration import CAL_FINAL_PAIRS, CAL_PAIRS, OFFSET_CONVERSIONS  # noqa: E402
+from model.channel import CAL_CX_STEPS, CAL_RAMP_LEN, CYCLES, PACKAGE, RAMP_LEN, Channel  # noqa: E402
 
-PACKAGE = schedule.read_package()
 CLOCK_NS = PACKAGE["CLK_PERIOD_NS"]
-RAMP_LEN = PACKAGE["RAMP_LEN"]
-CAL_RAMP_LEN = PACKAGE["CAL_RAMP_LEN"]
-CAL_CX_STEPS = PACKAGE["CAL_CX_STEPS"]
-CAL_PAIRS = PACKAGE["CAL_PAIRS"]
-CAL_FINAL_PAIRS = PACKAGE["CAL_FINAL_PAIRS"]
-OFFSET_CONVERSIONS = PACKAGE["OFFSET_CONVERSIONS"]
-CYCLES = PACKAGE["CYCLES"]
 CALIBRATION_CLOCKS = ((PACKAGE["TRIM_BITS"] * CAL_PAIRS + 2 * CAL_FINAL_PAIRS) * 2 * PACKAGE["CAL_TOTAL_LEN"]
                       + OFFSET_CONVERSIONS * PACKAGE["TOTAL_LEN"])
 
@@ -259,7 +251,9 @@ class SearchCheck:
             log.check(trim == self.search.result, f"final trim {trim}, the model's {self.search.result}")
         log.check(len(self.offsets) == OFFSET_CONVERSIONS,
                   f"{len(self.offsets)} offset conversions, not {OFFSET_CONVERSIONS}")
-        expected = int(np.clip((sum(self.offsets) + OFFSET_CONVERSIONS // 2) // OFFSET_CONVERSIONS, -128, 127))
+        if len(self.offsets) != OFFSET_CONVERSIONS:
+            return None
+        expected = calibration.offset_register(self.offsets)
         log.check(d_off == expected, f"D_off {d_off}, {expected} from the offset conversions' raw codes")
         if self.t_star is None and self.search.done:
             self.t_star = self.search.result

@@ -112,6 +112,14 @@ def test_span_error_rejects_zero_step():
         measure.span_error_pct(1e-3, 0.0)
 
 
+# CODE
+
+def test_code_error_against_swing():
+    assert measure.code_error_lsb(1027, 1027 / 4096) == pytest.approx(0.0)
+    assert measure.code_error_lsb(1030, 1027 / 4096) == pytest.approx(3.0)
+    assert measure.code_error_lsb(1024, 1027 / 4096) == pytest.approx(-3.0)
+
+
 def test_code_error_rejects_impossible_code():
     with pytest.raises(MeasurementError):
         measure.code_error_lsb(2048, 0.4)
