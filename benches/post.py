@@ -39,8 +39,29 @@ def loop(name):
     print(f"ugf_mhz = {unity / 1e6:.2f}")
 
 
+def loops(pattern):
+    """Least phase margin over the loop gains that Tian's two injections wrote, one file each,
+    as frequency with tv, then frequency with ti, each as real and imaginary parts."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    names = sorted(path.name for path in folder.glob(pattern))
+    if not names:
+        raise SystemExit(f"no file in {folder} matches {pattern}")
+    margins = {}
+    for name in names:
+        data = load(name)
+        if data.shape[1] != 6 or not np.allclose(data[:, 0], data[:, 3]):
+            raise SystemExit(f"{name} does not hold tv and ti over one sweep")
+        gain = measure.tian_loop_gain(data[:, 1] + 1j * data[:, 2], data[:, 4] + 1j * data[:, 5])
+        margins[Path(name).stem] = measure.phase_margin(data[:, 0], gain)
+        print(f"pm_{Path(name).stem} = {margins[Path(name).stem][0]:.2f}")
+    least = min(margins, key=lambda case: margins[case][0])
+    print(f"note: least margin in {least}")
+    print(f"pm_deg = {margins[least][0]:.2f}")
+    print(f"ugf_mhz = {margins[least][1] / 1e6:.2f}")
+
+
 if __name__ == "__main__":
-    commands = {"settling": settling, "loop": loop}
+    commands = {"settling": settling, "loop": loop, "loops": loops}
     if len(sys.argv) < 3 or sys.argv[1] not in commands:
-        sys.exit(f"usage: {sys.argv[0]} settling FILE START END BEFORE FRACTION | loop FILE")
+        sys.exit(f"usage: {sys.argv[0]} settling FILE START END BEFORE FRACTION | loop FILE | loops PATTERN")
     commands[sys.argv[1]](*sys.argv[2:])

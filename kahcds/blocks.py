@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import bench, measure, noise
+from .netlist import NetlistError
 from .spice import ROOT, SimulationError
 
 RAMP_CODES = (0, 1, 2, 4, 8, 16, 32, 64)
@@ -145,10 +146,20 @@ def diffusion_level(found, level):
 
 # DECK BENCHES RUN AS COMMAND DECKS
 
-def file_deck(corner, name):
-    """A deck bench of benches/ with the corner's header and cells in place of its own includes."""
+def file_deck(corner, name, skip=None):
+    """A deck bench of benches/ with the corner's header and cells in place of its own includes,
+    and without the section of its control block headed skip, up to the next heading."""
     lines = (ROOT / "benches" / name).read_text().splitlines()
     body = [line for line in lines[1:] if not line.strip().lower().startswith(".include")]
+    if skip:
+        heading = f"* {skip}"
+        starts = [index for index, line in enumerate(body) if line.startswith(heading)]
+        if len(starts) != 1:
+            raise NetlistError(f"{name} holds no single section headed '{heading}'")
+        end = next((index for index in range(starts[0] + 1, len(body))
+                    if body[index].startswith("* ") and body[index][2:].isupper()
+                    or body[index].strip().lower() == ".endc"), len(body))
+        body = body[:starts[0]] + body[end:]
     return corner.preamble(lines[0]) + "\n" + "\n".join(body) + "\n"
 
 
@@ -178,7 +189,8 @@ def run_blocks(corner, folder):
             ("u_change", "col_level"))
     decks.update({
         "reference_step": (bench.reference_step_deck(corner), ("reference_step_v", "cx_step_v")),
-        "ota_loop": (file_deck(corner, "ota_loop.sp"), ("dc_gain_db",)),
+        # the model takes the open-loop gain alone, not the margins
+        "ota_loop": (file_deck(corner, "ota_loop.sp", skip="LOOP GAIN"), ("dc_gain_db",)),
         "comparator_trip": (file_deck(corner, "comparator.sp"), ("trip_mv", "ramp_errors")),
     })
     # the .noise decks keep their names, since noise.sampled_noise reads their folders

@@ -62,6 +62,23 @@ def phase_margin(frequency, loop_gain):
     return float(180.0 + np.degrees(crossing_phase)), float(np.exp(log_f))
 
 
+def tian_loop_gain(voltage_ratio, current_ratio):
+    """Loop gain from a series voltage injection and a shunt current injection at the same cut.
+
+    voltage_ratio is -v(return)/v(forward) and current_ratio -i(return)/i(forward), each exact only
+    where one side of the cut is far the stiffer; together they give the loop gain itself."""
+    tv = np.asarray(voltage_ratio, dtype=complex)
+    ti = np.asarray(current_ratio, dtype=complex)
+    if tv.shape != ti.shape or tv.size == 0:
+        raise MeasurementError("the two injections must cover the same frequencies")
+    if not np.all(np.isfinite(tv)) or not np.all(np.isfinite(ti)):
+        raise MeasurementError("an injection holds a value that is not finite")
+    denominator = tv + ti + 2
+    if np.any(np.abs(denominator) == 0):
+        raise MeasurementError("the injections do not combine (tv + ti = -2)")
+    return (tv * ti - 1) / denominator
+
+
 def span_error_pct(ramp_slope, reference_step):
     """Error of the ramp's 128-count span against one reference step, in percent."""
     if reference_step == 0:

@@ -99,6 +99,42 @@ def test_phase_margin_rejects_loop_without_crossing():
         measure.phase_margin(frequency, loop / 1e4)
 
 
+def injections(loop, source_over_load):
+    """What a series voltage and a shunt current injection read at a cut where the source side
+    has impedance Zs and the load side Zl, for a loop gain T."""
+    ratio = source_over_load
+    return loop * (1 + ratio) + ratio, loop * (1 + 1 / ratio) + 1 / ratio
+
+
+def test_tian_loop_gain_recovers_the_loop():
+    frequency, loop = two_pole_loop(1000.0, 1e5, 2e8)
+    # a resistive source against a capacitive load, as the network against the OTA's input pair
+    ratio = 1j * 2 * np.pi * frequency * 2e3 * 0.3e-12 + 0.05
+    voltage, current = injections(loop, ratio)
+    assert np.allclose(measure.tian_loop_gain(voltage, current), loop, rtol=1e-9, atol=0)
+
+
+def test_voltage_injection_alone_reads_the_margin_high():
+    frequency, loop = two_pole_loop(1000.0, 1e5, 1e8)
+    voltage, current = injections(loop, 0.6 + 0.6j * frequency / 1e8)
+    true = measure.phase_margin(frequency, measure.tian_loop_gain(voltage, current))[0]
+    assert true == pytest.approx(measure.phase_margin(frequency, loop)[0], abs=0.01)
+    assert measure.phase_margin(frequency, voltage)[0] > true + 3
+    # the two injections enter the formula alike, so swapping them changes nothing
+    assert np.allclose(measure.tian_loop_gain(current, voltage), measure.tian_loop_gain(voltage, current))
+
+
+@pytest.mark.parametrize("voltage, current", [
+    ([1, 2, 3], [1, 2]),
+    ([1, np.nan], [1, 2]),
+    ([-1], [-1]),
+    ([], []),
+])
+def test_tian_loop_gain_rejects_garbled_injections(voltage, current):
+    with pytest.raises(MeasurementError):
+        measure.tian_loop_gain(voltage, current)
+
+
 # SPAN AND TRIM
 
 def test_span_error_sign_and_size():
