@@ -5,6 +5,7 @@ ota_step: integrator transfer of one reference step, then a flip
 * higher, so that the flip's gain and offset come apart.
 
 .include circuits/integrator.sp
+.include circuits/comparator.sp
 
 .param refon=1
 
@@ -30,10 +31,17 @@ iref vdd ib 10u
 xint col vz vrefp vrefn vcm vu0 out sa sa_b sae ta ta_b tae sb sb_b sbe tb tb_b tbe r0e r1e rp rp_b rn rn_b x0e x1e xp xp_b xn xn_b y0e y1e yu yu_b yc yc_b cre cu cu_b c0 c0o c0o_b c1 c1_b ib vdd 0 integrator
 
 * LOAD
-* comparator coupling cap with its far plate held by the preamplifier in auto-zero
-xcc out cin cap_cmim w=14.1u l=14.1u
-vcin cin0 0 0.5
-rcin cin0 cin 2k
+* The comparator as in the channel: auto-zero released at 90 ns, latch in reset, ramp held at its
+* start.
+xcmp out ramp clk az q qb ibc vddc 0 comparator
+vclk clk 0 0
+vaz az 0 pwl(0n {vdd} 90n {vdd} 90.1n 0)
+vramp ramp_src 0 0.85
+rramp ramp_src ramp 1k
+xcramp ramp 0 cap_cmim w=36.3u l=36.3u
+iibc vddc ibc 5u
+* its own supply, so that the supply current is the integrator's
+vsupc vddc 0 {vdd}
 xwout out 0 cparasitic c=20f
 
 * CONTROLS
