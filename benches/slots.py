@@ -29,11 +29,12 @@ def main():
     out, col = data[keep, 1], data[keep, 3]
     signals = {"out": out, "col": col}
 
+    # settled against the value at the end of each window's hold, just before its switches change
     needed = {}
     available = {}
-    for name, (signal, start, length) in bench.TIMING_WINDOWS.items():
+    for name, (signal, start, length, end) in bench.held_windows().items():
         tolerance = SETTLED_AT_COLUMN if signal == "col" else SETTLED_AT_OUT
-        needed[name] = measure.settling_time(time, signals[signal], start, start + length, tolerance)
+        needed[name] = measure.settling_time(time, signals[signal], start, end - 0.5, tolerance)
         available[name] = float(length)
         print(f"note: {name} settles in {needed[name]:.2f} ns of {length} ns")
 

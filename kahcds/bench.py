@@ -341,10 +341,29 @@ TIMING_WINDOWS = {
     "flip_release": ("out", 460, 20),
     "align": ("out", 500, 20),
 }
+# Each window's switches stay as they are for this long after its end, so that the value it
+# settles to is known and a slot still moving when its switches change reads as short of time.
+TIMING_HOLD_NS = 60.0
 
 
-def timing_deck(corner, charge, vfd):
-    """Short run of the integrator on a real column through each settling event of the schedule."""
+def held(time_ns, hold_ns=TIMING_HOLD_NS):
+    """Time of a schedule event once every window that ends at or before it is held for hold_ns."""
+    ends = [start + length for _, start, length in TIMING_WINDOWS.values()]
+    return time_ns + hold_ns * sum(end <= time_ns for end in ends)
+
+
+def held_windows(hold_ns=TIMING_HOLD_NS):
+    """Each window as (signal, start, slot time, end of its hold) in the held schedule, ns."""
+    windows = {}
+    for name, (signal, start, length) in TIMING_WINDOWS.items():
+        begin = held(start, hold_ns)
+        windows[name] = (signal, begin, length, begin + length + hold_ns)
+    return windows
+
+
+def timing_deck(corner, charge, vfd, hold_ns=TIMING_HOLD_NS):
+    """Short run of the integrator on a real column through each settling event of the schedule,
+    each window held for hold_ns at its end."""
     levels = {name: 0 for name in LOGIC_INPUTS.split()}
     levels.update(lsa=1, lsb=1, lyu=1, lcr=1, lc0=1, laz=1, lrr=1, lt6=1)
     lines = [corner.preamble("kahcds slot settling"),
@@ -352,11 +371,12 @@ def timing_deck(corner, charge, vfd):
              "vsup vdd 0 {vdd}", "vpixsrc vpix 0 {vpix}"]
     lines += reference_lines((("vz", COLUMN_RESET_V - 0.5),))
     lines += ["iiref vdd iref 5u", "riref vdd iref 20meg"]
+    edges = {name: [held(time, hold_ns) for time in times] for name, times in TIMING_EDGES.items()}
     for name in LOGIC_INPUTS.split():
-        lines.append(logic_pwl(name, TIMING_EDGES.get(name, []), levels[name]))
+        lines.append(logic_pwl(name, edges.get(name, []), levels[name]))
     lines += [
-        logic_pwl("px_rst", TIMING_EDGES["px_rst"], 1),
-        logic_pwl("px_tx", TIMING_EDGES["px_tx"]),
+        logic_pwl("px_rst", edges["px_rst"], 1),
+        logic_pwl("px_tx", edges["px_tx"]),
         f"vvfd vfd 0 {vfd:.6f}",
         f"xpix col px_rst px_tx vpix vfd 0 pixel qsig={charge:.6e}",
         "xcol col vbn vbc 0 colsrc",
@@ -364,13 +384,13 @@ def timing_deck(corner, charge, vfd):
         ".control",
         "set num_threads=1",
         "save out col",
-        "tran 0.1n 620n",
+        f"tran 0.1n {held(620, hold_ns):g}n",
         "wrdata timing.txt v(out) v(col)",
-        "meas tran gr_step find v(out) at=499n",
-        "meas tran gr_after find v(out) at=539n",
+        f"meas tran gr_step find v(out) at={held(499, hold_ns):g}n",
+        f"meas tran gr_after find v(out) at={held(539, hold_ns):g}n",
         # Cx step as the ramp reads it, after x_r has left vg and x_l is back on vrefn. While Cx is
         # on vg the output also holds the charge of x1e's channel and of x_l's wiring to vg.
-        "meas tran cx_after find v(out) at=619n",
+        f"meas tran cx_after find v(out) at={held(619, hold_ns):g}n",
         "let reference = gr_step - gr_after",
         "let cx = gr_after - cx_after",
         "echo reference_step_v = $&reference",
