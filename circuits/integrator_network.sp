@@ -73,7 +73,7 @@ xmxnp x_l xn_b vrefn vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58
 * CY SWITCHES
 xmy0e y_r y0e vcm vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u              $ in series with yu while Cy precharges, same size as y1e
 xmy1e y_r y1e vg vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u               $ 2 pF onto vg, settled well inside the 60 ns before it opens
-xmyun y_l yu out vss sg13_lv_nmos w=8u l=0.3u as=2.32p ad=2.32p ps=16.6u pd=16.6u                $ about 1 kohm at 0.55 V at ss_cold, Cy follows out within 40 ns
+xmyun y_l yu out vss sg13_lv_nmos w=8u l=0.3u as=2.32p ad=2.32p ps=16.6u pd=16.6u                $ about 1 kohm at 0.55 V at ss_cold; out with Cy on it is still 1 mV off 40 ns after c0o closes at 1.08 V
 xmyup y_l yu_b out vdd sg13_lv_pmos w=12u l=0.13u as=3.48p ad=3.48p ps=24.6u pd=24.6u            $ pmos half, carries u0 above 0.6 V
 xmycn y_l yc vcm vss sg13_lv_nmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.6u pd=16.6u               $ vcm, the nmos does the work, 2 pF in a few ns
 xmycp y_l yc_b vcm vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u             $ pmos half

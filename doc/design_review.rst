@@ -5,7 +5,8 @@ The plan of the channel was reviewed before any circuit existed. The reviewers w
 through it by hand and reported only faults they could show. The first review (A1 to C5) was folded into
 the plan before design started. A second reading of the corrected plan found five more cases (D1 to D5),
 which were checked against the circuits and logic of the first transistor channel. Building that
-channel showed one more (E1), and building the model and the calibration showed four (H1 to H4).
+channel showed one more (E1), building the model and the calibration showed four (H1 to H4), and the
+loop bench by two injections one (J1).
 
 Severity is serious where the case breaks a limit of the specification, and minor otherwise. "Covered by"
 names the bench, row or test that shows the case, or the pending row under which it waits for its part.
@@ -333,3 +334,22 @@ Found with the model and the calibration
        counter and the control word still run at 100 MHz in every conversion.
      - the flow bench's power figures; pending row logic_power
 
+
+Found with the loop gain by two injections
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - J1
+     - serious
+     - By two injections with the comparator on out, the transfer loop keeps 39.7 degrees at
+       ss_cold in mid-range, where c0o passes about 10 kOhm.
+     - None yet. Attempts are in the integrator note.
+     - rows ota_phase_margin, ota_settling and slot_settling (pending)

@@ -15,13 +15,15 @@ a figure that cannot be read, stops the bench.
 | reference_step | integrator through its drivers, with comparator and ramp | an idle Cr transfer, a subtracting one and a Cx step, each read in the phi1 after it | reference_step_v, cx_step_v |
 | ramp_slopes | eight ramps, each with its own bias and a comparator on it | the fall from 110 to 1390 ns over 128 counts at trims 0, 1, 2, 4, 8, 16, 32 and 64, and the level at the auto-zero release | ramp_slope_v, ramp_pedestal_v |
 | ota_step | the ota_step deck bench | flip gain and offset from two flips, and the step still missing 16 ns into the transfer | flip_gain_error, flip_offset_v, settling_error |
-| ota_loop | the ota_loop deck bench | open-loop DC gain at 0.30, 0.55 and 0.80 V, the least kept | ota_dc_gain_db |
+| ota_loop | the ota_loop deck bench without its loop-gain section | open-loop DC gain at 0.30, 0.55 and 0.80 V, the least kept | ota_dc_gain_db |
 | comparator_trip | the comparator deck bench | trip of the ramp test after auto-zero (trip_v = -trip_mv) | comparator_trip_v |
 | pixel_levels, sampling_high, sampling_low | the bench pixel with its 20 um follower on the column source, integrator, drivers, comparator and ramp | u over transfers 5 to 8 of 8 cycles at column levels 0.80 and 0.65 V, read in phi1 | input_gain |
 | capacitors, transfer, flip, hold, comparator | the .noise decks of the noise bench | capacitances, and the sampled noise of the transfer, the flip, the hold and the preamplifier | comparator_noise_v, transfer_noise_v, reset_noise_v |
 
 The deck benches (ota_step, ota_loop, comparator) are read from their files under `benches/`, with
 the corner's header and cells in place of their own includes, so a change to one reaches the model.
+The model needs no margins, so its ota_loop deck leaves out the section headed LOOP GAIN, whose
+twelve pairs of AC runs take about two minutes of a corner's CPU.
 The sampling decks are those of the sampling bench with 8 cycles in place of 10.
 
 The reference step is read in phi1, where the comparator and the ramp read u, as the difference

@@ -44,25 +44,38 @@ they see the 100 MHz clock only in periods where they count or fire.
 ## Slot margin
 
 The slots bench runs the integrator on the bench column through every settling event of the
-schedule in one 620 ns deck, and reads how long each event takes to come within a quarter of an LSB
-of its final level. RAMP must hold 128 counts for the largest residue, the Cx step after ALIGN and
+schedule in one deck, and reads how long each event takes to come within a quarter of an LSB of
+its final level. The final level is not the one at the end of the slot. Each window's switches are
+held 60 ns past its end (the events after it move by as much), and the level just before they change
+is the final one, so a slot still moving when its switches change reads longer than its length and
+its margin negative. RAMP must hold 128 counts for the largest residue, the Cx step after ALIGN and
 one count more. The Cx step is read as the ramp sees it, from before x_r goes to vg until 30 ns after
 x_l is back on vrefn. By then x1e has opened at the start of RAMP and x_l has returned one period
 later, so neither x1e's channel charge nor x_l's wiring to vg is left on the residue.
 
-The table is from `signoff sim signoff/kahcds.toml slots --corner C` with the drawn core extracted
-and Cx at 1.4 um. The tightest slot is named with its settling time against its length.
+The table is from `signoff sim signoff/kahcds.toml slots --corner C` with the drawn core extracted,
+each window's settling time against its length in ns.
 
-| Corner | Cx step (mV) | RAMP needs (counts of 132) | Tightest slot (ns) | margin_ns |
-|---|---|---|---|---|
-| tt | 2.09 | 131.1 | transfer, 19.42 of 20 | 0.582 |
-| ss_cold | 1.80 | 130.8 | transfer, 19.94 of 20 | 0.057 |
-| ss_hot | 2.10 | 131.2 | transfer, 19.91 of 20 | 0.087 |
-| ff_cold | 2.12 | 131.2 | transfer, 16.92 of 20 | 3.076 |
-| ff_hot | 2.13 | 131.2 | transfer, 18.53 of 20 | 1.474 |
+| Window | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| reset, 40 | 45.59 | 56.73 | 58.64 | 35.90 | 40.45 |
+| transfer, 20 | 15.42 | 27.34 | 21.02 | 12.02 | 12.31 |
+| column, 90 | 85.07 | 88.77 | 105.57 | 70.57 | 87.77 |
+| flip, 60 | 41.23 | 51.92 | 54.74 | 34.23 | 39.51 |
+| flip_release, 20 | 6.53 | 13.65 | 10.33 | 5.66 | 6.75 |
+| align, 20 | 14.27 | 15.63 | 16.08 | 11.93 | 11.90 |
+| RAMP needs (counts of 132) | 131.1 | 131.0 | 131.0 | 131.2 | 131.2 |
+| margin_ns | -5.588 | -16.728 | -18.635 | 4.100 | -0.454 |
 
-RAMP now keeps 8 to 12 ns of its own. The margin at every corner is set by the OTA's settling in
-the transfer slot, and at ss_cold the flip release comes within 0.15 ns of its 20 ns as well.
+Three windows miss:
+- reset: out carries Cy's 2 pF through yu after c0o closes, and is still 0.9 mV from its final level
+  at ss_cold when yu opens (time constant about 12 ns). Cy then holds a u0 that is off by about that
+  much at every conversion, which lands as an offset that D_off measures.
+- transfer: the first transfer of the reset level (125 mV at out) overshoots by 157 mV and rings at
+  ss_cold, and is 1.5 mV from its final level when its switches open. This is the transfer loop's
+  margin (see the integrator note).
+- column: at ss_hot the bench column is 0.18 mV from its final level after its 90 ns (column_settling
+  on the pending list).
 
 ## Bench pixel and column
 

@@ -70,3 +70,27 @@ least 93.5 deg, column current 19.98 to 20.23 uA, ramp start-up at most 0.016 %,
 margin with 0.5 deg to spare at ss with fast passives. What still fails there is what fails at the
 locked corners: the DC gain at hot corners (61.4 dB at ff_low_hot against 61.5 dB at ss_hot) and
 the flip error, whose offset goes to the offset calibration.
+
+## Each crossing of supply and temperature, with the comparator on out
+
+The step and loop benches now carry the comparator on out, and the loop bench takes the margin by
+two injections across the output range (integrator note). We ran both once, outside CI, at the
+eight crossings of 1.08 and 1.32 V with -20 and 85 C that the locked corners leave out, with
+passives typical for typical MOS, wcs for slow and bcs for fast, on a configuration of the two
+benches kept under build/ and not committed (`signoff sim build/crossings.toml ota_loop`, then
+`ota_step --samples 0`, drawn core extracted).
+
+| Crossing | ota_loop.pm_deg | at | ota_step.settle_ns | flip_gain_error_pct | dc_gain_db |
+|---|---|---|---|---|---|
+| tt, 1.08 V, -20 C | 48.01 | unflipped, 0.65 V | 14.17 | -0.03 | 67.1 |
+| tt, 1.08 V, 85 C | 57.34 | unflipped, 0.65 V | 16.01 | 0.14 | 61.4 |
+| tt, 1.32 V, -20 C | 56.07 | unflipped, 0.80 V | 13.04 | 0.20 | 69.8 |
+| tt, 1.32 V, 85 C | 60.34 | unflipped, 0.80 V | 14.92 | 0.22 | 64.5 |
+| ss, 1.32 V, -20 C | 52.04 | unflipped, 0.80 V | 13.75 | 0.14 | 69.7 |
+| ss, 1.32 V, 85 C | 58.97 | unflipped, 0.80 V | 15.50 | 0.16 | 64.8 |
+| ff, 1.08 V, -20 C | 53.50 | unflipped, 0.65 V | 13.34 | 0.19 | 67.6 |
+| ff, 1.08 V, 85 C | 59.26 | unflipped, 0.65 V | 15.30 | 0.28 | 61.4 |
+
+The margin misses at seven of the eight, in mid-range at 1.08 V and at the top of the range at
+1.32 V, as at the locked corners, and the step misses at typical MOS, 1.08 V and 85 C by 0.01 ns.
+The flip's gain holds everywhere, and the DC gain misses at 85 C as at the hot locked corners.

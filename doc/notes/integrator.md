@@ -62,7 +62,7 @@ closed. The sizes that changed with this OTA and the new Cy precharge:
 
 | Switch | Size (um) | Reason |
 |---|---|---|
-| yu (y_l to out) | N 8/0.3, P 12/0.13 | Cy follows out within the 40 ns after c0o closes |
+| yu (y_l to out) | N 8/0.3, P 12/0.13 | about 1 kOhm at 0.55 V at ss_cold; out with Cy on it comes within a quarter LSB of its level 46 to 59 ns after c0o closes at tt and 1.08 V, past the 40 ns it has (slots) |
 | y0e, y1e | 4/0.13 | y0e is in series with yu while Cy charges, y1e settles the flip within 60 ns |
 | yc | N 8/0.13 | 2 pF to vcm in a few ns |
 | c0 | 8/0.13 | bottom plate in the loop, its parasitic costs no flip gain |
@@ -88,28 +88,50 @@ The step bench drives the sequencer's events, from the start of the RESET slot:
 A second run without the reference step flips a w 125 mV higher. The two flips give the flip's
 gain error and its offset against 2 u0 - u, and the first alone gives the locked flip error.
 
+The output carries the comparator cell as in the channel: its auto-zero ends at 90 ns, its latch
+stays in reset and its ramp input is held at 0.85 V. With az low the comparator puts about 37 fF on
+out, where a held coupling capacitor would put 300 fF. The comparator has a supply of its own, so
+`ota_current_ua` is still the integrator's.
+
+## Loop gain
+
+`benches/ota_loop.sp` cuts the loop between the network's `vg` and the OTA input, with the network
+in its transfer phase (Cs_A and Cr on vg, Cs_B sampling) and the comparator on out as above. The
+input pair loads `vg` about as much as the network does, so one series injection reads the margin
+about 11 degrees high. The deck injects a series voltage and then a shunt current at the same cut,
+and `benches/post.py loops` combines the two (Tian) before it takes the margin. Each half is run,
+Cf unflipped with its top plate on out and Cf flipped with its bottom plate on out, at out = 0.30,
+0.45, 0.55, 0.60, 0.65 and 0.80 V, and `pm_deg` is the least of the twelve. The open-loop gain is
+taken at 1 Hz at 0.30, 0.55 and 0.80 V, Cf unflipped.
+
 ## Results
 
 Extracted core (both cells from `make layout`), `signoff sim signoff/kahcds.toml BENCH --corner
-tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`, runs final_step, final_loop, final_reset and
-final_startup (`--out build/signoff/final_BENCH`):
+tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` with the comparator on out. Where the least margin
+lies is given as half (0 unflipped, 1 flipped) and output level:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| ota_step.settle_ns | 14.58 | 15.30 | 13.26 | 12.96 | 14.71 | at most 16 |
-| ota_step.flip_error_pct | -2.69 | -3.23 | -4.33 | -4.38 | -5.67 | -0.5 to 0.5 |
-| ota_step.flip_gain_error_pct | 0.12 | -0.17 | -0.04 | 0.22 | 0.26 | -0.5 to 0.5 |
-| ota_step.flip_offset_mv | -2.57 | -2.88 | -4.05 | -4.15 | -5.38 | reported |
+| ota_step.settle_ns | 14.20 | 12.57 | 16.75 | 12.51 | 14.62 | at most 16 |
+| ota_step.flip_error_pct | -3.20 | -2.80 | -4.65 | -4.26 | -5.88 | -0.5 to 0.5 |
+| ota_step.flip_gain_error_pct | 0.18 | -0.18 | -0.01 | 0.25 | 0.27 | -0.5 to 0.5 |
+| ota_step.flip_offset_mv | -3.10 | -2.46 | -4.37 | -4.07 | -5.59 | reported |
 | ota_step.ota_offset_mv | 0.73 | 1.30 | 0.72 | 0.76 | 0.44 | reported |
-| ota_step.ota_current_ua | 207.4 | 185.9 | 207.1 | 209.5 | 229.9 | |
-| ota_loop.pm_deg | 76.5 | 62.1 | 70.7 | 77.5 | 77.9 | at least 60 |
-| ota_loop.ugf_mhz | 94 | 72 | 69 | 120 | 97 | |
+| ota_step.ota_current_ua | 207.3 | 185.8 | 207.0 | 209.3 | 229.7 | |
+| ota_loop.pm_deg | 56.07 | 39.67 | 52.66 | 57.83 | 60.46 | at least 60 |
+| where | 0, 0.80 V | 0, 0.60 V | 0, 0.65 V | 0, 0.80 V | 0, 0.80 V | |
+| ota_loop.pm_loop_1 least (flipped) | 60.27 | 45.40 | 57.39 | 60.17 | 61.94 | |
+| ota_loop.ugf_mhz at the least | 120 | 88 | 92 | 146 | 119 | |
 | ota_loop.dc_gain_030 | 67.2 | 66.5 | 62.7 | 69.9 | 64.2 | |
 | ota_loop.dc_gain_055 | 69.9 | 68.6 | 66.4 | 72.2 | 69.4 | |
 | ota_loop.dc_gain_080 | 70.8 | 67.4 | 61.5 | 73.5 | 71.1 | |
 | ota_loop.dc_gain_db | 67.2 | 66.5 | 61.5 | 69.9 | 64.2 | at least 66 |
 | ota_reset.pm_deg | 103.7 | 115.5 | 113.8 | 98.1 | 98.8 | at least 60 |
 | startup.ota_current_error_pct | 0 | 0 | 0 | 0 | 0.0007 | at most 1 |
+
+The margin and the settling at ss_hot miss. See Transfer loop under the comparator's load, under
+Failures and open items. The last two rows are from the runs before the comparator went on out,
+since neither bench has it.
 
 The OTA draws 207.4 uA at tt in the step bench. At ss_hot it drew 207.05 uA before the changes
 recorded under Failures and open items and draws 207.08 uA now. The flip error is open, see its
@@ -142,6 +164,46 @@ settling at 11.95 to 13.03 ns and the current at 206.9 to 219.3 uA. The OTA offs
 
 ## Failures and open items
 
+- Transfer loop under the comparator's load. The loop bench used to take the margin from one series
+  injection, with a held 300 fF capacitor on out and at out = 0.55 V only, and read 62.1 to 77.9
+  degrees. By Tian's two injections, with the comparator on out and across the output range, the
+  least margin is 39.7 degrees at ss_cold (Cf unflipped, 0.60 V) and 52.7 to 60.5 at the other
+  corners (Results). The step bench with the comparator on out settles in 16.75 ns at ss_hot. The
+  records below are on a copy of the extracted network with the named devices replaced, and the
+  margins are at ss_cold by the same two injections.
+  - Cause at mid-range. c0o passes 4.7 kOhm at 0.55 V and 9 to 10 kOhm at 0.60 to 0.65 V at ss_cold,
+    where neither half of the gate has much drive. With the about 230 fF on out (121 fF of the
+    OTA's output, 58 fF of the comparator and its wire, 48 fF of the network's switches) it puts a
+    pole next to the crossover. c0o replaced by 10 ohm gives 73 to 74 degrees over the whole range,
+    and with c0 replaced as well 78. Flipped, c1t (2/0.13 um on vg) costs 17 degrees at every level
+    and c1's gate the rest at mid-range. At tt and ff the least margin lies at 0.80 V instead.
+  - Attempt 1: c0o's PMOS in an n-well of its own at vu0, so that its body effect falls (the wells
+    stay within 0.25 V of forward bias at out = 0.80 V). 46.9 degrees at 0.60 V, and the flip gain
+    error 0.11 % higher at tt.
+  - Attempt 2: c0o at N 6/0.3 and P 12/0.13 um (well at vu0), c0 at 8/0.3 um, c1 at N 8/0.4 and
+    P 16/0.13 um (well at vu0), c1t at 3/0.3 um. 64.5 degrees unflipped and 63.9 flipped, but the
+    flip gain error rose to 1.7 to 2.7 %, from c0o's channel charge and junctions on f_t. A 10 fF
+    capacitor from out to vg, which takes 2 Cc/Cf off the flip's gain, brought it to -0.10 % at
+    ss_cold and 0.12 % at ss_hot, and to 0.30 and 0.53 % with typical MOS at 27 C and fast MOS at
+    85 C, both at 1.08 V. The step then settled in 17.2 ns at ss_cold and 16.7 ns at ss_hot: the
+    strong switch shows the OTA the whole series capacitance of Cf and vg, and the loop slows.
+  - Attempt 3: c0o at N 3/0.3 and P 8/0.13 um (well at vu0) with a 6 fF capacitor from out to vg, the
+    rest as drawn. 57.7 degrees unflipped, flip gain error -0.29 % at ss_cold and -0.11 % at ss_hot,
+    settling 15.3 ns at ss_cold and 16.5 ns at ss_hot.
+  - Settling at ss_hot stayed at 16.5 to 16.9 ns through all three, while the margin there rose to
+    67 degrees in attempt 3. In that waveform the tail after 110 ns follows the boosters' outputs
+    (gb and fb, and gp, pa and pb of the PMOS booster), which recover over 15 to 20 ns.
+  None of the three is kept. The out-side switch of the unflipped half sits on f_t, whose capacitance
+  and channel charge set the flip's gain, so its conductance at mid-range cannot grow without a
+  balancing element whose spread over the corners (0.6 % at 2 % of balance) uses most of the flip
+  gain row. The settling at ss_hot needs faster boosters, and the power row leaves 20 uW at tt. Both
+  rows stay open for a redesign of the flip switches and the OTA's boosters.
+- Hold loop. With Cs and Cr off vg (phi1, and the whole RAMP slot) the feedback factor is about 0.77
+  and the same loop crosses at 140 to 250 MHz. The ota_loop deck with Cs_A, Cs_B and Cr off vg gives
+  a least margin of 27.8 degrees at tt, 12.7 at ss_cold, 22.3 at ss_hot, 32.0 at ff_cold and 35.4 at
+  ff_hot (Cf unflipped; 31.7, 13.7, 25.7, 34.3 and 37.0 flipped), and about 40 to 46 degrees with
+  c0o replaced by 10 ohm. The comparator's kicks in RAMP land on an output that rings for several
+  nanoseconds at ss_cold. The specification has no row for it, and no bench runs it in CI.
 - Start-up at ss_cold. In the channel the OTA rested with bn at 0.14 V, fr at 0 V and 76 uA from the
   supply, and the conversion read 0. The cascode xmb1c of the PMOS reference had its gate on bn, and
   bn took its current from xmp2, a mirror of that same reference, so both could stay off. xmp2 now

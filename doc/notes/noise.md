@@ -25,7 +25,11 @@ quadrature. The bench runs six small decks, two at a time, and takes about 7 s a
 The transfer deck is the network of `benches/ota_loop.sp`. Its injection source is 0 V, so the
 loop is closed for `.noise`. The hold deck is the same network with c1 closed and Cs, Cr, Cx and Cy
 off the virtual ground. In both, the bench's servo inductor holds the output at 0.55 V and is open
-at every frequency of the sweep.
+at every frequency of the sweep. The output carries the comparator with its auto-zero released, as
+in every transfer. With the held 300 fF coupling capacitor that the loop bench had before, the
+estimate at tt was 193.8 uV. With the comparator's 37 fF the loop is wider, the OTA's sampled term
+rises from 127.6 to 146.0 uV, and the estimate is 209.7 uV (`signoff sim signoff/kahcds.toml noise
+--corner C` on the extracted core, both).
 
 The comparator's gates float on Cc after auto-zero and have no operating point of their own. The
 deck uses a copy of the comparator named `comparator_held`, in which noiseless 1 TOhm resistors
