@@ -129,7 +129,7 @@ rc_c1_b c_c1_b c1_b 100
 set num_threads=1
 option method=gear reltol=1e-4
 save v(out) v(xint.vg) v(vcm) i(vsup)
-tran 10p 300n 0 10p
+tran 10p 300n 0 50p
 wrdata ota_step.txt v(out)
 
 * OFFSET AND CURRENT
@@ -166,7 +166,7 @@ set first_after = "$&after"
 * SECOND FLIP
 alterparam refon=0
 reset
-tran 10p 300n 0 10p
+tran 10p 300n 0 50p
 meas tran u0 find v(out) at=99n
 meas tran ubefore find v(out) at=199n
 meas tran uafter find v(out) at=295n

@@ -97,3 +97,19 @@ fault reruns the model bench at five corners). Signoff ran about eight benches a
 command bench up to six ngspice runs of its own, so the load average stood near 30 for most of the
 spec check. The model bench, the span bench and both channel benches each run the model's 13 block
 decks, which is the largest share added by this change.
+
+## Loop bench by two injections, comparator on the step bench, held slots
+
+These benches grew, so we timed them before the next clean-clone run. The step bench capped its
+time step at 10 ps, so each of its two 300 ns transients took some 30,000 points. With the
+comparator on out one run took 498 s of CPU at tt, against 426 s with the held capacitor (one run
+each on the extracted core, with other runs beside them). CI runs this deck about 47 times: five
+corners and eight mismatch samples in the channel configuration, five in the integrator
+configuration, and the block decks of the model bench (five corners and eight samples), the span
+bench, both channel benches and the fault that reruns the model bench. With the cap at 50 ps a run
+takes 148 s at tt, 123 s at ss_hot and 126 s at ss_cold. The settling moves by 0.05 ns at tt
+(14.25 against 14.20 ns), by 0.04 ns at ss_hot (16.80 against 16.75 ns) and not at ss_cold, and the
+flip's gain error by 0.004 % at most, so the deck now runs with the 50 ps cap.
+
+The loop bench's twelve pairs of AC runs take about two minutes of a corner's CPU, and the model's
+copy of the deck leaves them out. The slots deck runs 980 ns in place of 620 ns with its holds.
