@@ -81,10 +81,11 @@ def main(name):
     vfd, pixel_swing_per_coulomb = bench.pixel_levels(corner, folder)
 
     # MODEL AT THIS CORNER
-    # The block decks run here too, since benches share no results, and the sequencer's
-    # calibration on the model gives the trim and D_off that the conversions load.
+    # The block set is the one the model and span benches take at this corner (run by the first
+    # of them), and the sequencer's calibration on the model gives the trim and D_off that the
+    # conversions load.
     seed = blocks.seed()
-    values, _ = blocks.parameters(corner, folder / "blocks", seed)
+    values, _, notes = blocks.parameters(corner, seed)
     path = corner.folder / blocks.PARAMETER_FILE
     blocks.write_parameters(values, path)
     params = parameters.load(path)
@@ -94,6 +95,7 @@ def main(name):
     print(f"d_off = {d_off}")
     print(f"reference_step_mv = {params.reference_step_v * 1e3:.4f}")
     print(f"note: diffusion reset to {vfd:.4f} V for a column reset level of {bench.COLUMN_RESET_V} V")
+    print(f"note: {notes[0]}")
 
     # AIM
     # The model aims every case. A boundary case that misses its window is aimed again from

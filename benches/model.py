@@ -11,9 +11,10 @@ from model import calibration, linearity, noise, parameters  # noqa: E402
 
 
 def main():
-    corner = bench.Corner()
+    # fingers merged as in the channel bench, whose block set this is; not where mismatch is drawn
+    corner = bench.Corner(merge_fingers=True)
     seed = blocks.seed()
-    values, notes = blocks.parameters(corner, corner.folder / "work", seed)
+    values, _, notes = blocks.parameters(corner, seed)
     path = corner.folder / blocks.PARAMETER_FILE
     blocks.write_parameters(values, path)
     params = parameters.load(path)

@@ -13,12 +13,13 @@ UNTRIMMED = 64
 
 
 def main():
-    corner = bench.Corner()
+    # fingers merged as in the model and channel benches, whose block set this is
+    corner = bench.Corner(merge_fingers=True)
     folder = corner.folder / "work"
     seed = blocks.seed()
 
     # TRIM FROM THE CALIBRATION ON THE MODEL
-    values, _ = blocks.parameters(corner, folder, seed)
+    values, _, notes = blocks.parameters(corner, seed)
     path = corner.folder / blocks.PARAMETER_FILE
     blocks.write_parameters(values, path)
     params = parameters.load(path)
@@ -35,6 +36,8 @@ def main():
     print(f"raw_error_pct = {abs(measure.span_error_pct(slopes[f'slope_{UNTRIMMED}'], step)):.4f}")
     print(f"note: model span error at the trim {calibration.span_error_pct(params, trim):+.4f} %, "
           f"best trim on the model {calibration.best_trim(params)}")
+    for line in notes:
+        print(f"note: {line}")
 
 
 if __name__ == "__main__":

@@ -272,7 +272,9 @@ def reference_step_deck(corner):
         ".control",
         "set num_threads=1",
         "save out",
-        "tran 0.05n 260n",
+        # steps of at most 0.25 ns read the settled levels within 2 uV of 0.05 ns steps at tt,
+        # in half the time; the edges still get their own breakpoints
+        "tran 0.05n 260n 0 0.25n",
         "meas tran idle_before find v(out) at=99n",
         "meas tran idle_after find v(out) at=139n",
         "meas tran out_after find v(out) at=179n",
@@ -313,8 +315,9 @@ def ramp_slope_deck(corner, codes):
     for code in codes:
         lines += [f"alterparam code={code}",
                   "reset",
-                  # the ramp runs straight, so a 1 ns step reads its slope as well as 0.1 ns did
-                  "tran 1n 1400n",
+                  # the ramp runs straight, so steps of up to 5 ns read its slope within 10 ppm and its
+                  # pedestal within 0.3 uV of 1 ns steps at tt, in a quarter of the time
+                  "tran 1n 1400n 0 5n",
                   "meas tran zero find v(ramp) at=60n",
                   "meas tran first find v(ramp) at=110n",
                   "meas tran last find v(ramp) at=1390n",

@@ -1,6 +1,9 @@
+import fcntl
+import hashlib
 import json
 import math
 import os
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -201,11 +204,57 @@ def run_blocks(corner, folder):
     return results
 
 
-def parameters(corner, folder, seed):
-    """The model's parameter set at this corner from the block runs, and notes on their figures."""
-    folder = Path(folder)
-    results = run_blocks(corner, folder)
-    notes = []
+# SHARED BLOCK RUNS
+# The model, span and channel benches take the same block decks at a corner and seed. The first
+# bench to reach a set runs it in a folder beside the benches' own run folders, and the others
+# wait on its lock and read its figures, so that CI runs each set once. The set's name holds a
+# digest of all that its decks are built from, so a changed source never reads an old set.
+
+RESULTS_FILE = "results.json"
+
+
+def source_digest(corner, seed):
+    """Digest of the corner's header and netlist, the seed and the sources that build the decks;
+    the header and netlist by content, since each bench has its own copies."""
+    digest = hashlib.sha256()
+    digest.update(f"{corner.name}|{seed}|{corner.vdd}|{corner.temp}|{corner.vpix}".encode())
+    for path in (corner.header, corner.netlist):
+        digest.update(Path(path).read_bytes())
+    for pattern in ("circuits/*.sp", "benches/*.sp", "kahcds/*.py"):
+        for path in sorted(ROOT.glob(pattern)):
+            digest.update(str(path.relative_to(ROOT)).encode())
+            digest.update(path.read_bytes())
+    return digest.hexdigest()[:16]
+
+
+def shared_folder(corner, seed):
+    """The folder of this corner's block set, two levels above the bench's own run folder."""
+    return corner.folder.parent.parent / "blocks" / f"{corner.name or 'corner'}-{seed}-{source_digest(corner, seed)}"
+
+
+def shared_blocks(corner, seed):
+    """Figures of every block deck and the folder that holds their runs, run here or read."""
+    folder = shared_folder(corner, seed)
+    folder.parent.mkdir(parents=True, exist_ok=True)
+    with open(folder.parent / f"{folder.name}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        done = folder / RESULTS_FILE
+        if done.is_file():
+            return json.loads(done.read_text()), folder
+        # a set without its results file was left by a bench that failed; run it again
+        shutil.rmtree(folder, ignore_errors=True)
+        results = run_blocks(corner, folder)
+        partial = folder / f"{RESULTS_FILE}.part"
+        partial.write_text(json.dumps(results, indent=2) + "\n")
+        partial.replace(done)
+        return results, folder
+
+
+def parameters(corner, seed):
+    """The model's parameter set at this corner from the block runs, the folder of those runs,
+    and notes on their figures."""
+    results, folder = shared_blocks(corner, seed)
+    notes = [f"block runs in {folder}"]
 
     # STEPS
     step = results["reference_step"]["reference_step_v"]
@@ -284,7 +333,7 @@ def parameters(corner, folder, seed):
         "reset_noise_v": reset_noise,
         "settling_error": settling,
     }
-    return values, notes
+    return values, folder, notes
 
 
 def seed():

@@ -13,6 +13,8 @@ RAMP_HOLD_V = 0.78
 RAMP_TRIM = 64
 COLUMN_RESET_V = 0.85
 HELD_OHM = "1e12"
+# the comparator on out in benches/ota_loop.sp
+COMPARATOR_LOAD = "xcmp out ramp clk az q qb ibc vddc 0 comparator"
 # plate nets of each capacitor of the integrator network
 CAPACITORS = {"cs": ("sa_r", "sa_l"), "cr": ("r_r", "r_l"), "cf": ("f_t", "f_b"), "cy": ("y_r", "y_l")}
 
@@ -98,9 +100,11 @@ def capacitor_deck(corner, sizes):
 
 # OTA
 
-def loop_body():
+def loop_body(netlist):
     """The network and OTA of benches/ota_loop.sp without its title, include and analyses.
-    Its injection source is 0 V, so for .noise the loop is closed."""
+    Its injection source is 0 V, so for .noise the loop is closed. The comparator on out is the
+    held one, as in the comparator's own deck: with auto-zero released its gates float on Cc, and
+    at some mismatch draws no operating point was found at all."""
     path = ROOT / "benches" / "ota_loop.sp"
     lines = path.read_text().splitlines()[1:]
     body = []
@@ -111,10 +115,11 @@ def loop_body():
             continue
         body.append(line)
     text = "\n".join(body)
-    for needed in ("vinj vgo vgn", "xota vcm vgo out", "lservo srv vgn"):
+    for needed in ("vinj vgo vgn", "xota vcm vgo out", "lservo srv vgn", COMPARATOR_LOAD):
         if needed not in text:
             raise NetlistError(f"{path} no longer holds '{needed}'")
-    return text
+    text = text.replace(COMPARATOR_LOAD, f"{COMPARATOR_LOAD}_held")
+    return held_comparator(netlist) + "\n" + text
 
 
 def set_controls(text, levels):
@@ -134,7 +139,7 @@ def ota_sampled_deck(corner, ratio):
     Above the loop's bandwidth the virtual ground carries the kT/C of its own small capacitance.
     That charge stays with Cf, so only the voltage across Cs and Cr counts."""
     charge = (f"echarge charge 0 poly(2) xnet.sa_r xnet.sa_l xnet.r_r xnet.r_l 0 1 {ratio:.6f}")
-    return "\n".join([corner.preamble("kahcds noise of the transfer"), loop_body(), charge]) + "\n" + control_block(
+    return "\n".join([corner.preamble("kahcds noise of the transfer"), loop_body(corner.netlist), charge]) + "\n" + control_block(
         "op",
         "print v(out) v(vgo)",
         f"noise v(vgo) vinj {NOISE_SWEEP}",
@@ -151,7 +156,7 @@ def ota_sampled_deck(corner, ratio):
 def flip_deck(corner, ratio):
     """Noise of the charge that Cy takes from the virtual ground when it leaves after the flip,
     as volts on Cs (ratio is Cy/Cs)."""
-    body = set_controls(loop_body(), FLIP_CONTROLS)
+    body = set_controls(loop_body(corner.netlist), FLIP_CONTROLS)
     charge = f"echarge charge 0 xnet.y_r xnet.y_l {ratio:.6f}"
     return "\n".join([corner.preamble("kahcds noise of the flip"), body, charge]) + "\n" + control_block(
         "op",
@@ -166,7 +171,7 @@ def flip_deck(corner, ratio):
 
 def ota_hold_deck(corner):
     """Output noise of the integrator holding its residue in orientation 1."""
-    body = set_controls(loop_body(), HOLD_CONTROLS)
+    body = set_controls(loop_body(corner.netlist), HOLD_CONTROLS)
     return "\n".join([corner.preamble("kahcds noise of the hold"), body]) + "\n" + control_block(
         "op",
         "print v(out) v(vgo)",

@@ -151,3 +151,18 @@ def test_capacitor_units_fails_on_missing_plates_or_size(tmp_path):
         noise.capacitor_units(path, "net", ("a", "b"))
     with pytest.raises(noise.NetlistError):
         noise.capacitor_units(path, "missing", ("a", "b"))
+
+
+def test_loop_body_holds_the_comparator_on_out(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join([
+        ".subckt comparator inp inn clk az q qb ib vdd vss",
+        "xcca ga inp cap_cmim w=14u l=14u",
+        "xsa oa azb ga vdd sg13_lv_pmos w=1u l=0.4u",
+        "xsb ob azb gb vdd sg13_lv_pmos w=1u l=0.4u",
+        ".ends comparator",
+    ]) + "\n")
+    body = noise.loop_body(netlist)
+    assert f"{noise.COMPARATOR_LOAD}_held" in body
+    assert ".subckt comparator_held" in body and "rsa_held oa ga 1e12 noisy=0" in body
+    assert "xsa oa" not in body

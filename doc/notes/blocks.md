@@ -110,6 +110,16 @@ read trim 0, D_off 127 (saturated), DNL 330 LSB, 1396 missing codes and a span e
 
 ## Problems met
 
+- The three .noise decks of the integrator (transfer, flip, hold) take their circuit from the loop
+  bench, and with it the comparator on out, auto-zero released. Its preamplifier gates then float
+  on Cc, with only the off switches' leakage to set them. In a clean-clone run of the channel
+  configuration the flip deck found no operating point at mismatch samples 2 and 7 (true gmin and
+  source stepping failed, then 'timestep too small' at the bias node), and ngspice went on
+  stepping until the model bench's time-out, so the bench gave no figures and the spec check
+  failed. The decks now take the held comparator of the comparator's own noise deck, whose
+  auto-zero switches are noiseless 1 TOhm resistors. Rerun by hand on those two samples' netlists,
+  the flip deck finds its operating point at once (flip noise 885 and 865 uV at its output); at tt
+  the three totals move by under 0.07 %.
 - The channel_tt run T3 (channel note) finds the model's input gain about 0.9 % low and its
   offset 4 counts high against the transistors, from codes near 10 and 2020. Near mid-scale the
   two errors cancel, which is where the channel bench's single case sits. The short sampling run,
