@@ -113,3 +113,46 @@ flip's gain error by 0.004 % at most, so the deck now runs with the 50 ps cap.
 
 The loop bench's twelve pairs of AC runs take about two minutes of a corner's CPU, and the model's
 copy of the deck leaves them out. The slots deck runs 980 ns in place of 620 ns with its holds.
+
+## One block set a corner, shorter steps, and a failed landing
+
+The clean-clone run of ac488cf failed after 113 minutes. In a rerun of the channel configuration's
+spec check on the same commit, the flip's .noise deck of the model bench found no operating point at
+mismatch samples 2 and 7 and stepped on until the bench's time-out (block benches note). The same
+rerun showed how close the short benches run to their time-outs while some 40 ngspice runs share the
+8 cores at the start of the spec check: slots took 10 to 12 minutes of its 15 and span up to 13.6
+of its 15 (14.9 in the run before it).
+
+The 13 block decks of one set take about 12 minutes of a core at tt. We ran the set of the model
+bench's tt folder from that run, all 13 at once on the 8 cores, and read each deck's CPU time:
+
+| Deck | CPU seconds | Time points |
+|---|---|---|
+| reference_step | 169 | 5562 |
+| sampling_high, sampling_low | 151, 139 | 2763 |
+| ota_step | 106 | 12495 in two runs |
+| ramp_slopes | 78 | 1467 for each of 8 codes |
+| comparator_trip | 41 | |
+| ota_loop, transfer, hold, flip | 15, 9, 9, 7 | |
+| pixel_levels, comparator, capacitors | 1 to 2 | |
+
+CI ran 29 sets: 13 in the model bench (five corners, eight samples), five each in the span and
+channel benches, one in channel_tt and five in the fault that reruns the model bench. The model,
+span and channel benches at one corner and seed take the same set, so the first of them to reach it
+now runs it in a folder beside the benches' own, under a lock, and the others wait and read its
+figures; the folder's name holds a digest of the corner's header and netlist, the seed and every
+source the decks are built from. That leaves 18 sets. The model bench takes merged fingers as the
+channel bench does, except at the mismatch samples, whose netlist is never merged.
+
+ngspice takes the print step as its largest step where none is given, so the ramp and reference
+step decks ran at 1 ns and 0.05 ns throughout. The ramp runs straight, and with steps of up to 5 ns
+it takes 359 points a code in place of 1467 and 39 CPU seconds in place of 78; the slopes agree
+within 10 ppm and the pedestal within 0.3 uV. The reference step with steps of up to 0.25 ns takes
+86 CPU seconds in place of 169, and its step moves by 2 uV (125.167 against 125.169 mV), the Cx step
+by 1.9 uV. The sampling deck with 2 ns took 132 seconds in place of 151 and moved u by 0.04 %, so it
+keeps its steps. The slots deck takes 318 CPU seconds at ss_hot; with steps of up to 0.5 ns it took
+126, but the transfer's settling read 25.26 ns against 21.02 and ALIGN's 19.33 against 16.08, so it
+keeps its 0.1 ns.
+
+Slots, span and model now have 30 minutes a run. Span and model run a block set or wait for one,
+and the slots run starts among the block sets' decks, each bench keeping up to six going.
