@@ -154,5 +154,12 @@ keeps its steps. The slots deck takes 318 CPU seconds at ss_hot; with steps of u
 126, but the transfer's settling read 25.26 ns against 21.02 and ALIGN's 19.33 against 16.08, so it
 keeps its 0.1 ns.
 
-Slots, span and model now have 30 minutes a run. Span and model run a block set or wait for one,
-and the slots run starts among the block sets' decks, each bench keeping up to six going.
+In the same rerun the flow bench also ran out of its 20 minutes: synthesis to global routing took
+7 minutes, and detailed routing on its two threads was still in its second optimisation pass 13
+minutes later, with the channel benches' conversions beside it (and, for a few minutes, one more
+model bench run by hand, which took the load average to 63). The whole spec check took 98.7 minutes
+and 662 minutes of CPU.
+
+Slots, span, model and flow now have 30 minutes a run. Span and model run a block set or wait for
+one, the slots run starts among the block sets' decks, each bench keeping up to six going, and the
+flow routes among the conversions.
