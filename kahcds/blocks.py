@@ -214,12 +214,14 @@ RESULTS_FILE = "results.json"
 
 
 def source_digest(corner, seed):
-    """Digest of the corner's header and netlist, the seed and the sources that build the decks;
-    the header and netlist by content, since each bench has its own copies."""
+    """Digest of the corner's header and netlist, the seed and the sources that build the decks.
+    Each bench has its own copies of the header and netlist, whose comment lines name the bench,
+    so these count without their comments."""
     digest = hashlib.sha256()
     digest.update(f"{corner.name}|{seed}|{corner.vdd}|{corner.temp}|{corner.vpix}".encode())
     for path in (corner.header, corner.netlist):
-        digest.update(Path(path).read_bytes())
+        lines = Path(path).read_text().splitlines()
+        digest.update("\n".join(line for line in lines if not line.lstrip().startswith("*")).encode())
     for pattern in ("circuits/*.sp", "benches/*.sp", "kahcds/*.py"):
         for path in sorted(ROOT.glob(pattern)):
             digest.update(str(path.relative_to(ROOT)).encode())

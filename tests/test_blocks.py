@@ -25,14 +25,15 @@ def test_section_that_is_not_there_fails():
 class RunCorner:
     """A corner as a command bench sees it, with its run folder two levels below the spec folder."""
 
-    def __init__(self, root, bench, header_text="* tt\n"):
+    def __init__(self, root, bench, header_text=".temp 27\n"):
         self.name, self.vdd, self.temp, self.vpix = "tt", 1.2, 27.0, 3.3
         self.folder = root / "spec" / bench / "tt"
         self.folder.mkdir(parents=True)
         self.header = self.folder / "header.spice"
         self.netlist = self.folder / "cells.spice"
         self.header.write_text(header_text)
-        self.netlist.write_text(".subckt ota a b\n.ends\n")
+        # signoff names the bench in the netlist's first line
+        self.netlist.write_text(f"* The cells of bench {bench}\n.subckt ota a b\n.ends\n")
 
 
 def counting_runs(monkeypatch):
@@ -58,7 +59,7 @@ def test_second_bench_reads_the_block_set_of_the_first(tmp_path, monkeypatch):
 def test_other_header_or_seed_runs_its_own_set(tmp_path, monkeypatch):
     runs = counting_runs(monkeypatch)
     blocks.shared_blocks(RunCorner(tmp_path, "model"), 0)
-    blocks.shared_blocks(RunCorner(tmp_path, "span", header_text="* tt\n.temp 28\n"), 0)
+    blocks.shared_blocks(RunCorner(tmp_path, "span", header_text=".temp 28\n"), 0)
     blocks.shared_blocks(RunCorner(tmp_path, "channel"), 3)
     assert len(runs) == 3
 
