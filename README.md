@@ -30,31 +30,28 @@ simulates it extracted, with the other blocks as schematics.
 
 ## Results
 
-Every transistor figure below comes from one run, the clean-clone .ci/run of commit e52865a (the
-first with the model, the calibration logic and the flow), that is `signoff run` of both
-configurations at the five corners. The integrator core (`ota`, `integrator_network`) is the drawn
-layout extracted in every bench, and the source column names what the figure depends on. The model
-rows come from the model bench, which runs the model on parameters that its block decks measure on
-transistors at the same corner. Its eight mismatch samples were rerun after a fix to the ramp deck
-(`signoff sim signoff/kahcds.toml model --corner tt --samples 8` on commit d8a73cd, see the block
-benches note), since that run's samples drew each trim bit from another ramp. Worst is the worst
-of the five corners, or of the 8 mismatch samples at tt where a row has them.
+Every figure below comes from one run, the clean-clone .ci/run of commit b6a3112, that is
+`signoff run` of both configurations at the five corners. The integrator core (`ota`,
+`integrator_network`) is the drawn layout extracted in every bench, and the source column names
+what the figure depends on. The model rows come from the model bench, which runs the model on
+parameters that its block decks measure on transistors at the same corner. Worst is the worst of
+the five corners, or of the 8 mismatch samples at tt where a row has them.
 
 | Row | Limit | tt | Worst | Source | Status |
 |---|---|---|---|---|---|
-| OTA settling to 0.05 % (ota_step) | 16 ns | 14.58 | 15.30 ss_cold | extracted core | met |
-| Transfer-loop phase margin (ota_loop) | 60 deg | 76.5 | 62.1 ss_cold | extracted core | met |
+| OTA settling to 0.05 %, comparator on out (ota_step) | 16 ns | 14.25 | 16.80 ss_hot | extracted core | pending |
+| Transfer-loop phase margin, two injections, 0.30 to 0.80 V (ota_loop) | 60 deg | 56.07 | 39.67 ss_cold | extracted core | pending |
 | Reset-loop phase margin (ota_reset) | 60 deg | 103.7 | 98.1 ff_cold | extracted core | met |
 | OTA DC gain, worst of 0.30, 0.55, 0.80 V (ota_loop) | 66 dB | 67.2 | 61.5 ss_hot | extracted core | pending |
-| Flip error at w = -91 mV (ota_step) | 0.5 % | -2.69 | -5.67 ff_hot | extracted core | pending |
-| Flip gain error, two flips (ota_step) | 0.5 % | 0.12 | 0.26 ff_hot | extracted core | met |
-| Flip gain error, 8 mismatch samples (ota_step) | 0.5 % | 0.11 to 0.13 | | extracted core | met |
+| Flip error at w = -91 mV (ota_step) | 0.5 % | -3.19 | -5.84 ff_hot | extracted core | pending |
+| Flip gain error, two flips (ota_step) | 0.5 % | 0.19 | 0.32 ff_hot | extracted core | met |
+| Flip gain error, 8 mismatch samples (ota_step) | 0.5 % | 0.17 to 0.19 | | extracted core | met |
 | OTA current at 2 us against 20 us from power-up (startup) | 1 % | 0 | 0.0007 ff_hot | extracted core | met |
 | Conversion time (slots) | 3000 ns | 2980 | 2980 | sequencer | met |
-| Least slot margin after settling (slots) | 0 ns | 4.58 | 0.157 ss_cold | extracted core | met |
-| Ramp span against one reference step at the model's trim (span) | 0.39 % | 0.193 | 0.193 tt | extracted core | met |
-| Ramp span untrimmed, trim 64 (span) | reported | 1.13 | 10.94 ff_hot | extracted core | reported |
-| Input-referred noise, estimate (noise) | 200 uV | 193.8 | 219.5 ff_hot | extracted core | pending |
+| Least slot margin, each window against its held level (slots) | 0 ns | -5.59 | -18.64 ss_hot | extracted core | pending |
+| Ramp span against one reference step at the model's trim (span) | 0.39 % | 0.186 | 0.189 ff_hot | extracted core | met |
+| Ramp span untrimmed, trim 64 (span) | reported | 1.12 | 10.92 ff_hot | extracted core | reported |
+| Input-referred noise, estimate (noise) | 200 uV | 209.7 | 238.1 ff_hot | extracted core | pending |
 | Ramp slope at 2 us against 20 us (startup) | 0.1 % | 0.016 | 0.016 tt | schematic | met |
 | Ramp trim bits, 8 mismatch samples (ramp) | 0.5 step | 0.08 to 0.34 | | schematic | met |
 | Ramp trim least step, 8 mismatch samples (ramp) | above 0 | 0.46 to 0.92 | | schematic | met |
@@ -65,29 +62,42 @@ of the five corners, or of the 8 mismatch samples at tt where a row has them.
 | Column source at col = 0.30 V (colsrc) | 19 uA | 19.99 | 19.94 ss_hot | schematic | met |
 | Channel power, transistors (channel) | 400 uW | 379.7 | | extracted core | met |
 | Sequencer power, stock flow at its default activity (flow) | plan 100 uW | | 766 slow, 1180 fast | flow report | listed |
-| Conversions across the range, reset level 30 mV off (channel_tt) | 16 LSB | 8.90 | | extracted core | met |
-| One conversion near a coarse boundary (channel) | 8 LSB | 8.64 | 17.09 ss_hot | extracted core | pending |
+| Conversions across the range, reset level 30 mV off (channel_tt) | 16 LSB | 9.28 | | extracted core | met |
+| One conversion near a coarse boundary (channel) | 8 LSB | 9.02 | 17.84 ss_hot | extracted core | pending |
 | Transistor code against the model's (channel) | 2 LSB | 0 | 14 ss_cold | extracted core and model | pending |
-| Histogram DNL after calibration (model) | 0.5 LSB | 0.29 | 0.29 tt | model | met |
+| Histogram DNL after calibration (model) | 0.5 LSB | 0.27 | 0.29 ff_hot | model | met |
 | Missing codes after calibration (model) | 0 | 0 | 0 | model | met |
-| Span after calibration, 8 mismatch samples (model) | 0.39 % | 0.004 to 0.23 | | model | met |
+| Span after calibration, 8 mismatch samples (model) | 0.39 % | 0.005 to 0.175 | | model | met |
 | Sequencer against the model (sequencer) | 0 failures | 0 | | RTL in Icarus | met |
 | Outputs unknown after reset (reset) | 0 | 0 | | RTL in Icarus | met |
 | Routing and antenna violations (flow) | 0 | 0 | | stock flow | met |
 | Worst setup and hold slack, slow and fast, 5 % derate (flow) | 0 ns | 0.000, 0.075 | | stock flow | met |
 
+The step and loop benches load out with the comparator cell as every integration transfer does,
+auto-zero released, and the loop bench takes the loop gain from a series voltage and a shunt
+current injected in turn at the cut between the network's virtual ground and the OTA input, at six
+output levels from 0.30 to 0.80 V with Cf unflipped and flipped. The transfer loop misses 60
+degrees at four corners, least at ss_cold in mid-range, where Cf's top-plate switch c0o passes 9
+to 10 kOhm; the step settles in 16.8 ns at ss_hot; and the slots bench, which judges each window
+against the level its circuit reaches with its switches held 60 ns longer, finds the reset window,
+the first reset-level transfer and the bench column late at four corners. These rows stand in the
+pending list with the integrator note's three attempts. At the eight crossings of 1.08 and 1.32 V
+with -20 and 85 C the transfer loop keeps 48.0 to 60.3 degrees and the step settles in 13.0 to
+16.0 ns (crossed corners note).
+
 The channel benches load the trim and D_off that the calibration reaches on the model at their
 corner, as the sequencer's test input allows. With D_off subtracted the boundary conversion reads
-3.3 to 8.6 LSB below its settled swing at four corners and 17.1 LSB at ss_hot, and the model's code
+2.7 to 9.0 LSB below its settled swing at four corners and 17.8 LSB at ss_hot, and the model's code
 for the same input misses the transistors' by up to 14 LSB at ss_cold. The transistors' raw codes
 lie near their settled swing at both ends of the range and 4 to 5 LSB below it near mid-scale, which
 neither D_off nor the model follows; this is open in the channel note. The setup slack of 0 is a
 clock gate's latch borrowing time. The sequencer's power at the flow's default activity is far above
-the plan's 100 uW for the logic and is listed. DRC and LVS pass on both drawn cells, the integrator
-configuration ends in SIGNOFF PASS, and the four planted faults (a column source slip, a Cr unit
-wired as Cs_B in the layout, a Cr unit left out of the layout, a trim search that keeps a bit only
-above 2048) are caught. The crossed corners are in the crossed corners note, and the datasheet
-(`doc/datasheet.md`) gives the figures at every corner.
+the plan's 100 uW for the logic and is listed. DRC and LVS pass on both drawn cells; the integrator
+configuration ends in SIGNOFF OPEN, its one open row being the step's settling at ss_hot, held on
+the schematic until the comparator that loads the step bench is drawn. The planted faults (a column
+source slip, a Cr unit wired as Cs_B in the layout, a Cr unit left out of the layout, a trim search
+that keeps a bit only where B - A exceeds 128 a pair) are caught. The datasheet (`doc/datasheet.md`) gives the figures
+at every corner.
 
 The rows that are not met stand in `signoff/pending`, each with its best figure and its reason,
 with the 40 MHz stretch, which is not built.

@@ -91,49 +91,51 @@ D - D_off, saturated to 0 to 2047.
 
 ## Results
 
-The figures below come from one run, the clean-clone .ci/run of commit e52865a, with the drawn
+The figures below come from one run, the clean-clone .ci/run of commit b6a3112, with the drawn
 integrator core extracted in every transistor bench and the comparator, ramp, bias, column source
 and drivers as schematics. Model figures come from the model bench, whose block decks measure its
-parameters on transistors at the same corner. The model's eight mismatch samples are from
-`signoff sim signoff/kahcds.toml model --corner tt --samples 8` on commit d8a73cd, after the ramp
-deck was fixed to run one ramp at every trim code.
+parameters on transistors at the same corner. The step and loop benches load out with the
+comparator, auto-zero released, as every integration transfer does; the loop's margin is the least
+of six output levels from 0.30 to 0.80 V with Cf unflipped and flipped, from a series voltage and a
+shunt current injected in turn; and each slot is judged against the level its circuit reaches with
+its switches held 60 ns longer.
 
 | Quantity | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
-| OTA settling to 0.05 % (ns) | 16 | 14.58 | 15.30 | 13.26 | 12.96 | 14.71 | extracted |
-| Transfer-loop phase margin (deg) | 60 | 76.5 | 62.1 | 70.7 | 77.5 | 77.9 | extracted |
+| OTA settling to 0.05 %, comparator on out (ns) | 16 | 14.25 | 12.57 | 16.80 | 12.55 | 14.65 | extracted |
+| Transfer-loop phase margin, 0.30 to 0.80 V (deg) | 60 | 56.1 | 39.7 | 52.7 | 57.8 | 60.5 | extracted |
 | Reset-loop phase margin (deg) | 60 | 103.7 | 115.5 | 113.8 | 98.1 | 98.8 | extracted |
 | OTA DC gain (dB) | 66 | 67.2 | 66.5 | 61.5 | 69.9 | 64.2 | extracted |
-| Flip error (%) | 0.5 | -2.69 | -3.23 | -4.33 | -4.38 | -5.67 | extracted |
-| Flip gain error (%) | 0.5 | 0.12 | -0.17 | -0.04 | 0.22 | 0.26 | extracted |
+| Flip error (%) | 0.5 | -3.19 | -2.79 | -4.64 | -4.26 | -5.84 | extracted |
+| Flip gain error (%) | 0.5 | 0.19 | -0.18 | -0.01 | 0.26 | 0.32 | extracted |
 | Conversion time (ns) | 3000 | 2980 | 2980 | 2980 | 2980 | 2980 | sequencer |
-| Least slot margin (ns) | 0 | 4.58 | 0.157 | 1.97 | 7.78 | 7.67 | extracted |
-| Span after calibration on transistors (%) | 0.39 | 0.193 | 0.016 | 0.064 | 0.069 | 0.086 | extracted |
-| Span at trim 64 (%) | | 1.13 | 6.27 | 5.78 | 7.15 | 10.94 | extracted |
-| Input-referred noise, estimate (uV) | 200 | 193.8 | 171.6 | 203.1 | 187.1 | 219.5 | extracted |
-| Input gain error, 20 um follower (%) | | 0.88 | 0.31 | 1.25 | 0.56 | 0.84 | extracted |
-| Ramp slope at 2 us against 20 us (%) | 0.1 | 0.016 | 0.016 | 0.010 | 0.002 | 0.0003 | schematic |
+| Least slot margin (ns) | 0 | -5.59 | -16.73 | -18.64 | 4.10 | -0.45 | extracted |
+| Span after calibration on transistors (%) | 0.39 | 0.186 | 0.013 | 0.053 | 0.072 | 0.189 | extracted |
+| Span at trim 64 (%) |  | 1.12 | 6.28 | 5.79 | 7.14 | 10.92 | extracted |
+| Input-referred noise, estimate (uV) | 200 | 209.7 | 182.9 | 218.8 | 202.5 | 238.1 | extracted |
+| Input gain error, 20 um follower (%) |  | 0.88 | 0.31 | 1.25 | 0.56 | 0.84 | extracted |
+| Ramp slope at 2 us against 20 us (%) | 0.1 | 0.0161 | 0.0156 | 0.0103 | 0.0019 | 0.0003 | schematic |
 | Column source current (uA) | 19 to 21 | 20.08 | 20.06 | 20.09 | 20.08 | 20.23 | schematic |
 | Channel power with ramp and column source (uW) | 400 at tt | 379.7 | 315.3 | 339.8 | 424.0 | 457.0 | extracted |
-| Boundary conversion against the settled swing (LSB) | 8 | 8.64 | 3.32 | 17.09 | 7.77 | 7.42 | extracted |
-| Transistor code against the model (LSB) | 2 | 0 | 14 | 4 | 3 | 1 | extracted, model |
-| Trim and D_off reached on the model | | 61, 4 | 83, 4 | 82, 5 | 36, 6 | 26, 8 | model |
-| Histogram DNL after calibration (LSB) | 0.5 | 0.29 | 0.10 | 0.14 | 0.09 | 0.07 | model |
+| Boundary conversion against the settled swing (LSB) | 8 | 9.02 | 2.75 | 17.84 | 6.90 | 7.39 | extracted |
+| Transistor code against the model (LSB) | 2 | 0 | 14 | 5 | 2 | 1 | extracted, model |
+| Trim and D_off reached on the model | | 61, 5 | 83, 3 | 82, 5 | 36, 6 | 27, 8 | model |
+| Histogram DNL after calibration (LSB) | 0.5 | 0.27 | 0.08 | 0.20 | 0.09 | 0.29 | model |
 | Missing codes after calibration | 0 | 0 | 0 | 0 | 0 | 0 | model |
 
 | Quantity | Limit | Across 8 mismatch samples at tt | Source |
 |---|---|---|---|
-| Span after calibration (%) | 0.39 | 0.004 to 0.230 | model |
-| Histogram DNL after calibration (LSB) | 0.5 | 0.04 to 0.33 | model |
-| Flip gain error (%) | 0.5 | 0.11 to 0.13 | extracted |
+| Span after calibration (%) | 0.39 | 0.005 to 0.175 | model |
+| Histogram DNL after calibration (LSB) | 0.5 | 0.05 to 0.15 | model |
+| Flip gain error (%) | 0.5 | 0.17 to 0.19 | extracted |
 | OTA offset (mV) | | -1.7 to 3.7 | extracted |
 | Comparator trip after auto-zero (mV) | | -6.5 to 9.2 | schematic |
 | Ramp trim bit error (steps) | 0.5 | 0.08 to 0.34 | schematic |
 
 Several conversions at tt (channel_tt), across a coarse boundary and near both ends with the reset
-level 30 mV off, read at most 8.90 LSB from their settled swing. The noise estimate adds .noise of
+level 30 mV off, read at most 9.28 LSB from their settled swing. The noise estimate adds .noise of
 the blocks and the kT/C of the extracted capacitors. The model's noise, which leaves out the ramp's
-current noise and the column source, is 1.76 electrons (176 uV) at tt.
+current noise and the column source, is 1.96 electrons (196 uV) at tt.
 
 The sequencer logic (1807 standard cells) is routed by the stock OpenROAD flow with no routing or
 antenna violation and no negative slack at the slow and fast corners with a 5 % derate (setup 0 ns
@@ -143,12 +145,16 @@ and 1180 uW at the fast one at its default switching activity, which clocks ever
 
 ## Known limits
 
+- The transfer loop keeps less than 60 degrees of phase margin at four corners (39.7 at ss_cold,
+  where Cf's top-plate switch passes 9 to 10 kOhm in mid-range), a reference step settles in
+  16.8 ns at ss_hot, and the reset window, the first reset-level transfer and the bench column
+  settle late at four corners (slot margin down to -18.6 ns at ss_hot).
 - The boundary conversion misses its 8 LSB at tt and ss_hot once the model's D_off is subtracted.
   The transistors' raw codes sit near their settled swing at both ends of the range and 4 to 5 LSB
   below it near mid-scale, and the model follows neither this dip nor the ends.
 - The OTA's DC gain is under 66 dB at ss_hot and ff_hot, and the flip's offset gives a flip error
-  of -2.7 to -5.7 %. The offset is removed by D_off, the gain error of the flip is within 0.26 %.
-- The noise estimate is over 200 uV at ss_hot and ff_hot.
+  of -2.8 to -5.8 %. The offset is removed by D_off, the gain error of the flip is within 0.32 %.
+- The noise estimate is over 200 uV at tt, ss_hot, ff_cold and ff_hot.
 - A real pixel with a 1 um follower on 1.6 fF gives 4.1 % of input gain error at tt. The channel
   needs a column time constant of about 12 ns under the input capacitors' kick.
 - The start-up calibration relies on the comparator's own noise to dither B - A; without noise its
@@ -160,7 +166,7 @@ and 1180 uW at the fast one at its default switching activity, which clocks ever
 ## Curves
 
 The curves below are drawn by `make datasheet` (the generator is `doc/plots.py`) from the output of
-one signoff run of the channel configuration, named under each.
+one signoff run of the channel configuration, that of the clean-clone .ci/run of commit b6a3112.
 
 ![Transfer error and linearity](datasheet/transfer_linearity.png)
 
@@ -177,7 +183,7 @@ from the model at tt. The channel runs 16 cycles.
 ![OTA step](datasheet/ota_step.png)
 
 The integrator's output for one reference step on the extracted core at tt (ota_step), with the
-0.05 % band of the settling row.
+comparator on out and the 0.05 % band of the settling row.
 
 ![Input gain error against the follower](datasheet/input_gain.png)
 

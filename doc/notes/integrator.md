@@ -129,6 +129,11 @@ lies is given as half (0 unflipped, 1 flipped) and output level:
 | ota_reset.pm_deg | 103.7 | 115.5 | 113.8 | 98.1 | 98.8 | at least 60 |
 | startup.ota_current_error_pct | 0 | 0 | 0 | 0 | 0.0007 | at most 1 |
 
+These runs capped the step bench's time step at 10 ps. CI runs it with a 50 ps cap (run notes), and
+the clean-clone .ci/run of b6a3112 read settle_ns 14.25, 12.57, 16.80, 12.55 and 14.65,
+flip_error_pct -3.19, -2.79, -4.64, -4.26 and -5.84 and flip_gain_error_pct 0.19, -0.18, -0.01,
+0.26 and 0.32 at the five corners in the order of the table, and the same loop figures.
+
 The margin and the settling at ss_hot miss. See Transfer loop under the comparator's load, under
 Failures and open items. The last two rows are from the runs before the comparator went on out,
 since neither bench has it.

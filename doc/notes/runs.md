@@ -109,7 +109,11 @@ configuration, and the block decks of the model bench (five corners and eight sa
 bench, both channel benches and the fault that reruns the model bench. With the cap at 50 ps a run
 takes 148 s at tt, 123 s at ss_hot and 126 s at ss_cold. The settling moves by 0.05 ns at tt
 (14.25 against 14.20 ns), by 0.04 ns at ss_hot (16.80 against 16.75 ns) and not at ss_cold, and the
-flip's gain error by 0.004 % at most, so the deck now runs with the 50 ps cap.
+flip's gain error by 0.004 % at most at those three corners, so the deck now runs with the 50 ps
+cap. The fast corners were not compared before the change; in the clean-clone run of b6a3112 they
+read a flip gain error of 0.26 % at ff_cold and 0.32 % at ff_hot, against 0.25 and 0.27 % with the
+10 ps cap (integrator note), and settling of 12.55 and 14.65 ns against 12.51 and 14.62. The flip
+gain error moves most where the Cf switches' charge moves fastest, and it stays inside 0.5 %.
 
 The loop bench's twelve pairs of AC runs take about two minutes of a corner's CPU, and the model's
 copy of the deck leaves them out. The slots deck runs 980 ns in place of 620 ns with its holds.
@@ -163,3 +167,27 @@ and 662 minutes of CPU.
 Slots, span, model and flow now have 30 minutes a run. Span and model run a block set or wait for
 one, the slots run starts among the block sets' decks, each bench keeping up to six going, and the
 flow routes among the conversions.
+
+## Clean-clone run of b6a3112
+
+The clean-clone .ci/run of b6a3112, with the shared block sets, the shorter steps and the held
+comparator, took 82.3 minutes on 8 cores and 607 minutes of CPU: pytest and the layout a minute,
+the integrator configuration about 2 minutes, the channel configuration's spec check 4390 s (73.2
+minutes, against 98.7 in the rerun of ac488cf) and its three faults 438 s. Both configurations
+ended SIGNOFF OPEN with every failing item on the pending list. Minutes of each command bench, from
+its run folder's first file to its log's last write:
+
+| Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| slots | 11.4 | 10.8 | 9.7 | 11.2 | 13.5 |
+| span (runs the corner's block set) | 4.2 | 4.7 | 4.4 | 5.4 | 8.5 |
+| model, each of 8 mismatch samples | 7.4 to 10.3 | | | | |
+| model at the five corners (reads the set) | under 0.1 | under 0.1 | under 0.1 | under 0.1 | under 0.1 |
+| channel | 20.0 | 46.3 | 36.7 | 50.2 | 19.8 |
+| channel_tt | 31.3 | | | | |
+| sampling | 15.8 | 9.6 | 9.2 | 9.9 | 9.6 |
+| flow (no corner) | 23.5 | | | | |
+
+The channel benches started 21 minutes into the spec check, against 38 in the rerun of ac488cf, and
+channel at ff_cold, with its second aim, ended last. The flow ran 23.5 minutes, beyond the 20 it
+had before.
