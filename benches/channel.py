@@ -85,7 +85,7 @@ def main(name):
     # of them), and the sequencer's calibration on the model gives the trim and D_off that the
     # conversions load.
     seed = blocks.seed()
-    values, _, notes = blocks.parameters(corner, seed)
+    values, notes = blocks.parameters(corner, seed)
     path = corner.folder / blocks.PARAMETER_FILE
     blocks.write_parameters(values, path)
     params = parameters.load(path)
@@ -95,7 +95,8 @@ def main(name):
     print(f"d_off = {d_off}")
     print(f"reference_step_mv = {params.reference_step_v * 1e3:.4f}")
     print(f"note: diffusion reset to {vfd:.4f} V for a column reset level of {bench.COLUMN_RESET_V} V")
-    print(f"note: {notes[0]}")
+    for line in notes:
+        print(f"note: {line}")
 
     # AIM
     # The model aims every case. A boundary case that misses its window is aimed again from

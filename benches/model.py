@@ -14,7 +14,7 @@ def main():
     # fingers merged as in the channel bench, whose block set this is; not where mismatch is drawn
     corner = bench.Corner(merge_fingers=True)
     seed = blocks.seed()
-    values, _, notes = blocks.parameters(corner, seed)
+    values, notes = blocks.parameters(corner, seed)
     path = corner.folder / blocks.PARAMETER_FILE
     blocks.write_parameters(values, path)
     params = parameters.load(path)

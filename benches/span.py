@@ -19,7 +19,7 @@ def main():
     seed = blocks.seed()
 
     # TRIM FROM THE CALIBRATION ON THE MODEL
-    values, _, notes = blocks.parameters(corner, seed)
+    values, notes = blocks.parameters(corner, seed)
     path = corner.folder / blocks.PARAMETER_FILE
     blocks.write_parameters(values, path)
     params = parameters.load(path)

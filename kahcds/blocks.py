@@ -253,8 +253,8 @@ def shared_blocks(corner, seed):
 
 
 def parameters(corner, seed):
-    """The model's parameter set at this corner from the block runs, the folder of those runs,
-    and notes on their figures."""
+    """The model's parameter set at this corner from the block runs, and notes on their figures,
+    the first naming the folder of those runs."""
     results, folder = shared_blocks(corner, seed)
     notes = [f"block runs in {folder}"]
 
@@ -335,7 +335,7 @@ def parameters(corner, seed):
         "reset_noise_v": reset_noise,
         "settling_error": settling,
     }
-    return values, folder, notes
+    return values, notes
 
 
 def seed():
