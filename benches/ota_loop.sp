@@ -4,7 +4,8 @@ ota_loop: loop gain of the integrator in its transfer phase, both halves, across
 * A series voltage and a shunt current are injected in turn at the cut and combined (Tian).
 * The capacitive network has no DC path, so a servo from the output through 1 GH sets the
 * operating point at out = level and is open at every frequency of interest. The open-loop gain
-* out/vgo is taken at 1 Hz with the output at 0.30, 0.55 and 0.80 V.
+* out/vgo is taken at 1 Hz with the output at 0.30, 0.55 and 0.80 V. The hold loop, with Cf alone
+* on vg as in phi1 and the RAMP slot, is taken the same way.
 
 .include circuits/integrator.sp
 .include circuits/comparator.sp
@@ -117,7 +118,54 @@ foreach half 0 1
   end
 end
 
+* HOLD LOOP, CF ALONE ON VG, EACH HALF ACROSS THE OUTPUT RANGE
+* In phi1 and the whole RAMP slot Cs_A samples the column, Cs_B samples too and Cr's right plate
+* sits on vcm, so only Cf, the switches' parasitics and the OTA input load vg. The same two
+* injections at the same cut; half 1 first, since Cf is still flipped from the loop above.
+alter vc_ta dc = 0
+alter vc_ta_b dc = $&supply
+alter vc_tae dc = 0
+alter vc_sa dc = $&supply
+alter vc_sa_b dc = 0
+alter vc_sae dc = $&supply
+alter vc_r1e dc = 0
+alter vc_r0e dc = $&supply
+foreach half 1 0
+  if $half = 0
+    alter vc_c0 dc = $&supply
+    alter vc_c0o dc = $&supply
+    alter vc_c0o_b dc = 0
+    alter vc_c1 dc = 0
+    alter vc_c1_b dc = $&supply
+  end
+  foreach level 30 45 55 60 65 80
+    alter vlevel dc = 0.$level
+    op
+    alter vinj acmag = 1
+    alter iinj acmag = 0
+    ac dec 20 1meg 2g
+    let tv = -v(vgn)/v(vgo)
+    set voltage_plot = "$curplot"
+    alter vinj acmag = 0
+    alter iinj acmag = 1
+    ac dec 20 1meg 2g
+    let ti = -(1 + i(vinj))/i(vinj)
+    let tv = {$voltage_plot}.tv
+    wrdata hold_{$half}_0{$level}.txt tv ti
+    destroy all
+  end
+end
+
 * OPEN-LOOP GAIN ACROSS THE OUTPUT RANGE, RESET HALF
+* Back to the transfer phase's controls, Cf unflipped.
+alter vc_ta dc = $&supply
+alter vc_ta_b dc = 0
+alter vc_tae dc = $&supply
+alter vc_sa dc = 0
+alter vc_sa_b dc = $&supply
+alter vc_sae dc = 0
+alter vc_r1e dc = $&supply
+alter vc_r0e dc = 0
 alter vc_c0 dc = $&supply
 alter vc_c0o dc = $&supply
 alter vc_c0o_b dc = 0

@@ -39,9 +39,16 @@ def loop(name):
     print(f"ugf_mhz = {unity / 1e6:.2f}")
 
 
-def loops(pattern):
+def loops(pattern, hold_pattern=None):
     """Least phase margin over the loop gains that Tian's two injections wrote, one file each,
-    as frequency with tv, then frequency with ti, each as real and imaginary parts."""
+    as frequency with tv, then frequency with ti, each as real and imaginary parts. A second
+    pattern names the hold loop's files, whose figures take the prefix hold_."""
+    least_margin(pattern, "")
+    if hold_pattern is not None:
+        least_margin(hold_pattern, "hold_")
+
+
+def least_margin(pattern, prefix):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     names = sorted(path.name for path in folder.glob(pattern))
     if not names:
@@ -56,12 +63,12 @@ def loops(pattern):
         print(f"pm_{Path(name).stem} = {margins[Path(name).stem][0]:.2f}")
     least = min(margins, key=lambda case: margins[case][0])
     print(f"note: least margin in {least}")
-    print(f"pm_deg = {margins[least][0]:.2f}")
-    print(f"ugf_mhz = {margins[least][1] / 1e6:.2f}")
+    print(f"{prefix}pm_deg = {margins[least][0]:.2f}")
+    print(f"{prefix}ugf_mhz = {margins[least][1] / 1e6:.2f}")
 
 
 if __name__ == "__main__":
     commands = {"settling": settling, "loop": loop, "loops": loops}
     if len(sys.argv) < 3 or sys.argv[1] not in commands:
-        sys.exit(f"usage: {sys.argv[0]} settling FILE START END BEFORE FRACTION | loop FILE | loops PATTERN")
+        sys.exit(f"usage: {sys.argv[0]} settling FILE START END BEFORE FRACTION | loop FILE | loops PATTERN [HOLD_PATTERN]")
     commands[sys.argv[1]](*sys.argv[2:])

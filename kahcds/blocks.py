@@ -149,13 +149,13 @@ def diffusion_level(found, level):
 
 # DECK BENCHES RUN AS COMMAND DECKS
 
-def file_deck(corner, name, skip=None):
+def file_deck(corner, name, skip=()):
     """A deck bench of benches/ with the corner's header and cells in place of its own includes,
-    and without the section of its control block headed skip, up to the next heading."""
+    and without each section of its control block headed by one of skip, up to the next heading."""
     lines = (ROOT / "benches" / name).read_text().splitlines()
     body = [line for line in lines[1:] if not line.strip().lower().startswith(".include")]
-    if skip:
-        heading = f"* {skip}"
+    for title in skip:
+        heading = f"* {title}"
         starts = [index for index, line in enumerate(body) if line.startswith(heading)]
         if len(starts) != 1:
             raise NetlistError(f"{name} holds no single section headed '{heading}'")
@@ -193,7 +193,7 @@ def run_blocks(corner, folder):
     decks.update({
         "reference_step": (bench.reference_step_deck(corner), ("reference_step_v", "cx_step_v")),
         # the model takes the open-loop gain alone, not the margins
-        "ota_loop": (file_deck(corner, "ota_loop.sp", skip="LOOP GAIN"), ("dc_gain_db",)),
+        "ota_loop": (file_deck(corner, "ota_loop.sp", skip=("LOOP GAIN", "HOLD LOOP")), ("dc_gain_db",)),
         "comparator_trip": (file_deck(corner, "comparator.sp"), ("trip_mv", "ramp_errors")),
     })
     # the .noise decks keep their names, since noise.sampled_noise reads their folders

@@ -10,7 +10,7 @@ class Corner:
 
 
 def test_model_loop_deck_keeps_the_open_loop_gain_alone():
-    deck = blocks.file_deck(Corner(), "ota_loop.sp", skip="LOOP GAIN")
+    deck = blocks.file_deck(Corner(), "ota_loop.sp", skip=("LOOP GAIN", "HOLD LOOP"))
     control = deck[deck.index(".control"):]
     assert "ac dec" not in control
     assert "dc_gain_db" in control and control.rstrip().endswith(".end")
@@ -19,7 +19,7 @@ def test_model_loop_deck_keeps_the_open_loop_gain_alone():
 
 def test_section_that_is_not_there_fails():
     with pytest.raises(NetlistError, match="NO SUCH PART"):
-        blocks.file_deck(Corner(), "ota_loop.sp", skip="NO SUCH PART")
+        blocks.file_deck(Corner(), "ota_loop.sp", skip=("NO SUCH PART",))
 
 
 class RunCorner:

@@ -22,8 +22,8 @@ a figure that cannot be read, stops the bench.
 
 The deck benches (ota_step, ota_loop, comparator) are read from their files under `benches/`, with
 the corner's header and cells in place of their own includes, so a change to one reaches the model.
-The model needs no margins, so its ota_loop deck leaves out the section headed LOOP GAIN, whose
-twelve pairs of AC runs take about two minutes of a corner's CPU.
+The model needs no margins, so its ota_loop deck leaves out the sections headed LOOP GAIN and HOLD
+LOOP, whose 24 pairs of AC runs take about three minutes of a corner's CPU.
 The sampling decks are those of the sampling bench with 8 cycles in place of 10.
 
 The reference step is read in phi1, where the comparator and the ramp read u, as the difference

@@ -208,7 +208,14 @@ settling at 11.95 to 13.03 ns and the current at 206.9 to 219.3 uA. The OTA offs
   a least margin of 27.8 degrees at tt, 12.7 at ss_cold, 22.3 at ss_hot, 32.0 at ff_cold and 35.4 at
   ff_hot (Cf unflipped; 31.7, 13.7, 25.7, 34.3 and 37.0 flipped), and about 40 to 46 degrees with
   c0o replaced by 10 ohm. The comparator's kicks in RAMP land on an output that rings for several
-  nanoseconds at ss_cold. The specification has no row for it, and no bench runs it in CI.
+  nanoseconds at ss_cold. The ota_loop bench now takes this loop too (section HOLD LOOP, each half
+  at six levels) for the row ota_hold_phase_margin: 27.77 degrees at tt, 12.72 at ss_cold, 22.32 at
+  ss_hot, 32.03 at ff_cold and 35.45 at ff_hot, least with Cf unflipped at 0.60 to 0.80 V
+  (`signoff sim signoff/kahcds.toml ota_loop --corner C`, extracted core); it crosses at 205 MHz at
+  ff_hot. At ss_cold, after a Cr transfer, out still rings by up to 0.5 mV 30 ns after the switch
+  opened (Cf unflipped, out near 0.65 V) and comes within 10 uV of its level 35 to 45 ns after it
+  (Cf flipped, 0.42 to 0.67 V; Cr steps run outside CI on the extracted core with the drivers).
+  Every figure read from u within that time at ss_cold carries the ringing.
 - Start-up at ss_cold. In the channel the OTA rested with bn at 0.14 V, fr at 0 V and 76 uA from the
   supply, and the conversion read 0. The cascode xmb1c of the PMOS reference had its gate on bn, and
   bn took its current from xmp2, a mirror of that same reference, so both could stay off. xmp2 now
