@@ -292,10 +292,64 @@ def reference_step_deck(corner):
     return "\n".join(lines) + "\n"
 
 
-def ramp_slope_deck(corner, codes):
+# Cr's steps as ALIGN makes them: Cf flipped, each transfer 20 ns, an upward step sampling vrefp in
+# the period before it. From the flipped reset level L0: idle, down to L0 - gR, idle, up to L0, idle,
+# up to L0 + gR, idle, down to L0. The integrator's loop rings for some 50 ns after a switch opens at
+# ss_cold, so each transfer has 80 ns of phi1 after it, and each level is read 11 ns before the next
+# transfer, ahead of an upward step's sampling, whose kick through the wiring the transfer takes back.
+# A step is the change of a stepping transfer less that of the idle transfer just before it.
+ALIGN_STEPS = (("down_from_l0", -1), ("up_from_below", +1), ("up_from_l0", +1), ("down_from_above", -1))
+ALIGN_FIRST_NS = 340
+ALIGN_PERIOD_NS = 100
+
+
+def align_step_deck(corner):
+    """The integrator, through its drivers, resets, flips Cf with Cy as TRANSFER does, and takes
+    Cr's steps over ALIGN's output levels (ALIGN_STEPS)."""
+    levels = {name: 0 for name in LOGIC_INPUTS.split()}
+    levels.update(lsa=1, lsb=1, lyu=1, lcr=1, lc0=1, laz=1, lrr=1, lt6=1)
+    edges = {"lcr": [40], "lyu": [80], "laz": [90],
+             # the flip: c0 and c0o open, c1 closes, Cy on vg for 60 ns, its far plate on vcm
+             "lc0o": [40, 200], "lc0": [200], "lc1": [200], "lyt": [200, 260], "lyc": [210],
+             "lrt": [], "lrp": []}
+    transfers = []
+    for index, (_, sign) in enumerate(ALIGN_STEPS):
+        idle = ALIGN_FIRST_NS + 2 * index * ALIGN_PERIOD_NS
+        step = idle + ALIGN_PERIOD_NS
+        transfers += [idle, step]
+        edges["lrt"] += [idle, idle + 20, step, step + 20]
+        # a downward step has the left plate on vrefp through its transfer, an upward one samples
+        # vrefp in the period before it
+        edges["lrp"] += [step, step + 20] if sign < 0 else [step - 10, step]
+    reads = [time - 11 for time in transfers] + [transfers[-1] + ALIGN_PERIOD_NS - 11]
+    lines = [corner.preamble("kahcds reference steps at ALIGN"),
+             "vsup vdd 0 {vdd}"]
+    lines += reference_lines((("vz", 0.35), ("col", 0.60)))
+    lines += ["iiref vdd iref 5u", "riref vdd iref 20meg"]
+    for name in LOGIC_INPUTS.split():
+        lines.append(logic_pwl(name, edges.get(name, []), levels[name]))
+    lines += [*DRIVEN_BLOCKS, ".control", "set num_threads=1", "save out",
+              f"tran 0.05n {reads[-1] + 1}n 0 0.25n"]
+    lines += [f"meas tran at{time} find v(out) at={time}n" for time in reads]
+    for index, (name, sign) in enumerate(ALIGN_STEPS):
+        before_idle, before_step, after_step = reads[2 * index:2 * index + 3]
+        change = f"at{after_step} - at{before_step}"
+        lines += [f"let idle = at{before_idle} - at{before_step}",
+                  # out falls by step + idle going down and rises by step - idle going up
+                  f"let step = {'-(%s) - idle' % change if sign < 0 else '%s + idle' % change}",
+                  f"echo {name}_level_v = $&at{before_step}",
+                  f"echo {name}_v = $&step"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ramp_slope_deck(corner, codes, window=None):
     """One ramp with its bias, loaded by a comparator, run once for each trim code. The pedestal is
     the ramp's fall below its level at the auto-zero release, on the straight ramp taken back to
-    the run edge, where the first decision falls."""
+    the run edge, where the first decision falls. Decision n falls n periods after the run edge.
+    The slope is taken from decision 1 to 129; window, a first decision, adds the slope over the
+    128 decisions from it (window_slope_CODE)."""
+    stop = 1400 if window is None else max(1400, 100 + CLOCK_NS * (window + 128) + 10)
     # One instance for every code, since a mismatch sample keeps its draw across alterparam and
     # reset; a ramp for each code would give each bit another circuit's mismatch.
     lines = [corner.preamble("kahcds ramp slopes"), "vsup vdd 0 {vdd}",
@@ -317,7 +371,7 @@ def ramp_slope_deck(corner, codes):
                   "reset",
                   # the ramp runs straight, so steps of up to 5 ns read its slope within 10 ppm and its
                   # pedestal within 0.3 uV of 1 ns steps at tt, in a quarter of the time
-                  "tran 1n 1400n 0 5n",
+                  f"tran 1n {stop:g}n 0 5n",
                   "meas tran zero find v(ramp) at=60n",
                   "meas tran first find v(ramp) at=110n",
                   "meas tran last find v(ramp) at=1390n",
@@ -325,6 +379,12 @@ def ramp_slope_deck(corner, codes):
                   "let pedestal = zero - first - slope",
                   f"echo slope_{code} = $&slope",
                   f"echo pedestal_{code} = $&pedestal"]
+        if window is not None:
+            start = 100 + CLOCK_NS * window
+            lines += [f"meas tran wfirst find v(ramp) at={start:g}n",
+                      f"meas tran wlast find v(ramp) at={start + 128 * CLOCK_NS:g}n",
+                      "let wslope = (wfirst - wlast) / 128",
+                      f"echo window_slope_{code} = $&wslope"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

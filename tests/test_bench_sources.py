@@ -42,3 +42,46 @@ def test_held_windows_keep_their_slot_time_and_end_after_their_hold():
         assert end == start + length + hold
     starts = [windows[name][1] for name in bench.TIMING_WINDOWS]
     assert starts == sorted(starts)
+
+
+class DeckCorner:
+    def preamble(self, title):
+        return title
+
+
+def edges(deck, name):
+    """Times in ns at which a logic input's PWL source changes level."""
+    line = next(line for line in deck.splitlines() if line.startswith(f"v{name} "))
+    points = line[line.index("pwl(") + 4:line.rindex(")")].split()
+    times = [float(points[index].rstrip("n")) for index in range(0, len(points), 2)]
+    return times[1::2]
+
+
+def read_times(deck):
+    return [float(line.split("at=")[1].rstrip("n")) for line in deck.splitlines() if line.startswith("meas tran")]
+
+
+def switch_edges(deck):
+    return sorted(time for name in bench.LOGIC_INPUTS.split() for time in edges(deck, name))
+
+
+@pytest.mark.parametrize("build", [bench.align_step_deck])
+def test_step_decks_read_each_level_long_after_the_last_switch_edge(build):
+    deck = build(DeckCorner())
+    switching = switch_edges(deck)
+    for read in read_times(deck):
+        last = max(time for time in switching if time < read)
+        # the loop rings for some 50 ns at ss_cold
+        assert read - last >= 60, f"read at {read} ns, {read - last} ns after an edge"
+
+
+def test_align_upward_steps_sample_vrefp_after_the_level_before_them_is_read():
+    deck = bench.align_step_deck(DeckCorner())
+    reads = read_times(deck)
+    rises = edges(deck, "lrp")[0::2]
+    transfers = edges(deck, "lrt")[0::2]
+    upward = [rise for rise in rises if rise + 10 in transfers]
+    assert len(upward) == sum(sign > 0 for _, sign in bench.ALIGN_STEPS)
+    for rise in upward:
+        before = max(read for read in reads if read < rise + 10)
+        assert before < rise
