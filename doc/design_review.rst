@@ -6,7 +6,7 @@ through it by hand and reported only faults they could show. The first review (A
 the plan before design started. A second reading of the corrected plan found five more cases (D1 to D5),
 which were checked against the circuits and logic of the first transistor channel. Building that
 channel showed one more (E1), building the model and the calibration showed four (H1 to H4), and the
-loop bench by two injections one (J1).
+loop bench by two injections one (J1), and the span bench against ALIGN's own steps one (J2).
 
 Severity is serious where the case breaks a limit of the specification, and minor otherwise. "Covered by"
 names the bench, row or test that shows the case, or the pending row under which it waits for its part.
@@ -335,8 +335,8 @@ Found with the model and the calibration
      - the flow bench's power figures; pending row logic_power
 
 
-Found with the loop gain by two injections
-------------------------------------------
+Found with the loop gain by two injections and ALIGN's steps
+------------------------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -353,3 +353,9 @@ Found with the loop gain by two injections
        ss_cold in mid-range, where c0o passes about 10 kOhm.
      - None yet. Attempts are in the integrator note.
      - rows ota_phase_margin, ota_settling and slot_settling (pending)
+   * - J2
+     - serious
+     - At ss_cold the reference step, read 19 ns after each switch while the hold loop rang, came
+       out 0.74 % large, and the model's trim left the span 1.2 % off ALIGN's steps.
+     - Levels are read 69 ns after each switch.
+     - span.error_pct; row ota_hold_phase_margin (pending)

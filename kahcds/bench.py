@@ -254,13 +254,15 @@ def reference_lines(extra=()):
 
 def reference_step_deck(corner):
     """The integrator, through its drivers, takes an idle Cr transfer, a subtracting one and then
-    one Cx step as the schedule makes it, right plate first. Each is read in the phi1 after it,
-    where the comparator and the ramp read u. Cr's right plate switches in every transfer and
-    carries its switch charge into both kinds, so the reference step is the difference of the two."""
+    one Cx step as the schedule makes it, right plate first. Cr's right plate switches in every
+    transfer and carries its switch charge into both kinds, so the reference step is the difference
+    of the two. The model takes both steps as charges, and the calibration's ramp reads them from
+    some 100 ns on, so each level is read 69 ns after its switch opened, once the integrator's loop
+    has stopped ringing (some 50 ns at ss_cold)."""
     levels = {name: 0 for name in LOGIC_INPUTS.split()}
     levels.update(lsa=1, lsb=1, lyc=1, lcr=1, lc0=1, laz=1, lrr=1, lt6=1)
-    edges = {"lcr": [60], "lc0o": [70], "laz": [80], "lrt": [100, 120, 140, 160], "lrp": [140, 160],
-             "lxt": [180, 220], "lxp": [190, 230]}
+    edges = {"lcr": [60], "lc0o": [70], "laz": [80], "lrt": [150, 170, 240, 260], "lrp": [240, 260],
+             "lxt": [330, 370], "lxp": [340, 380]}
     lines = [corner.preamble("kahcds reference step"),
              "vsup vdd 0 {vdd}"]
     lines += reference_lines((("vz", 0.35), ("col", 0.60)))
@@ -274,12 +276,12 @@ def reference_step_deck(corner):
         "save out",
         # steps of at most 0.25 ns read the settled levels within 2 uV of 0.05 ns steps at tt,
         # in half the time; the edges still get their own breakpoints
-        "tran 0.05n 260n 0 0.25n",
-        "meas tran idle_before find v(out) at=99n",
-        "meas tran idle_after find v(out) at=139n",
-        "meas tran out_after find v(out) at=179n",
+        "tran 0.05n 450n 0 0.25n",
+        "meas tran idle_before find v(out) at=149n",
+        "meas tran idle_after find v(out) at=239n",
+        "meas tran out_after find v(out) at=329n",
         # the Cx step as the ramp reads it, once x_l is back on vrefn
-        "meas tran cx_after find v(out) at=259n",
+        "meas tran cx_after find v(out) at=449n",
         "let idle = idle_before - idle_after",
         "let step = idle_after - out_after - idle",
         "let cx = out_after - cx_after",

@@ -65,7 +65,7 @@ def switch_edges(deck):
     return sorted(time for name in bench.LOGIC_INPUTS.split() for time in edges(deck, name))
 
 
-@pytest.mark.parametrize("build", [bench.align_step_deck])
+@pytest.mark.parametrize("build", [bench.reference_step_deck, bench.align_step_deck])
 def test_step_decks_read_each_level_long_after_the_last_switch_edge(build):
     deck = build(DeckCorner())
     switching = switch_edges(deck)

@@ -12,7 +12,7 @@ a figure that cannot be read, stops the bench.
 
 | Deck | Circuit | Reads | Parameters |
 |---|---|---|---|
-| reference_step | integrator through its drivers, with comparator and ramp | an idle Cr transfer, a subtracting one and a Cx step, each read in the phi1 after it | reference_step_v, cx_step_v |
+| reference_step | integrator through its drivers, with comparator and ramp | an idle Cr transfer, a subtracting one and a Cx step, each read in phi1, 69 ns after its switch opened | reference_step_v, cx_step_v |
 | ramp_slopes | eight ramps, each with its own bias and a comparator on it | the fall from 110 to 1390 ns over 128 counts at trims 0, 1, 2, 4, 8, 16, 32 and 64, and the level at the auto-zero release | ramp_slope_v, ramp_pedestal_v |
 | ota_step | the ota_step deck bench | flip gain and offset from two flips, and the step still missing 16 ns into the transfer | flip_gain_error, flip_offset_v, settling_error |
 | ota_loop | the ota_loop deck bench without its loop-gain section | open-loop DC gain at 0.30, 0.55 and 0.80 V, the least kept | ota_dc_gain_db |
@@ -27,7 +27,10 @@ LOOP, whose 24 pairs of AC runs take about three minutes of a corner's CPU.
 The sampling decks are those of the sampling bench with 8 cycles in place of 10.
 
 The reference step is read in phi1, where the comparator and the ramp read u, as the difference
-between a subtracting Cr transfer and an idle one. Cr's right plate switches in both, so the
+between a subtracting Cr transfer and an idle one. Each level is read 69 ns after its switch opened:
+the integrator's loop with Cf alone on vg keeps 12.7 degrees at ss_cold, and out still rings by
+up to 0.5 mV 30 ns after a switch opens, while the calibration's ramp reads the step 100 ns to
+1.4 us later. Cr's right plate switches in both, so the
 difference is what one decision moves, and it is also what the calibration's B - A measures. The
 input gain is the change of u per transfer against the settled column, over 0.5 V, divided by that
 reference step, so it holds Cs/Cr and the column's recovery after each kick. The first two transfers
@@ -110,6 +113,13 @@ read trim 0, D_off 127 (saturated), DNL 330 LSB, 1396 missing codes and a span e
 
 ## Problems met
 
+- The reference step deck read each level 19 ns after the switch before it had opened, while the
+  loop with Cf alone on vg (12.7 degrees at ss_cold) still rang. At ss_cold that gave 126.07 mV,
+  against 125.145 mV read 69 ns after each switch (ss_cold, extracted core, the deck alone), so the
+  calibration on the model trimmed the ramp to a step 0.74 % too large and the span bench, which
+  held the span against the same figure, passed. At tt the two reads agree within 0.01 % (125.167
+  and 125.171 mV). The deck now reads 69 ns after each switch. The sampling deck still reads u 19 ns into
+  phi1, which at ss_cold lies in the same ringing; open.
 - The three .noise decks of the integrator (transfer, flip, hold) take their circuit from the loop
   bench, and with it the comparator on out, auto-zero released. Its preamplifier gates then float
   on Cc, with only the off switches' leakage to set them. In a clean-clone run of the channel

@@ -145,6 +145,43 @@ reads 1.8 % above the channel at tt. A scratch run of the same pixel deck at the
 (6.5 fC) came within 0.2 %. The channel reads 3 to 5 LSB below its swing at tt, which would still
 leave the first conversion below the boundary window, so the aim conversion stays.
 
+## Span after calibration
+
+The span bench (`benches/span.py`) holds the ramp's 128-count span against the integrator's step
+for one reference charge, in the conditions where each is taken:
+
+- The trim comes from the sequencer's search on the model, once for each of 8 noise seeds (the
+  corner's seed and the 7 after it); the first is the trim that the channel benches load. Each
+  trim reached, and trim 64, gets its slope on transistors from one ramp run, decisions 1 to 129.
+- The calibration's step is the block set's reference step: Cf unflipped, from the auto-zero
+  level, 6 Cx steps above the level where CAL_REF takes it.
+- ALIGN's steps come from one deck of the integrator through its drivers (`align_step_deck`):
+  reset, Cf flipped with Cy as TRANSFER flips it, then from the flipped level L0 a step down,
+  one up from L0 - gR, one up from L0 and one down from L0 + gR, each after an idle transfer at
+  the same level. An upward step samples vrefp in the period before its transfer, as ALIGN does.
+  Each transfer has 80 ns of phi1 after it and each level is read 11 ns before the next
+  transfer, so that the loop's ringing (integrator note) has died out and an upward step's
+  sampling, whose kick through the wiring its transfer takes back, has not begun.
+
+error_pct, the row of the specification, is the largest span error against any of ALIGN's four
+steps at any seed's trim; calibration_error_pct is the same against the calibration's step;
+trim_off_codes is the largest distance of a seed's trim from the code whose span, by the block
+set's bit weights, comes nearest ALIGN's steps; window_pct is the ramp's slope over the 128
+decisions from the calibration's A trip (decision 13 at ss_cold) against decisions 1 to 129.
+
+Runs S1 to S5, `signoff sim signoff/kahcds.toml span --corner C` at the five corners, drawn core
+extracted:
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| trims over the 8 seeds | 60 to 61 | 80 to 81 | 81 to 82 | 36 to 37 | 26 to 27 |
+| code nearest ALIGN's steps | 60 | 81 | 82 | 36 | 26 |
+| calibration's step (mV) | 125.17 | 125.14 | 125.11 | 125.22 | 125.18 |
+| ALIGN's steps (mV) | 125.17 to 125.19 | 124.98 to 125.14 | 125.03 to 125.08 | 125.22 to 125.24 | 125.18 to 125.22 |
+| error_pct | 0.187 | 0.242 | 0.187 | 0.181 | 0.185 |
+| calibration_error_pct | 0.183 | 0.247 | 0.203 | 0.182 | 0.185 |
+| window_pct | +0.033 | +0.038 | +0.021 | +0.047 | +0.074 |
+
 ## Simulation
 
 The channel benches simulate the drawn core from its extraction with the parallel fingers merged.
