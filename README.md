@@ -30,7 +30,7 @@ simulates it extracted, with the other blocks as schematics.
 
 ## Results
 
-Every figure below comes from one run, the clean-clone .ci/run of commit b6a3112, that is
+Every figure below comes from one run, the clean-clone .ci/run of commit b8ce673, that is
 `signoff run` of both configurations at the five corners. The integrator core (`ota`,
 `integrator_network`) is the drawn layout extracted in every bench, and the source column names
 what the figure depends on. The model rows come from the model bench, which runs the model on
@@ -41,6 +41,7 @@ the five corners, or of the 8 mismatch samples at tt where a row has them.
 |---|---|---|---|---|---|
 | OTA settling to 0.05 %, comparator on out (ota_step) | 16 ns | 14.25 | 16.80 ss_hot | extracted core | pending |
 | Transfer-loop phase margin, two injections, 0.30 to 0.80 V (ota_loop) | 60 deg | 56.07 | 39.67 ss_cold | extracted core | pending |
+| Hold-loop phase margin, Cf alone on vg, 0.30 to 0.80 V (ota_loop) | 60 deg | 27.77 | 12.72 ss_cold | extracted core | pending |
 | Reset-loop phase margin (ota_reset) | 60 deg | 103.7 | 98.1 ff_cold | extracted core | met |
 | OTA DC gain, worst of 0.30, 0.55, 0.80 V (ota_loop) | 66 dB | 67.2 | 61.5 ss_hot | extracted core | pending |
 | Flip error at w = -91 mV (ota_step) | 0.5 % | -3.19 | -5.84 ff_hot | extracted core | pending |
@@ -49,8 +50,11 @@ the five corners, or of the 8 mismatch samples at tt where a row has them.
 | OTA current at 2 us against 20 us from power-up (startup) | 1 % | 0 | 0.0007 ff_hot | extracted core | met |
 | Conversion time (slots) | 3000 ns | 2980 | 2980 | sequencer | met |
 | Least slot margin, each window against its held level (slots) | 0 ns | -5.59 | -18.64 ss_hot | extracted core | pending |
-| Ramp span against one reference step at the model's trim (span) | 0.39 % | 0.186 | 0.189 ff_hot | extracted core | met |
-| Ramp span untrimmed, trim 64 (span) | reported | 1.12 | 10.92 ff_hot | extracted core | reported |
+| Ramp span against ALIGN's four reference steps, trims of 8 noise seeds (span) | 0.39 % | 0.187 | 0.242 ss_cold | extracted core | met |
+| Ramp span against the calibration's own step, 8 seeds (span) | 0.39 % | 0.183 | 0.247 ss_cold | extracted core | met |
+| Calibration trim from the code nearest ALIGN's steps, 8 seeds (span) | reported | 1 | 1 | extracted core and model | reported |
+| Ramp slope from the calibration's A trip against decisions 1 to 129 (span) | reported | 0.033 | 0.074 ff_hot | schematic ramp | reported |
+| Ramp span untrimmed, trim 64, against ALIGN's steps (span) | reported | 1.12 | 10.92 ff_hot | extracted core | reported |
 | Input-referred noise, estimate (noise) | 200 uV | 209.7 | 238.1 ff_hot | extracted core | pending |
 | Ramp slope at 2 us against 20 us (startup) | 0.1 % | 0.016 | 0.016 tt | schematic | met |
 | Ramp trim bits, 8 mismatch samples (ramp) | 0.5 step | 0.08 to 0.34 | | schematic | met |
@@ -63,11 +67,11 @@ the five corners, or of the 8 mismatch samples at tt where a row has them.
 | Channel power, transistors (channel) | 400 uW | 379.7 | | extracted core | met |
 | Sequencer power, stock flow at its default activity (flow) | plan 100 uW | | 766 slow, 1180 fast | flow report | listed |
 | Conversions across the range, reset level 30 mV off (channel_tt) | 16 LSB | 9.28 | | extracted core | met |
-| One conversion near a coarse boundary (channel) | 8 LSB | 9.02 | 17.84 ss_hot | extracted core | pending |
-| Transistor code against the model's (channel) | 2 LSB | 0 | 14 ss_cold | extracted core and model | pending |
-| Histogram DNL after calibration (model) | 0.5 LSB | 0.27 | 0.29 ff_hot | model | met |
+| One conversion near a coarse boundary (channel) | 8 LSB | 9.06 | 17.07 ss_hot | extracted core | pending |
+| Transistor code against the model's (channel) | 2 LSB | 0 | 21 ss_cold | extracted core and model | pending |
+| Histogram DNL after calibration (model) | 0.5 LSB | 0.26 | 0.26 tt | model | met |
 | Missing codes after calibration (model) | 0 | 0 | 0 | model | met |
-| Span after calibration, 8 mismatch samples (model) | 0.39 % | 0.005 to 0.175 | | model | met |
+| Span after calibration, 8 mismatch samples (model) | 0.39 % | 0.008 to 0.215 | | model | met |
 | Sequencer against the model (sequencer) | 0 failures | 0 | | RTL in Icarus | met |
 | Outputs unknown after reset (reset) | 0 | 0 | | RTL in Icarus | met |
 | Routing and antenna violations (flow) | 0 | 0 | | stock flow | met |
@@ -83,12 +87,20 @@ against the level its circuit reaches with its switches held 60 ns longer, finds
 the first reset-level transfer and the bench column late at four corners. These rows stand in the
 pending list with the integrator note's three attempts. At the eight crossings of 1.08 and 1.32 V
 with -20 and 85 C the transfer loop keeps 48.0 to 60.3 degrees and the step settles in 13.0 to
-16.0 ns (crossed corners note).
+16.0 ns (crossed corners note). With Cf alone on vg, in phi1 and the RAMP slot, the loop keeps
+12.7 degrees at ss_cold and 35.5 at best (ff_hot), and at ss_cold out rings for some 40 ns after a
+switch opens.
+
+The span bench holds the ramp's 128-count span at the trims that the calibration reaches on the
+model over 8 noise seeds against Cr's four steps as ALIGN takes them (Cf flipped, down and up over
+ALIGN's output levels) and against the calibration's own step, each read once the ringing has died
+out (channel note).
 
 The channel benches load the trim and D_off that the calibration reaches on the model at their
 corner, as the sequencer's test input allows. With D_off subtracted the boundary conversion reads
-2.7 to 9.0 LSB below its settled swing at four corners and 17.8 LSB at ss_hot, and the model's code
-for the same input misses the transistors' by up to 14 LSB at ss_cold. The transistors' raw codes
+3.3 to 9.1 LSB below its settled swing at four corners and 17.1 LSB at ss_hot, and the model's code
+for the same input misses the transistors' by up to 21 LSB at ss_cold, where the model's input gain
+is read from u while the integrator still rings. The transistors' raw codes
 lie near their settled swing at both ends of the range and 4 to 5 LSB below it near mid-scale, which
 neither D_off nor the model follows; this is open in the channel note. The setup slack of 0 is a
 clock gate's latch borrowing time. The sequencer's power at the flow's default activity is far above

@@ -91,7 +91,7 @@ D - D_off, saturated to 0 to 2047.
 
 ## Results
 
-The figures below come from one run, the clean-clone .ci/run of commit b6a3112, with the drawn
+The figures below come from one run, the clean-clone .ci/run of commit b8ce673, with the drawn
 integrator core extracted in every transistor bench and the comparator, ramp, bias, column source
 and drivers as schematics. Model figures come from the model bench, whose block decks measure its
 parameters on transistors at the same corner. The step and loop benches load out with the
@@ -104,29 +104,32 @@ its switches held 60 ns longer.
 |---|---|---|---|---|---|---|---|
 | OTA settling to 0.05 %, comparator on out (ns) | 16 | 14.25 | 12.57 | 16.80 | 12.55 | 14.65 | extracted |
 | Transfer-loop phase margin, 0.30 to 0.80 V (deg) | 60 | 56.1 | 39.7 | 52.7 | 57.8 | 60.5 | extracted |
+| Hold-loop phase margin, Cf alone on vg (deg) | 60 | 27.8 | 12.7 | 22.3 | 32.0 | 35.5 | extracted |
 | Reset-loop phase margin (deg) | 60 | 103.7 | 115.5 | 113.8 | 98.1 | 98.8 | extracted |
 | OTA DC gain (dB) | 66 | 67.2 | 66.5 | 61.5 | 69.9 | 64.2 | extracted |
 | Flip error (%) | 0.5 | -3.19 | -2.79 | -4.64 | -4.26 | -5.84 | extracted |
 | Flip gain error (%) | 0.5 | 0.19 | -0.18 | -0.01 | 0.26 | 0.32 | extracted |
 | Conversion time (ns) | 3000 | 2980 | 2980 | 2980 | 2980 | 2980 | sequencer |
 | Least slot margin (ns) | 0 | -5.59 | -16.73 | -18.64 | 4.10 | -0.45 | extracted |
-| Span after calibration on transistors (%) | 0.39 | 0.186 | 0.013 | 0.053 | 0.072 | 0.189 | extracted |
-| Span at trim 64 (%) |  | 1.12 | 6.28 | 5.79 | 7.14 | 10.92 | extracted |
+| Span after calibration against ALIGN's steps, 8 seeds (%) | 0.39 | 0.187 | 0.242 | 0.187 | 0.181 | 0.185 | extracted |
+| Span after calibration against the calibration's step (%) | 0.39 | 0.183 | 0.247 | 0.203 | 0.182 | 0.185 | extracted |
+| Trims over 8 noise seeds, code nearest ALIGN's steps | | 60 to 61, 60 | 80 to 81, 81 | 81 to 82, 82 | 36 to 37, 36 | 26 to 27, 26 | extracted, model |
+| Span at trim 64 against ALIGN's steps (%) |  | 1.12 | 5.58 | 5.71 | 7.14 | 10.92 | extracted |
 | Input-referred noise, estimate (uV) | 200 | 209.7 | 182.9 | 218.8 | 202.5 | 238.1 | extracted |
 | Input gain error, 20 um follower (%) |  | 0.88 | 0.31 | 1.25 | 0.56 | 0.84 | extracted |
 | Ramp slope at 2 us against 20 us (%) | 0.1 | 0.0161 | 0.0156 | 0.0103 | 0.0019 | 0.0003 | schematic |
 | Column source current (uA) | 19 to 21 | 20.08 | 20.06 | 20.09 | 20.08 | 20.23 | schematic |
 | Channel power with ramp and column source (uW) | 400 at tt | 379.7 | 315.3 | 339.8 | 424.0 | 457.0 | extracted |
-| Boundary conversion against the settled swing (LSB) | 8 | 9.02 | 2.75 | 17.84 | 6.90 | 7.39 | extracted |
-| Transistor code against the model (LSB) | 2 | 0 | 14 | 5 | 2 | 1 | extracted, model |
-| Trim and D_off reached on the model | | 61, 5 | 83, 3 | 82, 5 | 36, 6 | 27, 8 | model |
-| Histogram DNL after calibration (LSB) | 0.5 | 0.27 | 0.08 | 0.20 | 0.09 | 0.29 | model |
+| Boundary conversion against the settled swing (LSB) | 8 | 9.06 | 3.32 | 17.07 | 6.93 | 7.42 | extracted |
+| Transistor code against the model (LSB) | 2 | 0 | 21 | 5 | 2 | 1 | extracted, model |
+| Trim and D_off reached on the model | | 61, 5 | 81, 4 | 81, 5 | 36, 6 | 26, 8 | model |
+| Histogram DNL after calibration (LSB) | 0.5 | 0.26 | 0.19 | 0.19 | 0.09 | 0.15 | model |
 | Missing codes after calibration | 0 | 0 | 0 | 0 | 0 | 0 | model |
 
 | Quantity | Limit | Across 8 mismatch samples at tt | Source |
 |---|---|---|---|
-| Span after calibration (%) | 0.39 | 0.005 to 0.175 | model |
-| Histogram DNL after calibration (LSB) | 0.5 | 0.05 to 0.15 | model |
+| Span after calibration (%) | 0.39 | 0.008 to 0.215 | model |
+| Histogram DNL after calibration (LSB) | 0.5 | 0.05 to 0.30 | model |
 | Flip gain error (%) | 0.5 | 0.17 to 0.19 | extracted |
 | OTA offset (mV) | | -1.7 to 3.7 | extracted |
 | Comparator trip after auto-zero (mV) | | -6.5 to 9.2 | schematic |
@@ -149,9 +152,14 @@ and 1180 uW at the fast one at its default switching activity, which clocks ever
   where Cf's top-plate switch passes 9 to 10 kOhm in mid-range), a reference step settles in
   16.8 ns at ss_hot, and the reset window, the first reset-level transfer and the bench column
   settle late at four corners (slot margin down to -18.6 ns at ss_hot).
+- With Cf alone on vg, in phi1 and the RAMP slot, the loop keeps 12.7 degrees of phase margin at
+  ss_cold and 35.5 at best (ff_hot); at ss_cold out rings for some 40 ns after a switch opens, so
+  the comparator's decisions there read a moving output.
 - The boundary conversion misses its 8 LSB at tt and ss_hot once the model's D_off is subtracted.
   The transistors' raw codes sit near their settled swing at both ends of the range and 4 to 5 LSB
-  below it near mid-scale, and the model follows neither this dip nor the ends.
+  below it near mid-scale, and the model follows neither this dip nor the ends. At ss_cold the
+  model's code is 21 LSB off the transistors' near the boundary; its input gain is read from u
+  while the integrator still rings.
 - The OTA's DC gain is under 66 dB at ss_hot and ff_hot, and the flip's offset gives a flip error
   of -2.8 to -5.8 %. The offset is removed by D_off, the gain error of the flip is within 0.32 %.
 - The noise estimate is over 200 uV at tt, ss_hot, ff_cold and ff_hot.
@@ -166,7 +174,7 @@ and 1180 uW at the fast one at its default switching activity, which clocks ever
 ## Curves
 
 The curves below are drawn by `make datasheet` (the generator is `doc/plots.py`) from the output of
-one signoff run of the channel configuration, that of the clean-clone .ci/run of commit b6a3112.
+one signoff run of the channel configuration, that of the clean-clone .ci/run of commit b8ce673.
 
 ![Transfer error and linearity](datasheet/transfer_linearity.png)
 

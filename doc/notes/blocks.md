@@ -119,7 +119,10 @@ read trim 0, D_off 127 (saturated), DNL 330 LSB, 1396 missing codes and a span e
   calibration on the model trimmed the ramp to a step 0.74 % too large and the span bench, which
   held the span against the same figure, passed. At tt the two reads agree within 0.01 % (125.167
   and 125.171 mV). The deck now reads 69 ns after each switch. The sampling deck still reads u 19 ns into
-  phi1, which at ss_cold lies in the same ringing; open.
+  phi1, which at ss_cold lies in the same ringing, and the input gain is that change of u divided by
+  the reference step. With the step read settled, the model's code at ss_cold moved 7 LSB up, and
+  the channel bench there finds it 21 LSB off the transistors against 14 before (clean-clone runs
+  of b8ce673 and b6a3112); open.
 - The three .noise decks of the integrator (transfer, flip, hold) take their circuit from the loop
   bench, and with it the comparator on out, auto-zero released. Its preamplifier gates then float
   on Cc, with only the off switches' leakage to set them. In a clean-clone run of the channel

@@ -191,3 +191,37 @@ its run folder's first file to its log's last write:
 The channel benches started 21 minutes into the spec check, against 38 in the rerun of ac488cf, and
 channel at ff_cold, with its second aim, ended last. The flow ran 23.5 minutes, beyond the 20 it
 had before.
+
+## Clean-clone run of b8ce673
+
+The clean-clone .ci/run of b8ce673 took 79.8 minutes on 8 cores and 593 minutes of CPU, with exit
+0: the integrator configuration about 2 minutes, the channel configuration's spec check 4227 s and
+its three faults 416 s. Both configurations ended SIGNOFF OPEN with every failing item on the
+pending list. The landing before it, of 0ed786e, passed CI in 4465 s.
+
+Three benches cost more than in the run of b6a3112. Measured alone on the extracted core at one
+corner:
+
+| Deck | CPU seconds | Runs in CI |
+|---|---|---|
+| ota_loop, with the hold loop's 12 pairs of AC runs | 188 at ss_cold (the whole bench) | 5 |
+| ALIGN's steps (span bench) | 204 to 209 | 5 |
+| reference_step, read 69 ns after each switch | 93 to 97, against 86 | 18 |
+
+The span bench's ramp runs at 2 to 3 codes, one more than before where the seeds reach two trims, and was not timed alone; its search on the model at 8 seeds takes 0.3 s (typical parameter set). Minutes of each command
+bench, from its run folder's first file to its last write:
+
+| Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| ota_loop (deck bench) | 4.1 | 4.5 | 3.9 | 5.8 | 4.3 |
+| slots | 7.3 | 8.3 | 7.2 | 11.0 | 11.1 |
+| span (runs the corner's block set) | 10.6 | 12.4 | 12.7 | 15.2 | 14.5 |
+| model, each of 8 mismatch samples | 5.5 to 8.2 | | | | |
+| channel | 19.2 | 41.7 | 33.0 | 44.9 | 18.8 |
+| channel_tt | 28.3 | | | | |
+| sampling | 14.4 | 8.4 | 7.8 | 9.0 | 8.8 |
+| flow (no corner) | 20.5 | | | | |
+
+The channel benches started 25 minutes into the spec check, 4 minutes later than in the run of
+b6a3112, behind the longer span benches, and channel at ff_cold ended last. The span bench took up
+to 15.2 of its 30 minutes.
