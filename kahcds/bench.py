@@ -274,8 +274,9 @@ def reference_step_deck(corner):
         ".control",
         "set num_threads=1",
         "save out",
-        # steps of at most 0.25 ns read the settled levels within 2 uV of 0.05 ns steps at tt,
-        # in half the time; the edges still get their own breakpoints
+        # steps of at most 0.25 ns read the step within 2 uV of 0.05 ns steps at tt, in half the
+        # time, measured when the reads fell 19 ns after each switch; the edges still get their
+        # own breakpoints
         "tran 0.05n 450n 0 0.25n",
         "meas tran idle_before find v(out) at=149n",
         "meas tran idle_after find v(out) at=239n",
