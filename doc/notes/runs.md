@@ -225,3 +225,7 @@ bench, from its run folder's first file to its last write:
 The channel benches started 25 minutes into the spec check, 4 minutes later than in the run of
 b6a3112, behind the longer span benches, and channel at ff_cold ended last. The span bench took up
 to 15.2 of its 30 minutes.
+
+A second clean-clone .ci/run, of 26befe1, which differs from b8ce673 only in the docs, the pending
+rows' text and one comment, took 79.3 minutes on 8 cores and 591 minutes of CPU, with exit 0: spec
+check 4194 s, faults 420 s, and a values.csv equal to that of b8ce673 row for row.
