@@ -216,6 +216,15 @@ settling at 11.95 to 13.03 ns and the current at 206.9 to 219.3 uA. The OTA offs
   opened (Cf unflipped, out near 0.65 V) and comes within 10 uV of its level 35 to 45 ns after it
   (Cf flipped, 0.42 to 0.67 V; Cr steps run outside CI on the extracted core with the drivers).
   Every figure read from u within that time at ss_cold carries the ringing.
+  Attempt 1 (not kept, nothing drawn): a hold capacitor Cd from vg to vcm through a 2/0.13 um NMOS
+  switch, closed in hold and open in every transfer, lowers the hold loop's feedback factor to
+  about that of the transfer loop. In a scratch copy of the ota_loop deck's hold section on the
+  extracted core (levels 0.30, 0.55, 0.60, 0.65 and 0.80 V, both halves), Cd of 0.5 pF gives
+  53.6 degrees at tt and 38.9 at ss_cold, and Cd of 1 pF gives 73.8 at tt and 57.2 at ss_cold
+  (Cf unflipped, 0.60 V, 81 MHz), against 27.8 and 12.7 without it. With Cd's plate left floating
+  in a transfer its charge comes back when it reconnects, so it adds no kT/C noise and no offset
+  in principle; that and its cost in area, the sequencer's extra control and the transfer rows
+  were not simulated. At ss_cold c0o still sets the margin at mid-range.
 - Start-up at ss_cold. In the channel the OTA rested with bn at 0.14 V, fr at 0 V and 76 uA from the
   supply, and the conversion read 0. The cascode xmb1c of the PMOS reference had its gate on bn, and
   bn took its current from xmp2, a mirror of that same reference, so both could stay off. xmp2 now
