@@ -229,3 +229,12 @@ to 15.2 of its 30 minutes.
 A second clean-clone .ci/run, of 26befe1, which differs from b8ce673 only in the docs, the pending
 rows' text and one comment, took 79.3 minutes on 8 cores and 591 minutes of CPU, with exit 0: spec
 check 4194 s, faults 420 s, and a values.csv equal to that of b8ce673 row for row.
+
+## Clean-clone run of 2279202
+
+The landing of 510baca passed CI in 5480 s (91.3 minutes). The clean-clone .ci/run of 2279202,
+which differs from 510baca only in one paragraph of the integrator note, took 82.2 minutes on
+8 cores and 605 minutes of CPU, with exit 0: the channel configuration's spec check 4291 s and its
+three faults 495 s, the integrator configuration's spec check 121 s. Both configurations ended
+SIGNOFF OPEN with every failing item on the pending list. No bench, circuit or model changed
+between this run and the run of b8ce673 (79.8 minutes).
