@@ -359,3 +359,9 @@ Found with the loop gain by two injections and ALIGN's steps
        out 0.74 % large, and the model's trim left the span 1.2 % off ALIGN's steps.
      - Levels are read 69 ns after each switch.
      - span.error_pct; row ota_hold_phase_margin (pending)
+   * - J3
+     - serious
+     - With Cf alone on vg (feedback factor near 0.77) the hold loop keeps 12.7 degrees at ss_cold
+       and at most 35.5 at the other corners.
+     - None yet. Attempts are in the integrator note.
+     - row ota_hold_phase_margin (pending)
