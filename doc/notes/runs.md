@@ -238,3 +238,16 @@ which differs from 510baca only in one paragraph of the integrator note, took 82
 three faults 495 s, the integrator configuration's spec check 121 s. Both configurations ended
 SIGNOFF OPEN with every failing item on the pending list. No bench, circuit or model changed
 between this run and the run of b8ce673 (79.8 minutes).
+
+## Clean-clone run of 484c875
+
+The landing of 041a83d passed CI in 4772 s (79.5 minutes). The clean-clone .ci/run of 484c875,
+which differs from 2279202 only in the integrator note, the design review's table and the text of
+one pending row, took 42.8 minutes on 8 cores and 315 minutes of CPU, with exit 0: the channel
+configuration's spec check 2258 s and its three faults 242 s, the integrator configuration's spec
+check 56 s. Both configurations ended SIGNOFF OPEN with every failing item on the pending list. The
+benches were those of the run of 2279202 (82.2 minutes, 605 minutes of CPU), so the halving is the
+machine's: this one, an AMD EPYC with 8 cores, ran every part in about half the CPU time. The
+figures of a run therefore hold for the machine that made it, and the landings' 79.5 and
+91.3 minutes, and the 111 minutes of the run of e52865a, remain the ones to plan by.
+
