@@ -217,34 +217,36 @@ settling at 11.95 to 13.03 ns and the current at 206.9 to 219.3 uA. The OTA offs
   (Cf flipped, 0.42 to 0.67 V; Cr steps run outside CI on the extracted core with the drivers).
   Every figure read from u within that time at ss_cold carries the ringing.
   Three attempts, none kept and nothing drawn. Each ran on a scratch copy of the ota_loop deck on the
-  extracted core, each half at the bench's six levels; corners other than ss_cold took the same
-  deck with their own models, supply and temperature.
+  extracted core, each half at the bench's six levels unless named; corners other than ss_cold took
+  the same deck with their own models, supply and temperature.
   - Attempt 1: a hold capacitor Cd from vg to vcm through a 2/0.13 um NMOS switch, closed in hold and
     open in every transfer, lowers the hold loop's feedback factor to that of the transfer loop or
     below. Least margin at ss_cold: 38.9 degrees with 0.5 pF, 57.1 with 1 pF, 67.7 with 1.5 pF
     (76 MHz) and 74.3 with 2 pF, Cf unflipped at 0.60 V each time; at tt 53.6 with 0.5 pF and 73.8
-    with 1 pF (the 0.5 pF runs and the 1 pF run at tt over 0.30, 0.55, 0.60, 0.65 and 0.80 V only). With 1.5 pF the other corners keep 86.0 (tt), 84.2 (ss_hot), 83.0 (ff_cold) and
-    83.9 degrees (ff_hot). The cost is noise. Each time Cd leaves vg it carries the virtual ground's
-    noise of that moment, and over a conversion what stays on Cf is Cd times the difference of its
-    first and last samples in each half: three samples, besides the one at the readout that the hold
-    term already holds. `.noise` in
-    the hold configuration with Cd on vg gives 98.4 uV across Cd at ss_cold with 1.5 pF (125.1 uV
-    at tt) and 120.7 uV with 1 pF, so Cd adds sqrt(3) Cd/Cs/16 of that, about 64 uV at ss_cold and
-    81 uV at tt with 1.5 pF and 52 uV at ss_cold with 1 pF, at the column. The noise
-    bench with 1.5 pF left on vg (schematic) raises the hold term from 52.9 to 71.8 uV at tt and from
-    55.5 to 70.9 uV at ss_cold. Together they take the ss_cold estimate from 182.9 to about 199 uV
-    and tt from 209.7 to about 230 uV. The sequencer's extra control and the transfer rows were not
-    simulated.
+    with 1 pF (the 0.5 pF runs and the 1 pF run at tt over 0.30, 0.55, 0.60, 0.65 and 0.80 V only).
+    With 1.5 pF the other corners keep 86.0 (tt), 84.2 (ss_hot), 83.0 (ff_cold) and 83.9 degrees
+    (ff_hot). The cost is noise. Each time Cd leaves vg it carries the virtual ground's noise of
+    that moment, and over a conversion what stays on Cf is Cd times the difference of its first and
+    last samples in each half: three samples, besides the one at the readout that the hold term
+    already holds. `.noise` in the hold configuration with Cd on vg gives 98.4 uV across Cd at
+    ss_cold with 1.5 pF (125.1 uV at tt) and 120.7 uV with 1 pF, so Cd adds sqrt(3) Cd/Cs/16 of
+    that at the column: about 64 uV at ss_cold and 81 uV at tt with 1.5 pF, 52 uV at ss_cold with
+    1 pF. The noise bench with 1.5 pF left on vg (schematic) raises the hold term from 52.9 to
+    71.8 uV at tt and from 55.5 to 70.9 uV at ss_cold. Added in quadrature to the extracted
+    estimates, which puts figures of separate runs together, these take ss_cold from 182.9 to about
+    199 uV and tt from 209.7 to about 230 uV; the noise bench itself was not run with a switched
+    Cd, nor were the sequencer's extra control and the transfer rows.
   - Attempt 2: a load of 200, 400 or 800 fF from out to vss, to lower both crossovers. At ss_cold the
     hold loop keeps 15.8, 20.9 and 30.4 degrees and the transfer loop 41.0, 42.4 and 45.3. As out
     carries more, c0o's pole moves from 1/(R (C_out in series with Cf and vg's capacitance)) toward
     1/(R (Cf in series with vg's capacitance)) and falls about as fast as the crossover.
-  - Attempt 3: c0o as in attempt 2 on the transfer loop (N 6/0.3 um, P 12/0.13 um with its well at
-    vu0) together with Cd. Without Cd the hold loop keeps 13.5 degrees at ss_cold; with 0.5 pF 43.5
-    (57.7 at tt) and with 1 pF 61.7, least now with Cf flipped at 0.60 V, where c1t and c1 are in
-    the loop. The flip was not run; in the transfer loop's attempt 2, with
-    this c0o and larger c0, c1 and c1t, the flip gain error was 1.7 to 2.7 %, mostly from c0o's
-    channel charge and junctions on f_t. 1 pF of Cd costs the noise above.
+  - Attempt 3: c0o at N 6/0.3 um and P 12/0.13 um with its wells at vu0, as in attempt 2 on the
+    transfer loop, by devices added beside the extracted c0o, together with Cd. Without Cd the hold
+    loop keeps 13.5 degrees at ss_cold; with 0.5 pF 43.5 (57.7 at tt) and with 1 pF 61.7, least now
+    with Cf flipped at 0.60 V, where c1t and c1 are in the loop. The flip was not run; in the
+    transfer loop's attempt 2, with this c0o and larger c0, c1 and c1t, the flip gain error was 1.7
+    to 2.7 %, mostly from c0o's channel charge and junctions on f_t. 1 pF of Cd costs the noise
+    above.
   At ss_cold c0o's resistance in mid-range sets both loops, and at the other corners the OTA's own
   phase at the hold loop's 140 to 250 MHz does. A capacitor that lowers the hold loop's feedback
   factor costs noise in proportion to its size, and a load on out is met by c0o's pole. The row
