@@ -251,3 +251,8 @@ machine's: this one, an AMD EPYC with 8 cores, ran every part in about half the 
 figures of a run therefore hold for the machine that made it, and the landings' 79.5 and
 91.3 minutes, and the 111 minutes of the run of e52865a, remain the ones to plan by.
 
+The clean-clone .ci/run of b4a48fd, which changes only the integrator note's text and one pending
+row's, took 41.5 minutes on the same machine and 310 minutes of CPU, with exit 0: the channel
+configuration's spec check 2196 s and its three faults 232 s, the integrator configuration's spec
+check 52 s, both configurations SIGNOFF OPEN with every failing item on the pending list.
+
